@@ -1,0 +1,285 @@
+"""pirbb device sizes from gm/ID tables"""
+
+import argparse
+import csv
+import math
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from gmid import TableError, Tables  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+CROSSING = "ff_hot_low"
+SUPPLY = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_cold": 1.32, "ff_hot_low": 1.08}
+CAP_SCALE = {"tt": 1.0, "ss_cold": 1.1, "ss_hot": 1.1, "ff_cold": 0.9, "ff_hot_low": 0.9}
+RESISTOR_CORNER = {"tt": "typ", "ss_cold": "wcs", "ss_hot": "wcs", "ff_cold": "bcs", "ff_hot_low": "bcs"}
+CMIM_F_PER_UM2 = 1.5e-15
+
+# design choices
+I_TAIL = 250e-6
+I_OUT = 300e-6
+I_REFERENCE = 10e-6
+FIXED_LOAD_SHARE = 0.75
+CMFB_DIODE_CURRENT = 25e-6
+CMFB_DIODE_FINGERS = 4
+CC = 1e-12
+CLOAD = 1e-12
+# output load beyond cload: CMFB sense caps, drains of M6 and M7, feedback resistor bodies, wiring
+CL_EXTRA = 0.25e-12
+# o1 load beside M6 and M8: drains of the pair and loads, wiring
+C1_EXTRA = 0.12e-12
+FEEDBACK_FRACTION = 0.2
+FIT_RATIO = 4.0
+UNIT_OHMS = 1000.0
+RESISTOR_WIDTH_UM = 2.0
+
+
+class SizingError(Exception):
+    pass
+
+
+def nulling_resistor(gm6, cl, cc):
+    """Rz that puts the left-half-plane zero on the output pole."""
+    return (1 + cl / cc) / gm6
+
+
+def compensation_zero(rz, gm6, cc):
+    """The zero of the Miller branch in rad/s."""
+    return -1 / (cc * (rz - 1 / gm6))
+
+
+def output_pole(gm6, cl):
+    """The second-stage output pole in rad/s."""
+    return -gm6 / cl
+
+
+def least(named):
+    """(name, value) of the smallest value; ties go to the first name in sorted order."""
+    if not named:
+        raise SizingError("nothing to compare")
+    return min(sorted(named.items()), key=lambda item: item[1])
+
+
+def greatest(named):
+    if not named:
+        raise SizingError("nothing to compare")
+    return max(sorted(named.items()), key=lambda item: item[1])
+
+
+def fingers_for(tables, kind, length, finger_um, current, gmid, corner="tt"):
+    density = tables.curve(kind, corner, length).density_at_gmid(gmid)
+    return max(1, round(current / (density * finger_um)))
+
+
+def size_all(tables):
+    """Every device of the core and the feedback network: {name: dict}."""
+    devices = {}
+
+    def add(name, cell, kind, length, finger_um, fingers, current, reason):
+        devices[name] = {"cell": cell, "kind": kind, "l_um": length, "finger_um": finger_um, "ng": fingers,
+                         "w_um": round(finger_um * fingers, 3), "current": current, "reason": reason}
+
+    # input pair
+    pair = fingers_for(tables, "nmos", 0.8, 4.0, I_TAIL / 2, 18)
+    add("xm1", "pirbb_stage1", "nmos", 0.8, 4.0, pair, I_TAIL / 2, "gm/ID 18")
+    add("xm2", "pirbb_stage1", "nmos", 0.8, 4.0, pair, I_TAIL / 2, "matches xm1")
+    add("xm1r", "pirbb_stage1", "nmos", 0.8, 4.0, 1, I_TAIL / 16, "one input finger per input")
+
+    # tail group
+    reference = fingers_for(tables, "nmos", 1.0, 2.5, I_REFERENCE, 18)
+    for name, ratio, reason in (("xm5d", 1, "reference"), ("xm5c", 1, "reference cascode"),
+                                ("xm5", I_TAIL / I_REFERENCE, "tail"), ("xm4b", I_TAIL / 2 * FIXED_LOAD_SHARE / 7.5 / I_REFERENCE, "load-bias leg")):
+        count = reference * ratio
+        if abs(count - round(count)) > 1e-9:
+            raise SizingError(f"{name}: {count} reference fingers is no whole number")
+        add(name, "pirbb_stage1", "nmos", 1.0, 2.5, round(count), I_REFERENCE * ratio, reason)
+
+    # fixed loads
+    fixed = I_TAIL / 2 * FIXED_LOAD_SHARE
+    load_reference = fingers_for(tables, "pmos", 1.0, 5.0, fixed / 7.5, 10)
+    add("xm3d", "pirbb_stage1", "pmos", 1.0, 5.0, load_reference, fixed / 7.5, "load-bias diode")
+    add("xm3p", "pirbb_stage1", "pmos", 1.0, 5.0, round(load_reference * 7.5), fixed, "fixed load")
+
+    # CMFB loads copy the CMFB diode
+    cmfb = I_TAIL / 2 * (1 - FIXED_LOAD_SHARE)
+    add("xm4p", "pirbb_stage1", "pmos", 0.5, 2.0, round(CMFB_DIODE_FINGERS * cmfb / CMFB_DIODE_CURRENT), cmfb, "CMFB load")
+
+    # output devices, the nearest multiple of the replica ratio so that M11 is whole fingers
+    ratio = round(I_OUT / I_REFERENCE)
+    raw = fingers_for(tables, "pmos", 0.3, 5.0, I_OUT, 17)
+    out = ratio * max(1, round(raw / ratio))
+    add("xm6p", "pirbb_stage2", "pmos", 0.3, 5.0, out, I_OUT, "output device")
+    add("xm11", "pirbb_rzbias", "pmos", 0.3, 5.0, out // ratio, I_REFERENCE, "replica of xm6")
+
+    # sinks
+    sink = fingers_for(tables, "nmos", 1.0, 4.0, I_REFERENCE, 14)
+    add("xm7d", "pirbb_stage2", "nmos", 1.0, 4.0, sink, I_REFERENCE, "sink reference")
+    add("xm7p", "pirbb_stage2", "nmos", 1.0, 4.0, sink * ratio, I_OUT, "sink")
+
+    # replica sink, weak inversion for the least vdss
+    replica_sink = fingers_for(tables, "nmos", 1.0, 5.0, I_REFERENCE, 22)
+    add("xm9d", "pirbb_rzbias", "nmos", 1.0, 5.0, replica_sink, I_REFERENCE, "replica sink reference")
+    add("xm9", "pirbb_rzbias", "nmos", 1.0, 5.0, replica_sink, I_REFERENCE, "replica sink")
+
+    # nulling resistor from the replica
+    add("xm10", "pirbb_rzbias", "pmos", 0.3, 5.0, 1, I_REFERENCE, "one nulling-resistor finger")
+    target = nulling_resistor(gm6_at(tables, devices, "tt"), CLOAD + CL_EXTRA, CC)
+    per_finger = finger_ohms(tables, devices, "tt")
+    add("xm8p", "pirbb_stage2", "pmos", 0.3, 5.0, max(1, round(per_finger / target)), 0.0, "nulling resistor")
+    return devices
+
+
+def gm6_at(tables, devices, corner):
+    device = devices["xm6p"]
+    density = device["current"] / device["w_um"]
+    curve = tables.curve("pmos", corner, device["l_um"])
+    return curve.at_density(density, "gm") * device["w_um"]
+
+
+def vsg10_at(tables, devices, corner):
+    device = devices["xm10"]
+    return tables.curve("pmos", corner, device["l_um"]).at_density(device["current"] / device["w_um"], "vgs")
+
+
+def finger_ohms(tables, devices, corner):
+    """Resistance of one M8 finger at VDS = 0, with the replica's VSG."""
+    device = devices["xm10"]
+    triode = tables.curve("pmos", corner, device["l_um"], "lin")
+    conductance = triode.at_vgs(vsg10_at(tables, devices, corner), "id") / 0.005 * device["finger_um"]
+    return 1 / conductance
+
+
+def nulling_table(tables, devices, corners=CORNERS):
+    """Rz gm6 / (1 + CL/Cc) at each corner, with M8's gate capacitance."""
+    rows = {}
+    for corner in corners:
+        fingers = devices["xm8p"]["ng"]
+        rz = finger_ohms(tables, devices, corner) / fingers
+        gm6 = gm6_at(tables, devices, corner)
+        scale = CAP_SCALE[corner]
+        cc, cl = CC * scale, CLOAD + CL_EXTRA * scale
+        triode = tables.curve("pmos", corner, 0.3, "lin")
+        cgg8 = triode.at_vgs(vsg10_at(tables, devices, corner), "cgg") * devices["xm8p"]["w_um"]
+        six = devices["xm6p"]
+        cgg6 = tables.curve("pmos", corner, six["l_um"]).at_density(six["current"] / six["w_um"], "cgg") * six["w_um"]
+        c1 = cgg6 + cgg8 + C1_EXTRA
+        pair = devices["xm1"]
+        gm1 = tables.curve("nmos", corner, pair["l_um"]).at_density(pair["current"] / pair["w_um"], "gm") * pair["w_um"]
+        crossover = FEEDBACK_FRACTION * gm1 / cc
+        rows[corner] = {"rz": rz, "gm6": gm6, "ratio": rz * gm6 / (1 + cl / cc), "cgg8": cgg8, "c1": c1,
+                        "p3": 1 / (rz * c1), "crossover": crossover}
+    return rows
+
+
+def replica_margin(tables, devices, corner):
+    """vdd - VSG11 - VSG10 - vdss9: the room that M9 keeps, with the sink at its nominal current."""
+    eleven, nine = devices["xm11"], devices["xm9"]
+    vsg11 = tables.curve("pmos", corner, eleven["l_um"]).at_density(eleven["current"] / eleven["w_um"], "vgs")
+    vdss9 = tables.curve("nmos", corner, nine["l_um"]).at_density(nine["current"] / nine["w_um"], "vdss")
+    return SUPPLY[corner] - vsg11 - vsg10_at(tables, devices, corner) - vdss9
+
+
+def load_margins(tables, devices, corner):
+    """VSG6 - vdss of each stage-1 load: the loads' drains sit one VSG6 below the supply."""
+    six = devices["xm6p"]
+    vsg6 = tables.curve("pmos", corner, six["l_um"]).at_density(six["current"] / six["w_um"], "vgs")
+    margins = {}
+    for name in ("xm3p", "xm4p"):
+        load = devices[name]
+        vdss = tables.curve("pmos", corner, load["l_um"]).at_density(load["current"] / load["w_um"], "vdss")
+        margins[name] = vsg6 - vdss
+    return margins
+
+
+def unit_length(tables):
+    """Length of a 2 um wide rppd that gives one 1 kOhm unit at typ, to 0.1 um."""
+    low, high = 2.0, 12.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if tables.resistor_ohms("typ", middle) < UNIT_OHMS:
+            low = middle
+        else:
+            high = middle
+    return round((low + high) / 2, 1)
+
+
+def report(tables, out):
+    print("sizing pirbb from", tables.folder)
+    devices = size_all(tables)
+    print(f"{'device':8} {'cell':14} {'kind':5} {'L um':>5} {'W um':>7} {'ng':>4} {'I uA':>7}  reason")
+    for name, device in devices.items():
+        print(f"{name:8} {device['cell']:14} {device['kind']:5} {device['l_um']:5.2f} {device['w_um']:7.2f} {device['ng']:4d} "
+              f"{device['current'] * 1e6:7.2f}  {device['reason']}")
+    side = math.sqrt(CC / CMIM_F_PER_UM2)
+    length = unit_length(tables)
+    print(f"Cc cap_cmim {side:.1f} um square for {CC * 1e12:.2f} pF")
+    print(f"rppd unit w={RESISTOR_WIDTH_UM:g} um l={length:g} um: "
+          + ", ".join(f"{tables.resistor_ohms(corner, length):.0f} Ohm at {corner}" for corner in ("typ", "wcs", "bcs")))
+
+    print("\nnulling resistor against the output pole")
+    rows = nulling_table(tables, devices)
+    print(f"{'corner':8} {'Rz Ohm':>7} {'gm6 mS':>7} {'ratio':>6} {'cgg8 fF':>8} {'C1 fF':>6} {'p3/fc':>6}")
+    for corner, row in rows.items():
+        print(f"{corner:8} {row['rz']:7.0f} {row['gm6'] * 1e3:7.2f} {row['ratio']:6.3f} {row['cgg8'] * 1e15:8.0f} "
+              f"{row['c1'] * 1e15:6.0f} {row['p3'] / row['crossover']:6.2f}")
+    ratios = {corner: row["ratio"] for corner, row in rows.items()}
+    low, high = least(ratios), greatest(ratios)
+    print(f"ratio drift {low[1]:.3f} at {low[0]} to {high[1]:.3f} at {high[0]}, {(high[1] / low[1] - 1) * 100:.1f} percent")
+
+    print("\nM8 at the extremes")
+    eight = devices["xm8p"]
+    fits = {}
+    for corner in ("ss_cold", "ff_cold"):
+        row = rows[corner]
+        print(f"{corner}: W8 = {eight['w_um']:g} um, L8 = {eight['l_um']:g} um, cgg8 = {row['cgg8'] * 1e15:.0f} fF, "
+              f"p3 = {row['p3'] / 2 / math.pi / 1e6:.0f} MHz, fc = {row['crossover'] / 2 / math.pi / 1e6:.0f} MHz")
+        fits[corner] = row["p3"] / row["crossover"]
+    worst = least(fits)
+    print(f"least p3/fc {worst[1]:.2f} at {worst[0]} (at least {FIT_RATIO:g})")
+
+    print("\nreplica headroom estimate")
+    replica = {corner: replica_margin(tables, devices, corner) for corner in (*CORNERS, CROSSING)}
+    for corner, value in replica.items():
+        print(f"{corner}: {value * 1e3:.0f} mV")
+
+    print("\nstage-1 load saturation against VSG6")
+    loads = {}
+    for corner in (*CORNERS, CROSSING):
+        margins = load_margins(tables, devices, corner)
+        loads[corner] = least(margins)[1]
+        print(f"{corner}: " + ", ".join(f"{name} {value * 1e3:.0f} mV" for name, value in margins.items()))
+    worst_load = least(loads)
+    print(f"least load margin {worst_load[1] * 1e3:.0f} mV at {worst_load[0]}")
+
+    out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with out.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("device", "cell", "kind", "l_um", "w_um", "ng"))
+        for name, device in devices.items():
+            writer.writerow((name, device["cell"], device["kind"], device["l_um"], device["w_um"], device["ng"]))
+        writer.writerow(("xccp", "pirbb_stage2", "cap_cmim", round(side, 1), round(side, 1), 1))
+        writer.writerow(("xrinp", "pirbb_fbnet", "rppd", length, RESISTOR_WIDTH_UM, 1))
+    print(f"\nwrote {out}")
+    return {"devices": devices, "fit": worst, "replica": replica, "loads": worst_load}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tables", default="build/sizing/tables")
+    parser.add_argument("--out", default="build/sizing/sizes.csv")
+    arguments = parser.parse_args(argv)
+    try:
+        result = report(Tables(arguments.tables), arguments.out)
+    except (TableError, SizingError) as problem:
+        print(f"size_pirbb: {problem}", file=sys.stderr)
+        return 2
+    if result["fit"][1] < FIT_RATIO:
+        print(f"size_pirbb: p3 is only {result['fit'][1]:.2f} times fc at {result['fit'][0]}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
