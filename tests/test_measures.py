@@ -1,0 +1,78 @@
+import math
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+BENCHES = CASES.parent.parent / "benches"
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
+
+
+def run_case(tmp_path, name, **parameters):
+    """Run a known case through the bench's own measurement and return its printed figures."""
+    text = (CASES / f"{name}.sp").read_text().replace("../../benches/", f"{BENCHES}/")
+    for key, value in parameters.items():
+        text, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", text, count=1)
+        assert count == 1, key
+    (tmp_path / "case.sp").write_text(text)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    print(f"running {name} with {parameters or 'its defaults'}")
+    done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env={"PATH": subprocess.os.environ["PATH"], "SPICE_USERINIT_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stdout[-2000:]
+    assert not re.search(r"(?m)^\s*error", done.stdout, re.I), done.stdout[-2000:]
+    figures = {}
+    for key, value in FIGURE.findall(done.stdout):
+        try:
+            figures[key.lower()] = float(value)
+        except ValueError:
+            figures[key.lower()] = value
+    return figures
+
+
+def test_ac_gain_and_bandwidth(tmp_path):
+    figures = run_case(tmp_path, "ac_known")
+    expected = 20 * math.log10(4 / math.hypot(1, 1 / 50))
+    assert figures["gain_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["bw_mhz"] == pytest.approx(50, rel=0.01)
+
+
+def test_ac_bandwidth_follows_the_pole(tmp_path):
+    assert run_case(tmp_path, "ac_known", pole="25meg")["bw_mhz"] == pytest.approx(25, rel=0.01)
+
+
+def test_step_gain(tmp_path):
+    assert run_case(tmp_path, "step_known")["gain_db"] == pytest.approx(20 * math.log10(3.5), abs=0.01)
+
+
+def test_step_of_wrong_sign_has_no_gain(tmp_path):
+    assert math.isnan(run_case(tmp_path, "step_known", step_gain="3.5")["gain_db"])
+
+
+def test_step_halved_gain(tmp_path):
+    assert run_case(tmp_path, "step_known", step_gain="-1.75")["gain_db"] == pytest.approx(20 * math.log10(1.75), abs=0.01)
+
+
+@pytest.mark.parametrize("third", [-50, -70])
+def test_third_harmonic(tmp_path, third):
+    figures = run_case(tmp_path, "hd3_known", third_dbc=str(third))
+    assert figures["hd3_dbc"] == pytest.approx(third, abs=0.2)
+    assert figures["out_vppd"] == pytest.approx(0.6, rel=0.002)
+
+
+@pytest.mark.parametrize("offset", ["1.7m", "-0.8m"])
+def test_offset_referred_to_the_input(tmp_path, offset):
+    figures = run_case(tmp_path, "offset_known", input_offset=offset)
+    assert figures["vos_mv"] == pytest.approx(float(offset[:-1]), abs=0.01)
+    assert figures["gain"] == pytest.approx(-3.9, rel=1e-3)
+
+
+def test_settling_of_the_slower_signal(tmp_path):
+    assert run_case(tmp_path, "startup_known")["settle_us"] == pytest.approx(math.log(100), rel=0.01)
+
+
+def test_settling_when_the_replica_is_slower(tmp_path):
+    figures = run_case(tmp_path, "startup_known", replica_tau="2u", output_tau="0.5u")
+    assert figures["settle_us"] == pytest.approx(2 * math.log(100), rel=0.01)

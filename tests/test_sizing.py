@@ -1,0 +1,129 @@
+import csv
+import re
+
+import pytest
+
+import gmid
+import size_pirbb
+
+CELLS = size_pirbb.pathlib.Path(__file__).resolve().parent.parent / "cells"
+
+# sizing name: the instances in the cells that carry that size
+INSTANCES = {
+    "xm1": ["xm1", "xm2"], "xm2": ["xm2"], "xm1r": ["xm1r", "xm2r"],
+    "xm5d": ["xm5d"], "xm5c": ["xm5c"], "xm5": ["xm5"], "xm4b": ["xm4b"],
+    "xm3d": ["xm3d"], "xm3p": ["xm3p", "xm3n"], "xm4p": ["xm4p", "xm4n"],
+    "xm6p": ["xm6p", "xm6n"], "xm11": ["xm11"], "xm7d": ["xm7d"], "xm7p": ["xm7p", "xm7n"],
+    "xm9d": ["xm9d"], "xm9": ["xm9"], "xm10": ["xm10"], "xm8p": ["xm8p", "xm8n"],
+}
+
+
+def cell_devices(cell):
+    devices = {}
+    for line in (CELLS / f"{cell}.spice").read_text().splitlines():
+        line = line.split(" $ ")[0]
+        if not line.startswith("x"):
+            continue
+        words = line.split()
+        values = dict(word.split("=") for word in words if "=" in word)
+        devices[words[0]] = values
+    return devices
+
+
+def microns(text):
+    assert text.endswith("u"), text
+    return float(text[:-1])
+
+
+def test_zero_on_output_pole_hand_case():
+    rz = size_pirbb.nulling_resistor(gm6=2e-3, cl=2e-12, cc=1e-12)
+    assert rz == pytest.approx(1500)
+    assert size_pirbb.compensation_zero(rz, 2e-3, 1e-12) == pytest.approx(-1e9)
+    assert size_pirbb.output_pole(2e-3, 2e-12) == pytest.approx(-1e9)
+
+
+def test_halved_gm6_parts_zero_and_pole():
+    assert size_pirbb.nulling_resistor(gm6=1e-3, cl=2e-12, cc=1e-12) == pytest.approx(3000)
+    zero = size_pirbb.compensation_zero(1500, 1e-3, 1e-12)
+    pole = size_pirbb.output_pole(1e-3, 2e-12)
+    assert zero / pole == pytest.approx(4)
+
+
+@pytest.mark.parametrize("named", [{"ss_cold": 4.4, "ff_cold": 3.1}, {"ff_cold": 3.1, "ss_cold": 4.4}])
+def test_least_picks_the_smaller_in_both_orders(named):
+    assert size_pirbb.least(named) == ("ff_cold", 3.1)
+    assert size_pirbb.greatest(named) == ("ss_cold", 4.4)
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(size_pirbb.SizingError):
+        size_pirbb.least({})
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(gmid.TableError, match="no such table"):
+        gmid.Tables(tmp_path).curve("nmos", "tt", 0.5)
+
+
+def test_garbled_table_fails(tmp_path, tables):
+    lines = (tables / "nmos_tt.csv").read_text().splitlines()
+    lines[10] = lines[10].replace("e-", "q-", 1)
+    (tmp_path / "nmos_tt.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(gmid.TableError, match="not a number"):
+        gmid.Tables(tmp_path).curve("nmos", "tt", 0.5)
+
+
+def test_short_row_fails(tmp_path, tables):
+    lines = (tables / "pmos_tt.csv").read_text().splitlines()
+    lines[3] = ",".join(lines[3].split(",")[:-2])
+    (tmp_path / "pmos_tt.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(gmid.TableError, match="fields"):
+        gmid.Tables(tmp_path).curve("pmos", "tt", 0.5)
+
+
+def test_missing_resistor_table_fails(tmp_path):
+    with pytest.raises(gmid.TableError):
+        gmid.Tables(tmp_path).resistor_ohms("typ", 7.5)
+
+
+def test_table_densities_are_physical(tables):
+    curve = gmid.Tables(tables).curve("nmos", "tt", 0.5)
+    assert 1e-6 < curve.density_at_gmid(18) < 4e-6
+    assert curve.density_at_gmid(10) > curve.density_at_gmid(18)
+
+
+def test_m8_at_the_extremes_keeps_p3_above_four_crossovers(tables, tmp_path, capsys):
+    result = size_pirbb.report(gmid.Tables(tables), tmp_path / "sizes.csv")
+    out = capsys.readouterr().out
+    for corner in ("ss_cold", "ff_cold"):
+        assert re.search(rf"{corner}: W8 = [\d.]+ um, L8 = [\d.]+ um, cgg8 = \d+ fF", out)
+    assert result["fit"][1] >= size_pirbb.FIT_RATIO
+    print(out)
+
+
+def test_cells_carry_the_sizes(tables, tmp_path):
+    devices = size_pirbb.size_all(gmid.Tables(tables))
+    found = {}
+    for cell in {device["cell"] for device in devices.values()}:
+        found[cell] = cell_devices(cell)
+    for name, device in devices.items():
+        for instance in INSTANCES[name]:
+            values = found[device["cell"]][instance]
+            assert microns(values["l"]) == pytest.approx(device["l_um"]), f"{instance} length"
+            assert microns(values["w"]) == pytest.approx(device["w_um"]), f"{instance} width"
+            assert int(values["ng"]) == device["ng"], f"{instance} fingers"
+
+
+def test_passives_carry_the_sizes(tables, tmp_path):
+    size_pirbb.report(gmid.Tables(tables), tmp_path / "sizes.csv")
+    rows = {row["device"]: row for row in csv.DictReader((tmp_path / "sizes.csv").open())}
+    stage2 = cell_devices("pirbb_stage2")
+    for instance in ("xccp", "xccn"):
+        assert microns(stage2[instance]["w"]) == pytest.approx(float(rows["xccp"]["w_um"]))
+        assert microns(stage2[instance]["l"]) == pytest.approx(float(rows["xccp"]["l_um"]))
+    feedback = cell_devices("pirbb_fbnet")
+    units = [name for name in feedback if name.startswith("xr")]
+    assert len(units) == 10
+    for name in units:
+        assert microns(feedback[name]["l"]) == pytest.approx(float(rows["xrinp"]["l_um"]))
+        assert microns(feedback[name]["w"]) == pytest.approx(float(rows["xrinp"]["w_um"]))
