@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pirbb.toml
 TABLES := build/sizing/tables
 TOP_BENCHES := ac loop cmloop step hd3 noise power startup headroom latch
-CROSSING := --corner ff_cold --at temp=85,vdd=1.08
+CROSSING := --corner ff_cold --at temp=85 --at vdd=1.08
 
 .PHONY: setup tables sizing typ corners crossings test layout model datasheet pending clean
 
@@ -31,7 +31,8 @@ corners: setup
 	$(SIGNOFF) run $(CONFIG)
 
 crossings: setup
-	@for bench in ac loop cmloop step hd3 noise latch; do $(SIGNOFF) sim $(CONFIG) $$bench $(CROSSING) || exit 1; done
+	$(SIGNOFF) sim $(CONFIG) ac loop cmloop step hd3 noise latch $(CROSSING)
+	$(SIGNOFF) sim crossings/pirbb_passives.toml ac loop cmloop step headroom --corner ss_bcs,ff_wcs
 
 test: setup tables
 	$(PYTHON) -m pytest -q tests
