@@ -2,7 +2,7 @@
 
 .include ../cells/pirbb_bias.spice
 .include ../cells/pirbb_stage1.spice
-.param start_input=0.52 o1_drop=0.3
+.param start_input={vcm_ref * 0.8} o1_drop=0.3
 
 * With the outputs at ground the feedback network pulls the OTA inputs to
 * about 0.52 V, the CMFB loads are off, and o1 sits high with M6 off.

@@ -8,7 +8,7 @@ xm2 o1n inn tail vss sg13_lv_nmos w=100u l=0.8u ng=25 $ matches xm1
 
 * tail mirror
 * The reference is cascoded at about 0.25 V so that it sees the tail's drain voltage.
-xrshift ib_tail nbias vss rppd w=0.5u l=48u $ 25 kOhm, 0.25 V cascode shift at 10 uA
+xrshift ib_tail nbias vss rppd w=0.5u l=49u $ 25 kOhm, 0.25 V cascode shift at 10 uA
 xm5c nbias ib_tail nref vss sg13_lv_nmos w=10u l=1u ng=4 $ reference cascode, copy of xm5d
 xm5d nref nbias vss vss sg13_lv_nmos w=10u l=1u ng=4 $ 10 uA reference, 2.5 um fingers
 xm5 tail nbias vss vss sg13_lv_nmos w=250u l=1u ng=100 $ 250 uA, weak inversion so it saturates near 0.12 V

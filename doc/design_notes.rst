@@ -65,7 +65,7 @@ Tracking of the nulling resistor
 Crossings
 ---------
 
-``make crossings`` runs the benches outside CI at the crossings that the ranges allow beyond the locked corners. Slow and cold is the ss_cold corner itself. At fast process, 85 C and 1.08 V, where the stage-1 loads have their least headroom, it gave 11.786 dB of gain, 80.0 MHz, 74.1 deg of phase margin with T0 = 32.0 dB (the least of all runs), 71.2 deg in the common-mode loop, -73.6 dBc of HD3, 10.45 nV/rtHz and a tail ratio of 1.377. The gain, bandwidth and phase margin there are also rows of signoff/pirbb.toml. With the passives against the transistors (crossings/pirbb_passives.toml: slow MOS at -40 C and 1.08 V with bcs passives, fast MOS at -40 C and 1.32 V with wcs passives) it gave a gain of 11.864 and 11.927 dB, 98.7 and 100.1 MHz, 78.7 and 71.8 deg, and 71.0 deg in the common-mode loop at both. The replica headroom there is -41.6 mV with slow MOS, as at ss_cold, and 312 mV with fast MOS.
+``make crossings`` runs the benches outside CI at the crossings that the ranges allow beyond the locked corners. Slow and cold is the ss_cold corner itself. At fast process, 85 C and 1.08 V, where the stage-1 loads have their least headroom, it gave 11.786 dB of gain, 79.9 MHz, 74.2 deg of phase margin with T0 = 32.0 dB (the least of all runs), 71.2 deg in the common-mode loop, -73.6 dBc of HD3, 10.45 nV/rtHz and a tail ratio of 1.377. The gain, bandwidth and phase margin there are also rows of signoff/pirbb.toml. With the passives against the transistors (crossings/pirbb_passives.toml: slow MOS at -40 C and 1.08 V with bcs passives, fast MOS at -40 C and 1.32 V with wcs passives) it gave a gain of 11.864 and 11.927 dB, 98.4 and 99.9 MHz, 78.7 and 71.9 deg, and 71.0 deg in the common-mode loop at both. The replica headroom there is -41.6 mV with slow MOS, as at ss_cold, and 312 mV with fast MOS.
 
 Bench notes
 -----------

@@ -16,7 +16,7 @@ The plan of pirbb was reviewed before design work by reviewers who had no part i
      - A long M8 in weak inversion needs W/L near 1000 and puts 7 to 16 pF on o1, so p3 = 1/(Rz C1) falls to about 20 MHz and the phase margin and bandwidth fail.
      - blocks phase margin and bandwidth
      - L8 = L10 = 0.3 um, 16 fingers of 5 um, gate capacitance about 190 fF (under Cc/4), counted in C1.
-     - ``make sizing`` prints W8, L8 and M8's capacitance at ss_cold and ff_cold and its test asserts p3 of at least 4 fc (4.85 at ff_cold). loop at ff_cold gives 69.0 deg, ac at ss_hot 55.2 MHz.
+     - ``make sizing`` prints W8, L8 and M8's capacitance at ss_cold and ff_cold and its test asserts p3 of at least 4 fc (4.85 at ff_cold). loop at ff_cold gives 69.1 deg, ac at ss_hot 55.1 MHz.
    * - R2
      - With M10 at M6's inversion level the replica stack leaves M9 about 20 mV against the 80 mV it needs at ss_cold.
      - blocks replica_headroom
@@ -36,17 +36,17 @@ The plan of pirbb was reviewed before design work by reviewers who had no part i
      - The common-mode loop has a feedback factor of 1 against 0.19, so with a 50/50 load split its crossover equals the differential one and its margin is 35 to 50 deg.
      - threatens cmfb_phase_margin
      - The CMFB loads carry a quarter of the load current, the error pair is degenerated, the vcmfb pole sits above 300 MHz, the CMFB loads have L = 0.5 um. The probe was moved by S1.
-     - cmloop at every corner prints its crossover, 12.6 to 20.4 MHz against 44 to 82 MHz for the differential loop, and a margin of 68.5 deg or more.
+     - cmloop at every corner prints its crossover, 12.6 to 20.4 MHz against 44 to 81 MHz for the differential loop, and a margin of 68.5 deg or more.
    * - R6
      - Output-stage distortion at 6 MHz is suppressed only by abs(1 + T(6 MHz)), so the plan's HD3 was about 10 dB optimistic.
      - binding HD3 margin
      - HD3 budgeted at the third harmonic, fc of at least 40 MHz at ss_hot.
-     - hd3 at the four corners (-74.7 dBc worst, ss_hot). loop prints abs(T) at 6 MHz (7.3 at ss_hot) and fc (44 MHz at ss_hot).
+     - hd3 at the four corners (-74.8 dBc worst, ss_hot). loop prints abs(T) at 6 MHz (7.3 at ss_hot) and fc (44 MHz at ss_hot).
    * - R7
      - A1 of 54 dB from a 1.2 um input pair adds 1.9 pF at the input and costs phase margin at ff_cold.
      - gain and phase-margin margins
      - T0 of at least 40 at ss_hot, gain from long PMOS loads, the input capacitance in the fbnet pole budget.
-     - The input pair is 0.8 um long, not 0.5 um, because 0.5 um gave T0 = 38 at ss_hot. loop gives T0 = 42.6 (32.6 dB) at ss_hot and 69.0 deg at ff_cold, ac 11.806 dB at ss_hot.
+     - The input pair is 0.8 um long, not 0.5 um, because 0.5 um gave T0 = 38 at ss_hot. loop gives T0 = 42.6 (32.6 dB) at ss_hot and 69.1 deg at ff_cold, ac 11.806 dB at ss_hot.
    * - R8
      - The headroom figure reads device names, which extraction renumbers.
      - could void replica_headroom
@@ -71,4 +71,4 @@ The plan of pirbb was reviewed before design work by reviewers who had no part i
      - The stage-1 loads have the least headroom at fast process, 85 C and 1.08 V, where no run was planned.
      - gain at an unrun crossing
      - ``make sizing`` budgets VSG6 against the loads' vdss there (132 mV least margin), and the loads run at gm/ID of about 10.
-     - The project's rows gain, bandwidth and phase margin at fast process, 85 C and 1.08 V (11.786 dB, 80.0 MHz, 74.1 deg), and ``make crossings``.
+     - The project's rows gain, bandwidth and phase margin at fast process, 85 C and 1.08 V (11.786 dB, 79.9 MHz, 74.2 deg), and ``make crossings``.

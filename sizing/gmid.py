@@ -96,23 +96,38 @@ class Tables:
             raise TableError(f"{path}: no rows")
         return {key: Curve(rows, f"{kind} L={key[0]} {key[1]} at {corner}") for key, rows in groups.items()}
 
-    def resistor_ohms(self, corner, length_um):
-        """Resistance of a 2 um wide rppd at a resistor corner (typ, wcs, bcs)."""
+    def _resistor_points(self, corner, width_um, bends):
         if self._resistors is None:
             path = self.folder / "rppd.csv"
             if not path.is_file():
                 raise TableError(f"{path}: no such table (run make tables)")
             table = {}
             with path.open(newline="") as handle:
-                reader = csv.DictReader(handle)
-                for row in reader:
+                for number, row in enumerate(csv.DictReader(handle), 2):
                     try:
-                        table.setdefault(row["corner"], []).append((float(row["length_um"]), float(row["ohms"])))
+                        key = (row["corner"], float(row["width_um"]), int(row["bends"]))
+                        point = (float(row["length_um"]), float(row["ohms"]))
                     except (KeyError, TypeError, ValueError):
-                        raise TableError(f"{path}: a row is not corner, width, length, ohms") from None
-            self._resistors = {corner: sorted(points) for corner, points in table.items()}
-        points = self._resistors.get(corner)
-        if not points:
-            raise TableError(f"rppd table has no corner {corner}")
-        lengths, ohms = zip(*points)
+                        raise TableError(f"{path}:{number}: not corner, width, bends, length, ohms") from None
+                    if not all(map(math.isfinite, point)) or point[1] <= 0:
+                        raise TableError(f"{path}:{number}: bad value")
+                    table.setdefault(key, []).append(point)
+            self._resistors = {key: sorted(points) for key, points in table.items()}
+        points = self._resistors.get((corner, float(width_um), int(bends)))
+        if not points or len(points) < 2:
+            raise TableError(f"rppd table has no {width_um} um, {bends}-bend shape at {corner}")
+        return points
+
+    def resistor_ohms(self, corner, length_um, width_um=2.0, bends=0):
+        """Resistance of an rppd at a resistor corner (typ, wcs, bcs)."""
+        lengths, ohms = zip(*self._resistor_points(corner, width_um, bends))
+        if not lengths[0] <= length_um <= lengths[-1]:
+            raise TableError(f"rppd length {length_um} um lies outside the table")
         return float(np.interp(length_um, lengths, ohms))
+
+    def resistor_length(self, corner, ohms, width_um=2.0, bends=0):
+        """The length that gives a resistance, from the same table."""
+        lengths, values = zip(*self._resistor_points(corner, width_um, bends))
+        if not values[0] <= ohms <= values[-1]:
+            raise TableError(f"{ohms:.4g} Ohm lies outside the rppd table for {width_um} um")
+        return float(np.interp(ohms, values, lengths))

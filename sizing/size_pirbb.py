@@ -32,7 +32,6 @@ C1_EXTRA = 0.12e-12
 FEEDBACK_FRACTION = 0.2
 FIT_RATIO = 4.0
 UNIT_OHMS = 1000.0
-RESISTOR_WIDTH_UM = 2.0
 
 
 class SizingError(Exception):
@@ -67,8 +66,10 @@ def greatest(named):
     return max(sorted(named.items()), key=lambda item: item[1])
 
 
-def fingers_for(tables, kind, length, finger_um, current, gmid, corner="tt"):
-    density = tables.curve(kind, corner, length).density_at_gmid(gmid)
+def fingers_for(tables, kind, length, finger_um, current, gmid=None, density=None, corner="tt"):
+    """Fingers for a current at a gm/ID target, or at a current density in A/um for a device deep in weak inversion."""
+    if density is None:
+        density = tables.curve(kind, corner, length).density_at_gmid(gmid)
     return max(1, round(current / (density * finger_um)))
 
 
@@ -127,7 +128,61 @@ def size_all(tables):
     target = nulling_resistor(gm6_at(tables, devices, "tt"), CLOAD + CL_EXTRA, CC)
     per_finger = finger_ohms(tables, devices, "tt")
     add("xm8p", "pirbb_stage2", "pmos", 0.3, 5.0, max(1, round(per_finger / target)), 0.0, "nulling resistor")
+
+    # bias: NMOS reference deep in weak inversion so vbn stays low, PMOS mirrors at the vdss floor
+    nmos_reference = fingers_for(tables, "nmos", 2.0, 5.0, I_REFERENCE, density=0.125e-6)
+    add("xmn1", "pirbb_bias", "nmos", 2.0, 5.0, nmos_reference, I_REFERENCE, "NMOS reference")
+    add("xmn2", "pirbb_bias", "nmos", 2.0, 5.0, nmos_reference // 2, I_REFERENCE, "stacked diode, half the reference")
+    pmos_reference = fingers_for(tables, "pmos", 1.0, 6.0, I_REFERENCE, density=0.105e-6)
+    add("xmp1", "pirbb_bias", "pmos", 1.0, 6.0, pmos_reference, I_REFERENCE, "PMOS reference and output mirrors")
+    add("xmp2", "pirbb_bias", "pmos", 0.5, 6.0, pmos_reference, I_REFERENCE, "short PMOS cascodes")
+
+    # CMFB: tail mirror, error pair at the load's inversion, diode loads given by the stage-1 CMFB loads
+    cm_reference = fingers_for(tables, "nmos", 2.0, 4.0, I_REFERENCE, 14)
+    add("xm5d_cm", "pirbb_cmfb", "nmos", 2.0, 4.0, cm_reference, I_REFERENCE, "CMFB tail reference")
+    add("xm5p_cm", "pirbb_cmfb", "nmos", 2.0, 4.0, round(cm_reference * CMFB_DIODE_CURRENT / I_REFERENCE), CMFB_DIODE_CURRENT, "half tail")
+    error = fingers_for(tables, "nmos", 0.5, 5.0, CMFB_DIODE_CURRENT, 17)
+    add("xm1_cm", "pirbb_cmfb", "nmos", 0.5, 5.0, error, CMFB_DIODE_CURRENT, "error pair")
+    density = CMFB_DIODE_CURRENT / (error * 5.0)
+    add("xm6_cm", "pirbb_cmfb", "nmos", 0.5, 4.0, fingers_for(tables, "nmos", 0.5, 4.0, I_REFERENCE, density=density), I_REFERENCE,
+        "reference drain keeper at the pair's density")
+    diode = fingers_for(tables, "pmos", 0.5, 2.0, CMFB_DIODE_CURRENT, 9)
+    if diode != CMFB_DIODE_FINGERS:
+        raise SizingError(f"the CMFB diode came out at {diode} fingers, and the stage-1 CMFB loads assume {CMFB_DIODE_FINGERS}")
+    add("xm3_cm", "pirbb_cmfb", "pmos", 0.5, 2.0, diode, CMFB_DIODE_CURRENT, "CMFB diode")
     return devices
+
+
+# resistor targets: (cell, instance, ohms, width um, bends, rounding um, reason)
+RESISTORS = (
+    ("pirbb_fbnet", "xrinp", UNIT_OHMS, 2.0, 0, 0.1, "feedback unit"),
+    ("pirbb_stage1", "xrshift", 25e3, 0.5, 0, 1.0, "0.25 V cascode shift at 10 uA"),
+    ("pirbb_bias", "xrp", 18.5e3, 0.5, 0, 1.0, "0.185 V puts the PMOS reference just above its vdss"),
+    ("pirbb_cmfb", "xrsp", 85e3, 0.5, 7, 1.0, "CMFB sense, light beside the feedback network"),
+    ("pirbb_cmfb", "xrdeg", 2.4e3, 1.0, 0, 1.0, "error-pair degeneration"),
+)
+# capacitor targets: (cell, instance, farads, reason)
+CAPACITORS = (
+    ("pirbb_stage2", "xccp", CC, "Miller capacitor"),
+    ("pirbb_cmfb", "xcsp", 75e-15, "sense bypass"),
+)
+CMIM_F_PER_UM = 40e-18
+
+
+def passives(tables):
+    """Length of each rppd for its target at typ, and the side of each square cap_cmim."""
+    found = {}
+    for cell, name, ohms, width, bends, step, reason in RESISTORS:
+        length = round(tables.resistor_length("typ", ohms, width, bends) / step) * step
+        found[name] = {"cell": cell, "kind": "rppd", "w_um": width, "l_um": round(length, 3), "b": bends, "target": ohms,
+                       "reason": reason, "ohms": {corner: tables.resistor_ohms(corner, length, width, bends) for corner in ("typ", "wcs", "bcs")}}
+    for cell, name, farads, reason in CAPACITORS:
+        # area and edge capacitance of a square plate: side^2 Ca + 4 side Cp = C
+        area, edge = CMIM_F_PER_UM2, CMIM_F_PER_UM
+        side = (-4 * edge + math.sqrt(16 * edge * edge + 4 * area * farads)) / (2 * area)
+        found[name] = {"cell": cell, "kind": "cap_cmim", "w_um": round(side, 1), "l_um": round(side, 1), "b": 0, "target": farads,
+                       "reason": reason}
+    return found
 
 
 def gm6_at(tables, devices, corner):
@@ -192,18 +247,6 @@ def load_margins(tables, devices, corner):
     return margins
 
 
-def unit_length(tables):
-    """Length of a 2 um wide rppd that gives one 1 kOhm unit at typ, to 0.1 um."""
-    low, high = 2.0, 12.0
-    for _ in range(60):
-        middle = (low + high) / 2
-        if tables.resistor_ohms("typ", middle) < UNIT_OHMS:
-            low = middle
-        else:
-            high = middle
-    return round((low + high) / 2, 1)
-
-
 def report(tables, out):
     print("sizing pirbb from", tables.folder)
     devices = size_all(tables)
@@ -211,11 +254,13 @@ def report(tables, out):
     for name, device in devices.items():
         print(f"{name:8} {device['cell']:14} {device['kind']:5} {device['l_um']:5.2f} {device['w_um']:7.2f} {device['ng']:4d} "
               f"{device['current'] * 1e6:7.2f}  {device['reason']}")
-    side = math.sqrt(CC / CMIM_F_PER_UM2)
-    length = unit_length(tables)
-    print(f"Cc cap_cmim {side:.1f} um square for {CC * 1e12:.2f} pF")
-    print(f"rppd unit w={RESISTOR_WIDTH_UM:g} um l={length:g} um: "
-          + ", ".join(f"{tables.resistor_ohms(corner, length):.0f} Ohm at {corner}" for corner in ("typ", "wcs", "bcs")))
+    parts = passives(tables)
+    for name, part in parts.items():
+        if part["kind"] == "rppd":
+            print(f"{name:8} {part['cell']:14} rppd  w={part['w_um']:g} l={part['l_um']:g} b={part['b']}: "
+                  + ", ".join(f"{value / 1e3:.3g} kOhm at {corner}" for corner, value in part["ohms"].items()) + f"  {part['reason']}")
+        else:
+            print(f"{name:8} {part['cell']:14} cap_cmim {part['w_um']:g} um square for {part['target'] * 1e15:.0f} fF  {part['reason']}")
 
     print("\nnulling resistor against the output pole")
     rows = nulling_table(tables, devices)
@@ -259,8 +304,8 @@ def report(tables, out):
         writer.writerow(("device", "cell", "kind", "l_um", "w_um", "ng"))
         for name, device in devices.items():
             writer.writerow((name, device["cell"], device["kind"], device["l_um"], device["w_um"], device["ng"]))
-        writer.writerow(("xccp", "pirbb_stage2", "cap_cmim", round(side, 1), round(side, 1), 1))
-        writer.writerow(("xrinp", "pirbb_fbnet", "rppd", length, RESISTOR_WIDTH_UM, 1))
+        for name, part in parts.items():
+            writer.writerow((name, part["cell"], part["kind"], part["l_um"], part["w_um"], part["b"]))
     print(f"\nwrote {out}")
     return {"devices": devices, "fit": worst, "replica": replica, "loads": worst_load}
 

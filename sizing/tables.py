@@ -26,8 +26,9 @@ SATURATED_VDS = 0.5
 TRIODE_VDS = 0.005
 COLUMNS = ("vgs", "vds", "id", "gm", "gds", "vdss", "cgg", "vth")
 RESISTOR_CORNERS = {"typ": "tt", "wcs": "ss_cold", "bcs": "ff_cold"}
-RESISTOR_WIDTH_UM = 2.0
-RESISTOR_LENGTHS_UM = (2.0, 4.0, 6.0, 8.0, 10.0, 12.0)
+# (width um, bends) of the rppd shapes in the cells
+RESISTOR_SHAPES = ((2.0, 0), (1.0, 0), (0.5, 0), (0.5, 7))
+RESISTOR_LENGTHS_UM = (2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 20.0, 40.0, 60.0)
 
 
 def deck(kind, length, corner, saturated, out):
@@ -82,19 +83,23 @@ def run_one(job):
 def resistor_deck(corner, out):
     _, _, temp = CORNERS[RESISTOR_CORNERS[corner]]
     lines = [f"* rppd table at {corner}", f".lib {MODELS}/cornerRES.lib res_{corner}", f".temp {temp}"]
-    for index, length in enumerate(RESISTOR_LENGTHS_UM):
-        lines.append(f"xr{index} n{index} 0 0 rppd w={RESISTOR_WIDTH_UM}u l={length}u")
+    for index, (width, bends, length) in enumerate(resistor_points()):
+        lines.append(f"xr{index} n{index} 0 0 rppd w={width}u l={length}u b={bends}")
         lines.append(f"v{index} n{index} 0 0.1")
-    currents = " ".join(f"i(v{index})" for index in range(len(RESISTOR_LENGTHS_UM)))
+    currents = " ".join(f"i(v{index})" for index in range(len(resistor_points())))
     lines += [".control", "set num_threads=1", "op", f"print {currents} > {out}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def resistor_points():
+    return [(width, bends, length) for width, bends in RESISTOR_SHAPES for length in RESISTOR_LENGTHS_UM]
 
 
 def build_resistors(folder, scratch):
     path = pathlib.Path(folder) / "rppd.csv"
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(("corner", "width_um", "length_um", "ohms"))
+        writer.writerow(("corner", "width_um", "bends", "length_um", "ohms"))
         for corner in RESISTOR_CORNERS:
             out = pathlib.Path(scratch) / f"rppd_{corner}.txt"
             spice = pathlib.Path(scratch) / f"rppd_{corner}.sp"
@@ -108,9 +113,9 @@ def build_resistors(folder, scratch):
                 if "=" in line:
                     name, value = line.split("=")
                     values[name.strip()] = float(value)
-            for index, length in enumerate(RESISTOR_LENGTHS_UM):
+            for index, (width, bends, length) in enumerate(resistor_points()):
                 ohms = 0.1 / abs(values[f"i(v{index})"])
-                writer.writerow((corner, RESISTOR_WIDTH_UM, length, f"{ohms:.6e}"))
+                writer.writerow((corner, width, bends, length, f"{ohms:.6e}"))
     print(f"wrote {path}")
 
 

@@ -15,6 +15,14 @@ INSTANCES = {
     "xm3d": ["xm3d"], "xm3p": ["xm3p", "xm3n"], "xm4p": ["xm4p", "xm4n"],
     "xm6p": ["xm6p", "xm6n"], "xm11": ["xm11"], "xm7d": ["xm7d"], "xm7p": ["xm7p", "xm7n"],
     "xm9d": ["xm9d"], "xm9": ["xm9"], "xm10": ["xm10"], "xm8p": ["xm8p", "xm8n"],
+    "xmn1": ["xmn1", "xmn3"], "xmn2": ["xmn2", "xmn4"],
+    "xmp1": ["xmp1", "xmp3", "xmp5", "xmp7", "xmp9"], "xmp2": ["xmp2", "xmp4", "xmp6", "xmp8", "xmp10"],
+    "xm5d_cm": ["xm5d"], "xm5p_cm": ["xm5p", "xm5n"], "xm1_cm": ["xm1", "xm2"], "xm6_cm": ["xm6"], "xm3_cm": ["xm3", "xm4"],
+}
+PASSIVES = {
+    "xrinp": ["xrinp", "xrinn", "xrf1p", "xrf2p", "xrf3p", "xrf4p", "xrf1n", "xrf2n", "xrf3n", "xrf4n"],
+    "xrshift": ["xrshift"], "xrp": ["xrp"], "xrsp": ["xrsp", "xrsn"], "xrdeg": ["xrdeg"],
+    "xccp": ["xccp", "xccn"], "xcsp": ["xcsp", "xcsn"],
 }
 
 
@@ -114,16 +122,23 @@ def test_cells_carry_the_sizes(tables, tmp_path):
             assert int(values["ng"]) == device["ng"], f"{instance} fingers"
 
 
-def test_passives_carry_the_sizes(tables, tmp_path):
-    size_pirbb.report(gmid.Tables(tables), tmp_path / "sizes.csv")
-    rows = {row["device"]: row for row in csv.DictReader((tmp_path / "sizes.csv").open())}
-    stage2 = cell_devices("pirbb_stage2")
-    for instance in ("xccp", "xccn"):
-        assert microns(stage2[instance]["w"]) == pytest.approx(float(rows["xccp"]["w_um"]))
-        assert microns(stage2[instance]["l"]) == pytest.approx(float(rows["xccp"]["l_um"]))
-    feedback = cell_devices("pirbb_fbnet")
-    units = [name for name in feedback if name.startswith("xr")]
-    assert len(units) == 10
-    for name in units:
-        assert microns(feedback[name]["l"]) == pytest.approx(float(rows["xrinp"]["l_um"]))
-        assert microns(feedback[name]["w"]) == pytest.approx(float(rows["xrinp"]["w_um"]))
+def test_passives_carry_the_sizes(tables):
+    parts = size_pirbb.passives(gmid.Tables(tables))
+    assert set(parts) == set(PASSIVES)
+    for name, part in parts.items():
+        values = cell_devices(part["cell"])
+        for instance in PASSIVES[name]:
+            assert microns(values[instance]["w"]) == pytest.approx(part["w_um"]), f"{instance} width"
+            assert microns(values[instance]["l"]) == pytest.approx(part["l_um"]), f"{instance} length"
+            assert int(values[instance].get("b", "0")) == part["b"], f"{instance} bends"
+
+
+def test_every_device_is_sized(tables):
+    table = gmid.Tables(tables)
+    sized = {(device["cell"], instance) for name, device in size_pirbb.size_all(table).items() for instance in INSTANCES[name]}
+    sized |= {(part["cell"], instance) for name, part in size_pirbb.passives(table).items() for instance in PASSIVES[name]}
+    for cell in ("pirbb_bias", "pirbb_stage1", "pirbb_stage2", "pirbb_rzbias", "pirbb_cmfb", "pirbb_fbnet"):
+        for instance, values in cell_devices(cell).items():
+            if "c" in values and "w" not in values:
+                continue
+            assert (cell, instance) in sized, f"{cell} {instance} has no size from make sizing"

@@ -40,7 +40,7 @@ The design is a first cut at transistor level. Every block is transistors and th
 | pirbb_core | cells/pirbb_core.spice | stage1, stage2 and rzbias, the block to be drawn |
 | pirbb | cells/pirbb.spice | top level |
 
-Sizes of the core and the feedback network come from `make sizing` (sizing/size_pirbb.py on device tables that sizing/tables.py simulates from the kit's models). The bias and CMFB blocks were sized from the same tables by hand, and the reason for every size stands beside the device.
+Every size comes from `make sizing`: sizing/size_pirbb.py picks fingers from gm/ID or current-density targets and resistor lengths from resistance targets, on device tables that sizing/tables.py simulates from the kit's models, and its tests check that the cells carry those sizes. The reason for every size stands beside the device.
 
 ## Getting started
 
@@ -64,20 +64,20 @@ All figures come from one run of `make test` (`signoff run signoff/pirbb.toml`) 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | gain | 11.7 to 12.3 dB | 11.806 dB | schematic, ss_hot | met on the schematic |
-| bandwidth | at least 25 MHz | 55.2 MHz | schematic, ss_hot | met on the schematic |
-| phase_margin | at least 55 deg | 69.0 deg | schematic, ff_cold | met on the schematic |
-| hd3 | at most -45 dBc | -74.7 dBc | schematic, ss_hot | met |
+| bandwidth | at least 25 MHz | 55.1 MHz | schematic, ss_hot | met on the schematic |
+| phase_margin | at least 55 deg | 69.1 deg | schematic, ff_cold | met on the schematic |
+| hd3 | at most -45 dBc | -74.8 dBc | schematic, ss_hot | met |
 | noise | at most 14 nV/rtHz | 11.30 nV/rtHz | schematic, ss_hot | met |
 | offset | sigma at most 3 mV | 0.83 mV | schematic, tt, 50 samples | met |
-| power | at most 3.2 mW | 1.336 mW | schematic, tt | met |
+| power | at most 3.2 mW | 1.335 mW | schematic, tt | met |
 | function_typical | 11.7 to 12.3 dB | 11.861 dB | schematic, tt | met |
 | function | 11.7 to 12.3 dB | 11.801 dB | schematic, ss_hot | met |
 | cmfb_phase_margin | at least 45 deg | 68.5 deg | schematic, ff_cold | met |
 | startup | at most 10 us | 1.02 us | schematic, ss_hot | met |
 | replica_headroom | at least 0 mV | -41.5 mV | schematic, ss_cold | pending |
 | model_bandwidth | at most 10 % | none | model not built | pending |
-| bandwidth_stretch | at least 40 MHz | 55.2 MHz | schematic, ss_hot | met (stretch) |
-| hd3_stretch | at most -55 dBc | -74.7 dBc | schematic, ss_hot | met (stretch) |
+| bandwidth_stretch | at least 40 MHz | 55.1 MHz | schematic, ss_hot | met (stretch) |
+| hd3_stretch | at most -55 dBc | -74.8 dBc | schematic, ss_hot | met (stretch) |
 
 The project adds rows of its own from the second review of the plan:
 
@@ -85,14 +85,14 @@ The project adds rows of its own from the second review of the plan:
 |---|---|---|---|---|
 | startup_tail_margin | at least 1.2 | 1.386 | schematic, ff_cold | met |
 | gain_fast_hot_low | 11.7 to 12.3 dB | 11.786 dB | schematic, ff process, 85 C, 1.08 V | met |
-| bandwidth_fast_hot_low | at least 25 MHz | 80.0 MHz | schematic, ff process, 85 C, 1.08 V | met |
-| phase_margin_fast_hot_low | at least 55 deg | 74.1 deg | schematic, ff process, 85 C, 1.08 V | met |
+| bandwidth_fast_hot_low | at least 25 MHz | 79.9 MHz | schematic, ff process, 85 C, 1.08 V | met |
+| phase_margin_fast_hot_low | at least 55 deg | 74.2 deg | schematic, ff process, 85 C, 1.08 V | met |
 
-The replica stack does not fit in 1.08 V at ss_cold with the planned sizes, so the sink M9 leaves saturation there. The design notes record the three attempts and the plan's fallback. The loop benches also print the crossover and abs(T) at 6 MHz. The differential crossover runs from 44 MHz (ss_hot) to 82 MHz (ff_cold), the common-mode crossover from 12.6 MHz to 20.4 MHz, and abs(T) at 6 MHz is 7.3 at ss_hot.
+The replica stack does not fit in 1.08 V at ss_cold with the planned sizes, so the sink M9 leaves saturation there. The design notes record the three attempts and the plan's fallback. The loop benches also print the crossover and abs(T) at 6 MHz. The differential crossover runs from 44 MHz (ss_hot) to 81 MHz (ff_cold), the common-mode crossover from 12.6 MHz to 20.4 MHz, and abs(T) at 6 MHz is 7.3 at ss_hot.
 
 ## Open items
 
-signoff/pending holds every row that is not met and every part that is not built: the replica headroom at ss_cold, the model and its row, the drawn and extracted core, the datasheet, the layout fault lost_tie and the model half of the short_feedback fault.
+signoff/pending holds every row that is not met and every part that is not built: the replica headroom at ss_cold, the model and its row, the drawn and extracted core, the datasheet, the layout fault lost_tie, the model half of the short_feedback fault, and the plan's 10 percent budget for the drift of the nulling resistor's tracking (13.7 percent estimated).
 
 ## Repository
 
