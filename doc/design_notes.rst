@@ -8,7 +8,7 @@ Fixed-load current and the output common mode
 
 The first stage-1 bias fed the fixed-load PMOS diode from a plain NMOS mirror leg. That leg ran at about 0.65 V of drain voltage against 0.30 V at its reference, and channel-length modulation made it 25 percent hot (15.6 uA instead of 12.5 uA). The fixed loads then carried 116 uA of the 122 uA per side, and the CMFB had to turn its diode down to 5 uA. Because the error pair is degenerated on purpose (R5), that took 0.18 V of error, and the output common mode sat at 0.47 V at tt (step bench).
 
-The fix puts the reference at the tail's drain voltage and the leg at the tail's source level. The reference is cascoded through a 25 kOhm rppd shift, and the leg carries one input-pair finger on each input, so its drain follows the tail node at every corner and input level. The output common mode is now 0.65 to 0.68 V.
+The fix puts the reference at the tail's drain voltage and the leg at the tail's source level. The reference is cascoded through a 25 kOhm rppd shift, and the leg carries one input-pair finger on each input, so its drain follows the tail node at every corner and input level. The output common mode is now 0.66 to 0.68 V over the four corners (step bench).
 
 Operating point at ss_cold
 --------------------------
