@@ -76,3 +76,32 @@ def test_settling_of_the_slower_signal(tmp_path):
 def test_settling_when_the_replica_is_slower(tmp_path):
     figures = run_case(tmp_path, "startup_known", replica_tau="2u", output_tau="0.5u")
     assert figures["settle_us"] == pytest.approx(2 * math.log(100), rel=0.01)
+
+
+def test_zero_ratio_of_a_known_stage(tmp_path):
+    figures = run_case(tmp_path, "zero_known")
+    assert figures["cl_ff"] == pytest.approx(1250, rel=1e-3)
+    assert figures["cc_ff"] == pytest.approx(1000, rel=1e-3)
+    assert figures["zero_ratio"] == pytest.approx(0.5 * 5 / 2.25, rel=1e-3)
+
+
+def test_zero_ratio_follows_half_the_resistor(tmp_path):
+    assert run_case(tmp_path, "zero_known", rzero="250")["zero_ratio"] == pytest.approx(0.25 * 5 / 2.25, rel=1e-3)
+
+
+def test_zero_ratio_follows_twice_the_load(tmp_path):
+    figures = run_case(tmp_path, "zero_known", cout="2.5p")
+    assert figures["cl_ff"] == pytest.approx(2500, rel=1e-3)
+    assert figures["zero_ratio"] == pytest.approx(2.5 / 3.5, rel=1e-3)
+
+
+def test_zero_ratio_without_the_miller_node_fails(tmp_path):
+    text = (CASES / "zero_known.sp").read_text().replace("v(zn)", "v(nowhere)")
+    assert text != (CASES / "zero_known.sp").read_text()
+    (tmp_path / "broken.sp").write_text(text.replace("../../benches/", f"{BENCHES}/"))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    print("running zero_known without its Miller node")
+    done = subprocess.run(["ngspice", "-b", "broken.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env={"PATH": subprocess.os.environ["PATH"], "SPICE_USERINIT_DIR": str(tmp_path)})
+    assert re.search(r"(?m)^\s*error", done.stdout + done.stderr, re.I)
+    assert "zero_ratio =" not in done.stdout
