@@ -27,11 +27,4 @@ xm3n o1n pbias vdd vdd sg13_lv_pmos w=75u l=1u ng=15 $ matches xm3p
 xm4p o1p vcmfb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 $ CMFB 1/4, 1.25 times the CMFB diode, short for a fast vcmfb
 xm4n o1n vcmfb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 $ matches xm4p
 
-* wire loads
-xcw1 o1p vss cparasitic c=10f
-xcw2 o1n vss cparasitic c=10f
-xcw3 tail vss cparasitic c=5f
-xcw4 pbias vss cparasitic c=5f
-xcw5 nbias vss cparasitic c=5f
-
 .ends pirbb_stage1
