@@ -2,12 +2,18 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/pirbb.toml
+CORE_CONFIG := signoff/pirbb_core.toml
+CORE_GDS := build/layout/pirbb_core.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TABLES := build/sizing/tables
 TOP_BENCHES := ac loop cmloop step hd3 noise power startup headroom latch
 CROSSING := --corner ff_cold --at temp=85 --at vdd=1.08
 
-.PHONY: setup tables sizing typ corners crossings test layout model datasheet pending clean
+.PHONY: setup tables sizing typ corners crossings test gds layout rules picture model datasheet pending clean
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
@@ -27,21 +33,40 @@ typ: setup
 	@for bench in $(TOP_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --schematic || exit 1; done
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 0 --schematic
 
-corners: setup
+corners: setup gds
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 crossings: setup
 	$(SIGNOFF) sim $(CONFIG) ac loop cmloop step hd3 noise latch $(CROSSING)
 	$(SIGNOFF) sim crossings/pirbb_passives.toml ac loop cmloop step headroom --corner ss_bcs,ff_wcs
 
-test: setup tables
+test: setup tables gds
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@cat signoff/pending
 
-layout model datasheet:
+# Magic runs in build/layout so that the generators' cells stay out of the tree
+gds:
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "PYTHON_EXE=$(PYTHON_EXE) has no klayout module"; exit 1; }
+	mkdir -p build/layout
+	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pirbb_core.tcl
+	test -s $(CORE_GDS)
+
+layout: gds
+	$(SIGNOFF) run $(CORE_CONFIG) --only drc,lvs,pex
+	$(PYTHON_EXE) layout/check_rules.py $(CORE_GDS)
+
+rules: gds
+	$(PYTHON_EXE) layout/check_rules.py $(CORE_GDS)
+
+picture: gds
+	$(PYTHON_EXE) layout/plot_layout.py $(CORE_GDS) doc/pirbb_core_layout.png
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

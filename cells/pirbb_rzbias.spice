@@ -12,8 +12,4 @@ xm10 vgz vgz vb vb sg13_lv_pmos w=5u l=0.3u ng=1 $ one nulling-resistor finger, 
 xm9d ib_rep ib_rep vss vss sg13_lv_nmos w=20u l=1u ng=4 $ 10 uA reference, weak inversion
 xm9 vgz ib_rep vss vss sg13_lv_nmos w=20u l=1u ng=4 $ 10 uA, weak inversion for the least vdss
 
-* wire loads
-xcw1 vgz vss cparasitic c=10f
-xcw2 vb vss cparasitic c=5f
-
 .ends pirbb_rzbias

@@ -19,10 +19,4 @@ xm8n zn vgz o1n o1n sg13_lv_pmos w=80u l=0.3u ng=16 $ matches xm8p
 xccp outp zp cap_cmim w=25.8u l=25.8u $ 1 pF, top plate on the output
 xccn outn zn cap_cmim w=25.8u l=25.8u $ matches xccp
 
-* wire loads
-xcw1 outp vss cparasitic c=20f
-xcw2 outn vss cparasitic c=20f
-xcw3 zp vss cparasitic c=5f
-xcw4 zn vss cparasitic c=5f
-
 .ends pirbb_stage2

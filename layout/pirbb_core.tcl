@@ -6,6 +6,9 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set gds_dir [file join $root build layout]
 file mkdir $gds_dir
 
+# Cell height and row centres of the second stage and the replica, which abut
+set shared_rows [dict create height 74.5 output 27.45 null 37.4]
+
 # Geometry in um on the 5 nm grid
 
 proc snap {value} {
@@ -331,6 +334,240 @@ proc well_ties {x1 y1 x2 y2 y_tap} {
     tap_strip n [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] $y_tap
 }
 
+
+# Order the fingers of two matched devices, an even count each, as A BB AA .. BB A
+# The row reads the same from either end, so both devices share its centre.
+proc palindrome {first second count} {
+    set fingers [list $first]
+    for {set k 1} {$k < $count} {incr k} {
+        set device [expr {$k % 2 ? $second : $first}]
+        lappend fingers $device $device
+    }
+    lappend fingers $first
+    return $fingers
+}
+
+# Put dummy fingers at both ends of a device, each set on its own diffusion
+proc with_dummies {dummy count fingers} {
+    if {$count == 0} {
+        return $fingers
+    }
+    set ends [lrepeat $count $dummy]
+    return [list {*}$ends | {*}$fingers | {*}$ends]
+}
+
+# Return the finger counts of the parts of a device with dummies at both ends
+proc part_counts {dummies fingers} {
+    if {$dummies == 0} {
+        return [list $fingers]
+    }
+    return [list $dummies $fingers $dummies]
+}
+
+# Return the diffusion length of a row whose parts have the given finger counts
+proc row_length {l counts} {
+    set length [expr {0.34 * ([llength $counts] - 1)}]
+    foreach nf $counts {
+        set length [expr {$length + 0.3 + $nf * ($l + 0.38)}]
+    }
+    return $length
+}
+
+# Place and wire a row of fingers {drain gate source}, left diffusion edge at x
+# A "|" in the list breaks the diffusion, so each part between breaks is one
+# generated device. A part whose fingers carry one net throughout is a dummy, and
+# its gates are tied to its contacts on Metal2 above and below the diffusion.
+# Sources and drains go to Metal3 tracks, each {net offset} from the row centre
+# along the whole row, or {net offset part} over one part only, and gates go to
+# a track over the top or bottom gate contacts, or to both where they share a net.
+proc device_row {name device w l x cy fingers tracks {top {}} {bottom {}}} {
+    set pitch [expr {$l + 0.38}]
+    set gap 0.34
+
+    # Split the fingers at the breaks
+    set parts {}
+    set part {}
+    foreach finger $fingers {
+        if {$finger eq "|"} {
+            lappend parts $part
+            set part {}
+        } else {
+            lappend part $finger
+        }
+    }
+    lappend parts $part
+
+    # Place the parts side by side
+    set placed {}
+    set edge $x
+    set index 0
+    foreach part $parts {
+        set nf [llength $part]
+        set cx [expr {$edge + (0.3 + $nf * $pitch) / 2.0}]
+        set contacts [place_mos ${name}_$index $device $w $l $nf $cx $cy]
+        set dummy 1
+        foreach finger $part {
+            if {![is_dummy $finger]} {
+                set dummy 0
+            }
+        }
+        if {$dummy} {
+            set nets [lrepeat [expr {$nf + 1}] [lindex $part 0 0]]
+        } else {
+            set nets [row_contacts $part]
+        }
+        lappend placed [dict create fingers $part contacts $contacts nets $nets dummy $dummy]
+        set edge [expr {$edge + 0.3 + $nf * $pitch + $gap}]
+        incr index
+    }
+    set x_first $x
+    set x_last [expr {$edge - $gap}]
+    set row [dict create cy $cy x1 $x_first x2 $x_last parts {}]
+    foreach part $placed {
+        dict lappend row parts [dict get $part contacts]
+    }
+
+    # Wire sources and drains
+    foreach entry $tracks {
+        lassign $entry net offset index
+        if {$index eq {}} {
+            track_rect $x_first $x_last [expr {$cy + $offset}]
+        } else {
+            set contacts [dict get [lindex $placed $index] contacts]
+            track_rect [expr {[lindex $contacts 0] - 0.15}] [expr {[lindex $contacts end] + 0.15}] \
+                [expr {$cy + $offset}]
+        }
+        dict lappend row $net [expr {$cy + $offset}]
+    }
+    set index 0
+    foreach part $placed {
+        foreach x_contact [dict get $part contacts] net [dict get $part nets] {
+            set found 0
+            foreach entry $tracks {
+                lassign $entry track_net offset only
+                if {$track_net eq $net && ($only eq {} || $only == $index)} {
+                    via_at 2 $x_contact [expr {$cy + $offset}]
+                    set found 1
+                }
+            }
+            if {!$found} {
+                error "a contact of $name is on $net, which has no track"
+            }
+        }
+        incr index
+    }
+
+    # Wire gates
+    set y_top [expr {$cy + $w / 2.0 + 0.22}]
+    set y_bottom [expr {$cy - $w / 2.0 - 0.22}]
+    if {$top ne {}} {
+        track_rect $x_first $x_last $y_top
+        dict set row top $y_top
+    }
+    if {$bottom ne {}} {
+        track_rect $x_first $x_last $y_bottom
+        dict set row bottom $y_bottom
+    }
+    set pad_width [tcl::mathfunc::max [expr {$l - 0.22}] 0.2]
+    set reach [tcl::mathfunc::max 0.41 [expr {0.15 / $pad_width - 0.145}]]
+    foreach part $placed {
+        set contacts [dict get $part contacts]
+        if {[dict get $part dummy]} {
+            set x_low [expr {[lindex $contacts 0] - 0.1}]
+            set x_high [expr {[lindex $contacts end] + 0.1}]
+            paint_rect m2 $x_low [expr {$cy + $w / 2.0 - 0.33}] $x_high [expr {$y_top + 0.145}]
+            paint_rect m2 $x_low [expr {$y_bottom - 0.145}] $x_high [expr {$cy - $w / 2.0 + 0.33}]
+            continue
+        }
+        foreach x_contact [lrange $contacts 0 end-1] finger [dict get $part fingers] {
+            set x_finger [expr {$x_contact + $pitch / 2.0}]
+            set net [lindex $finger 1]
+
+            # Lengthen the Metal2 gate pads of short fingers outwards to the minimum area
+            if {$pad_width * 0.29 < 0.144} {
+                set half [expr {$pad_width / 2.0}]
+                paint_rect m2 [expr {$x_finger - $half}] [expr {$y_top - 0.145}] \
+                    [expr {$x_finger + $half}] [expr {$y_top + $reach}]
+                paint_rect m2 [expr {$x_finger - $half}] [expr {$y_bottom - $reach}] \
+                    [expr {$x_finger + $half}] [expr {$y_bottom + 0.145}]
+            }
+
+            if {$net ne $top && $net ne $bottom} {
+                error "the gate net $net of $name has no track"
+            }
+            if {$net eq $top} {
+                via_at 2 $x_finger $y_top
+            }
+            if {$net eq $bottom} {
+                via_at 2 $x_finger $y_bottom
+            }
+        }
+    }
+    return $row
+}
+
+# Return the position of contact j of a part of a row
+proc part_x {row part j} {
+    return [lindex [dict get $row parts] $part $j]
+}
+
+# Return the first position from start towards stop that lies at least
+# clearance away from every taken position
+proc free_x {start stop taken clearance} {
+    set step [expr {$stop > $start ? 0.05 : -0.05}]
+    set count [expr {int(abs($stop - $start) / 0.05)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set x [expr {$start + $k * $step}]
+        set free 1
+        foreach used $taken {
+            if {abs($x - $used) < $clearance} {
+                set free 0
+            }
+        }
+        if {$free} {
+            return [snap $x]
+        }
+    }
+    error "no free strap position between $start and $stop"
+}
+
+
+# Draw an n-well of its own with a tie strip along its bottom
+# The tie is jumped on Metal2 to the contact above it at x_tie, up to y_contact.
+proc device_well {x1 y1 x2 y2 y_tap x_tie y_contact} {
+    paint_rect nwell $x1 $y1 $x2 $y2
+    tap_strip n [expr {$x1 + 0.41}] [expr {$x2 - 0.41}] $y_tap
+    via_at 1 $x_tie $y_tap
+    paint_rect m2 [expr {$x_tie - 0.1}] [expr {$y_tap - 0.145}] [expr {$x_tie + 0.1}] $y_contact
+}
+
+# Carry a net on Metal4 from a via to Metal3 up to a via to Metal5
+proc riser {x y_low y_high} {
+    via_at 3 $x $y_low
+    paint_rect m4 [expr {$x - 0.15}] [expr {$y_low - 0.15}] [expr {$x + 0.15}] [expr {$y_high + 0.15}]
+}
+
+# Draw a Metal5 tab down from the bottom plate of a capacitor onto a strap
+proc bottom_plate_tab {x y_plate} {
+    paint_rect m5 [expr {$x - 0.5}] [expr {$y_plate - 1.2}] [expr {$x + 0.5}] $y_plate
+    via_at 4 $x [expr {$y_plate - 0.7}]
+}
+
+# Draw a TopMetal1 tab down from the top plate of a capacitor onto a strap
+# The tab lands on its own Metal5 pad, kept 0.6 um clear of the bottom plate.
+# Magic calls TopVia1 and TopMetal1 via5 and m6, and its via5 wants a 0.62 um box.
+proc top_plate_tab {x y_plate} {
+    set y_via [expr {$y_plate - 1.1}]
+    paint_rect m5 [expr {$x - 0.5}] [expr {$y_via - 0.5}] [expr {$x + 0.5}] [expr {$y_via + 0.5}]
+    via_at 4 $x $y_via
+    set_box [expr {$x - 0.31}] [expr {$y_via - 0.31}] [expr {$x + 0.31}] [expr {$y_via + 0.31}]
+    set saved [units]
+    units internal
+    sg13g2::via5_draw
+    units {*}$saved
+    paint_rect m6 [expr {$x - 0.82}] [expr {$y_via - 0.7}] [expr {$x + 0.82}] [expr {$y_plate + 1.5}]
+}
+
 # First stage
 
 proc draw_stage1 {} {
@@ -467,6 +704,421 @@ proc draw_stage1 {} {
     edge_pad vcmfb $width [expr {$y_cmfb + 0.35}] right
 }
 
+# Second stage
+
+proc draw_stage2 {} {
+    global shared_rows
+
+    # Set the nulling resistor sizes
+    # The well tie of each resistor lands on its outer dummy, so keep m8_dummies at 1 or more.
+    set m8_fingers 16
+    set m8_width 5
+    set m8_length 0.3
+    set m8_dummies 1
+
+    cellname create pirbb_stage2
+    load pirbb_stage2
+    set width 60.0
+    set height [dict get $shared_rows height]
+    set axis [expr {$width / 2.0}]
+
+    # Draw the rails and substrate ties
+    rail vss 0 0 $width 2.5
+    rail vdd 0 [expr {$height - 2.5}] $width $height
+    set y_rail_vss 1.25
+    set y_rail_vdd [expr {$height - 1.25}]
+    set y_sink_tap 8.9
+    set y_well_tap 15.5
+    substrate_ties 1.0 [expr {$width - 1.0}] [list $y_rail_vss $y_sink_tap $y_well_tap]
+
+    # Finger kinds, each {drain gate source}
+    set m6p {outp o1p vdd}
+    set m6n {outn o1n vdd}
+    set m7p {outp ib_out vss}
+    set m7n {outn ib_out vss}
+    set m7d {ib_out ib_out vss}
+    set m8p {zp vgz o1p}
+    set m8n {zn vgz o1n}
+    set nmos_dummy {vss vss vss}
+    set pmos_dummy {vdd vdd vdd}
+
+    # Place the sink rows, the reference finger in the middle of the lower one
+    set x_sink [expr {$axis - [row_length 1 {1 15 1 15 1}] / 2.0}]
+    set fingers [interleave $m7p $m7n 15]
+    set fingers [list $nmos_dummy | {*}[lrange $fingers 0 14] | $m7d | {*}[lrange $fingers 15 end] | $nmos_dummy]
+    set tracks {{outp 1.2} {ib_out 0.6 2} {vss 0} {outn -1.2}}
+    set sink1 [device_row xm7a sg13_lv_nmos 4 1 $x_sink 5.6 $fingers $tracks ib_out ib_out]
+    set fingers [interleave $m7n $m7p 15]
+    set fingers [list $nmos_dummy | {*}[lrange $fingers 0 14] | $nmos_dummy | {*}[lrange $fingers 15 end] | $nmos_dummy]
+    set tracks {{outp 1.2} {vss 0} {outn -1.2}}
+    set sink2 [device_row xm7b sg13_lv_nmos 4 1 $x_sink 12.2 $fingers $tracks ib_out ib_out]
+
+    # Place the output rows in one well on vdd, common centroid over both rows
+    set x_out [expr {$axis - [row_length 0.3 {1 60 1}] / 2.0}]
+    set well_x1 [expr {$x_out - 1.63}]
+    set well_x2 [expr {$width - $well_x1}]
+    set cy_out1 20.45
+    set cy_out2 [dict get $shared_rows output]
+    set well_taps [list 17.1 [expr {($cy_out1 + $cy_out2) / 2.0}] [expr {$cy_out2 + 3.35}]]
+    paint_rect nwell $well_x1 16.5 $well_x2 [expr {$cy_out2 + 3.85}]
+    foreach y $well_taps {
+        tap_strip n [expr {$well_x1 + 0.4}] [expr {$well_x2 - 0.4}] $y
+    }
+    set tracks {{vdd 1.8} {outp 0.6} {outn -0.6} {vdd -1.8}}
+    set fingers [list $pmos_dummy | {*}[palindrome $m6p $m6n 30] | $pmos_dummy]
+    set out1 [device_row xm6a sg13_lv_pmos 5 0.3 $x_out $cy_out1 $fingers $tracks o1p o1n]
+    set fingers [list $pmos_dummy | {*}[palindrome $m6n $m6p 30] | $pmos_dummy]
+    set out2 [device_row xm6b sg13_lv_pmos 5 0.3 $x_out $cy_out2 $fingers $tracks o1p o1n]
+
+    # Place the nulling resistors at the right end of their row, each in its own well
+    # The left part of the row is kept free for the replica redesign.
+    set cy_null [dict get $shared_rows null]
+    set y_null_tap [expr {$cy_null - $m8_width / 2.0 - 1.3}]
+    set null_length [row_length $m8_length [part_counts $m8_dummies $m8_fingers]]
+    set x_null_n [expr {$width - 1.21 - $null_length}]
+    set x_null_p [expr {$x_null_n - 2.42 - $null_length}]
+    set tracks {{o1p 0.9} {zp -0.9}}
+    set fingers [with_dummies {o1p o1p o1p} $m8_dummies [lrepeat $m8_fingers $m8p]]
+    set nullp [device_row xm8p sg13_lv_pmos $m8_width $m8_length $x_null_p $cy_null $fingers $tracks vgz]
+    set tracks {{o1n 0.9} {zn -0.9}}
+    set fingers [with_dummies {o1n o1n o1n} $m8_dummies [lrepeat $m8_fingers $m8n]]
+    set nulln [device_row xm8n sg13_lv_pmos $m8_width $m8_length $x_null_n $cy_null $fingers $tracks vgz]
+    set y_well_top [expr {$cy_null + $m8_width / 2.0 + 0.31}]
+    foreach row [list $nullp $nulln] {
+        device_well [expr {[dict get $row x1] - 0.31}] [expr {$y_null_tap - 0.5}] \
+            [expr {[dict get $row x2] + 0.31}] $y_well_top $y_null_tap [part_x $row 0 0] \
+            [expr {$cy_null - $m8_width / 2.0}]
+    }
+
+    # Place the Miller capacitors side by side about the axis
+    set y_cap 44.8
+    set x_cap_p [expr {$axis - 0.7 - 27.0}]
+    set x_cap_n [expr {$axis + 0.7}]
+    foreach {name x} [list xccp $x_cap_p xccn $x_cap_n] {
+        set_box $x $y_cap $x $y_cap
+        magic::gencell sg13g2::cap_cmim $name w 25.8 l 25.8 doports 0
+    }
+
+    # Strap the sinks to vss and the reference to its pad
+    set x_ref [part_x $sink1 2 1]
+    strap $x_ref [list 0.5 [dict get $sink1 bottom] [track $sink1 ib_out] [dict get $sink1 top] \
+        [dict get $sink2 bottom] [dict get $sink2 top]]
+    foreach offset {7 18} {
+        foreach x [list [expr {$axis - $offset}] [expr {$axis + $offset}]] {
+            strap $x [list $y_rail_vss [track $sink1 vss] [track $sink2 vss]]
+            via_stack $x $y_rail_vss 2 4
+        }
+    }
+    foreach x [list [expr {$x_sink - 1.0}] [expr {$width - $x_sink + 1.0}]] {
+        strap $x [list $y_rail_vss $y_sink_tap $y_well_tap]
+        via_stack $x $y_rail_vss 2 4
+        via_stack $x $y_sink_tap 1 4
+        via_stack $x $y_well_tap 1 4
+    }
+
+    # Join the drains of the sinks and the output devices
+    set x_outp {10.0 16.24 26.0}
+    set x_outn {34.0 43.76 50.0}
+    set x_riser_p [lindex $x_outp 1]
+    set x_riser_n [lindex $x_outn 1]
+    set outputs [list [track $sink1 outp] [track $sink2 outp] [track $out1 outp] [track $out2 outp]]
+    foreach x $x_outp {
+        strap $x $outputs
+    }
+    set outputs [list [track $sink1 outn] [track $sink2 outn] [track $out1 outn] [track $out2 outn]]
+    foreach x $x_outn {
+        strap $x $outputs
+    }
+
+    # Strap the output devices and their well to vdd
+    set x_supply {}
+    foreach offset {7 18} {
+        foreach x [list [expr {$axis - $offset}] [expr {$axis + $offset}]] {
+            strap $x [list [track $out1 vdd 0] [track $out1 vdd 1] [track $out2 vdd 0] \
+                [track $out2 vdd 1] $y_rail_vdd]
+            via_stack $x $y_rail_vdd 2 4
+            lappend x_supply $x
+        }
+    }
+    foreach x [list [expr {$well_x1 + 0.6}] [expr {$well_x2 - 0.6}]] {
+        lappend x_supply $x
+        strap $x [concat $well_taps $y_rail_vdd]
+        foreach y $well_taps {
+            via_stack $x $y 1 4
+        }
+        via_stack $x $y_rail_vdd 2 4
+    }
+
+    # Join the nulling resistors to the stage inputs and the bottom plates
+    # Their straps take free places between the straps that cross their row,
+    # so that the resistors can change size. A Metal5 tab keeps 1.3 um clear.
+    set x_gates [expr {$x_out + 0.37}]
+    strap $x_gates [list [dict get $out1 top] [dict get $out2 top]]
+    strap [expr {$x_gates + 0.6}] [list [dict get $out1 bottom] [dict get $out2 bottom]]
+    set crossing [concat $x_supply $x_riser_p $x_riser_n]
+    set x_zp [free_x [expr {$x_cap_p + 24.7}] [expr {$x_cap_p + 1.0}] $crossing 1.3]
+    if {$x_zp < [dict get $nullp x1]} {
+        track_rect [expr {$x_zp - 0.15}] [dict get $nullp x1] [track $nullp zp]
+    }
+    riser $x_zp [track $nullp zp] [expr {$y_cap - 0.7}]
+    bottom_plate_tab $x_zp $y_cap
+    set x_end [expr {[dict get $out2 x2] - 0.3}]
+    set x_o1p [free_x [expr {[dict get $nullp x1] + 0.3}] \
+        [tcl::mathfunc::min [expr {[dict get $nullp x2] - 0.3}] $x_end] [concat $crossing $x_zp] 0.6]
+    strap $x_o1p [list [dict get $out2 top] [track $nullp o1p]]
+    set x_o1n [free_x [expr {[dict get $nulln x1] + 0.3}] \
+        [tcl::mathfunc::min [expr {[dict get $nulln x2] - 0.3}] $x_end] \
+        [concat $crossing $x_outp $x_outn $x_o1p] 0.6]
+    strap $x_o1n [list [dict get $out2 bottom] [track $nulln o1n]]
+    set x_zn [free_x [tcl::mathfunc::max [expr {[dict get $nulln x1] + 0.3}] [expr {$x_cap_n + 1.0}]] \
+        [tcl::mathfunc::min [expr {[dict get $nulln x2] - 0.3}] [expr {$x_cap_n + 26.0}]] \
+        [concat $crossing $x_o1n] 1.3]
+    riser $x_zn [track $nulln zn] [expr {$y_cap - 0.7}]
+    bottom_plate_tab $x_zn $y_cap
+
+    # Join the outputs to the top plates and their pads
+    set y_outn 41.6
+    set y_outp 43.1
+    # Both pad tracks start at the outp riser, so that the two outputs carry the same wire load.
+    foreach {net x y} [list outp $x_riser_p $y_outp outn $x_riser_n $y_outn] {
+        strap $x [list [track $out2 $net] $y]
+        riser $x $y [expr {$y_cap - 1.1}]
+        top_plate_tab $x $y_cap
+        track_rect [expr {$x_riser_p - 0.15}] $width $y
+        edge_pad $net $width $y right
+    }
+
+    # Draw the input and vgz pads
+    set y_vgz [dict get $nullp top]
+    track_rect [dict get $nullp x2] [dict get $nulln x1] $y_vgz
+    track_rect [dict get $nulln x2] $width $y_vgz
+    edge_pad vgz $width $y_vgz right
+    foreach {net y} [list o1p [dict get $out1 top] o1n [dict get $out1 bottom]] {
+        track_rect 0 $x_out $y
+        edge_pad $net 0 $y left
+    }
+    port_rect ib_out m3 [expr {$x_ref - 0.5}] 0 [expr {$x_ref + 0.5}] 1.0
+}
+
+# Replica bias
+
+proc draw_rzbias {} {
+    global shared_rows
+
+    # Set the replica sizes
+    # The well tie of M10 lands on its outer dummy, so keep dummies at 1 or more.
+    set m11_fingers 2
+    set m11_width 5
+    set m11_length 0.3
+    set m10_fingers 1
+    set m10_width 5
+    set m10_length 0.3
+    set m9_fingers 4
+    set m9_width 5
+    set m9_length 1
+    set dummies 1
+
+    cellname create pirbb_rzbias
+    load pirbb_rzbias
+    set sink_length [row_length $m9_length [part_counts $dummies [expr {2 * $m9_fingers}]]]
+    set width [tcl::mathfunc::max 20.0 [expr {ceil($sink_length + 4.0)}]]
+    set height [dict get $shared_rows height]
+
+    # Draw the rails and substrate ties
+    rail vss 0 0 $width 2.5
+    rail vdd 0 [expr {$height - 2.5}] $width $height
+    set y_rail_vss 1.25
+    set y_rail_vdd [expr {$height - 1.25}]
+    set cy_sink [expr {3.25 + $m9_width / 2.0 + 0.37}]
+    set y_sink_tap [expr {$cy_sink + $m9_width / 2.0 + 1.1}]
+    substrate_ties 1.0 [expr {$width - 1.0}] [list $y_rail_vss $y_sink_tap]
+
+    # Finger kinds, each {drain gate source}
+    set m9d {ib_rep ib_rep vss}
+    set m9 {vgz ib_rep vss}
+    set m10 {vgz vgz vb}
+    set m11 {vb vb vdd}
+
+    # Place the replica sink, common centroid with its reference
+    if {$m9_fingers % 2} {
+        set fingers [interleave $m9d $m9 $m9_fingers]
+    } else {
+        set fingers [palindrome $m9d $m9 $m9_fingers]
+    }
+    set fingers [with_dummies {vss vss vss} $dummies $fingers]
+    set x_sink [expr {($width - $sink_length) / 2.0}]
+    set tracks {{vss 1.5} {ib_rep 0.5} {vgz -0.5} {vss -1.5}}
+    set sink [device_row xm9 sg13_lv_nmos $m9_width $m9_length $x_sink $cy_sink $fingers $tracks ib_rep]
+
+    # Place the copy of M6 level with the upper output row of the second stage
+    set cy_out [dict get $shared_rows output]
+    set x_left 1.21
+    set fingers [with_dummies {vdd vdd vdd} $dummies [lrepeat $m11_fingers $m11]]
+    set tracks {{vdd 1.2} {vb -1.2}}
+    set out [device_row xm11 sg13_lv_pmos $m11_width $m11_length $x_left $cy_out $fingers $tracks vb]
+    set well_x2 [expr {[dict get $out x2] + 1.6}]
+    set reach [expr {$m11_width / 2.0 + 0.85}]
+    set well_taps [list [expr {$cy_out - $reach}] [expr {$cy_out + $reach}]]
+    paint_rect nwell 0.9 [expr {$cy_out - $reach - 0.6}] $well_x2 [expr {$cy_out + $reach + 0.5}]
+    foreach y $well_taps {
+        tap_strip n 1.3 [expr {$well_x2 - 0.4}] $y
+    }
+
+    # Place the copy of M8 in its own well, level with the nulling resistors
+    set cy_null [dict get $shared_rows null]
+    set fingers [with_dummies {vb vb vb} $dummies [lrepeat $m10_fingers $m10]]
+    set tracks {{vb 0.9} {vgz -0.9}}
+    set null [device_row xm10 sg13_lv_pmos $m10_width $m10_length $x_left $cy_null $fingers $tracks vgz]
+    set y_null_tap [expr {$cy_null - $m10_width / 2.0 - 1.3}]
+    device_well 0.9 [expr {$y_null_tap - 0.5}] [expr {[dict get $null x2] + 0.31}] \
+        [expr {$cy_null + $m10_width / 2.0 + 0.31}] $y_null_tap [part_x $null 0 0] \
+        [expr {$cy_null - $m10_width / 2.0}]
+
+    # Strap the sink to vss and the reference to its pad
+    set x_ref [expr {$width / 2.0}]
+    strap $x_ref [list 0.5 [track $sink ib_rep] [dict get $sink top]]
+    foreach x [list [expr {$x_sink + 3.7}] [expr {$width - $x_sink - 3.7}]] {
+        strap $x [list $y_rail_vss [track $sink vss 0] [track $sink vss 1]]
+        via_stack $x $y_rail_vss 2 4
+    }
+    foreach x [list [expr {$x_sink - 1.0}] [expr {$width - $x_sink + 1.0}]] {
+        strap $x [list $y_rail_vss $y_sink_tap]
+        via_stack $x $y_rail_vss 2 4
+        via_stack $x $y_sink_tap 1 4
+    }
+
+    # Wire the replica stack
+    strap 3.5 [list [track $sink vgz] [track $null vgz] [dict get $null top]]
+    strap 2.3 [list [track $out vb] [dict get $out top] [track $null vb]]
+    strap 5.0 [list [track $out vdd] $y_rail_vdd]
+    via_stack 5.0 $y_rail_vdd 2 4
+    set x_well [expr {$well_x2 - 0.6}]
+    strap $x_well [concat $well_taps $y_rail_vdd]
+    foreach y $well_taps {
+        via_stack $x_well $y 1 4
+    }
+    via_stack $x_well $y_rail_vdd 2 4
+
+    # Draw the vgz pad, which meets the one of the second stage
+    set y_vgz [dict get $null top]
+    track_rect 0 $x_left $y_vgz
+    edge_pad vgz 0 $y_vgz left
+    port_rect ib_rep m3 [expr {$x_ref - 0.5}] 0 [expr {$x_ref + 0.5}] 1.0
+}
+
+# Core
+
+# Return the centre of a port label of a cell, in the cell's own um
+proc port_centre {cell net} {
+    load $cell
+    select top cell
+    findlabel $net
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Place a cell with its lower left corner at (x, y) and return that corner
+proc place_cell {cell name x y} {
+    set_box $x $y $x $y
+    getcell $cell
+    identify $name
+    select cell $name
+    lassign [box values] x1 y1
+    select clear
+    if {abs($x1 - $x) > 0.003 || abs($y1 - $y) > 0.003} {
+        error "$name landed at ($x1, $y1), not ($x, $y)"
+    }
+    return [list $x $y]
+}
+
+# Draw a horizontal Metal3 wire 0.5 um wide
+proc wire3 {x1 x2 y} {
+    paint_rect m3 [expr {min($x1, $x2)}] [expr {$y - 0.25}] [expr {max($x1, $x2)}] [expr {$y + 0.25}]
+}
+
+# Draw a vertical Metal4 jog with a via to Metal3 at each end
+proc jog4 {x y1 y2} {
+    paint_rect m4 [expr {$x - 0.25}] [expr {min($y1, $y2) - 0.25}] [expr {$x + 0.25}] [expr {max($y1, $y2) + 0.25}]
+    via_at 3 $x $y1
+    via_at 3 $x $y2
+}
+
+proc draw_core {} {
+    puts "pirbb_core: drawing"
+
+    # Read the subcells' ports
+    set ports {}
+    foreach {cell nets} {
+        pirbb_stage1 {inp inn ib_tail o1p o1n vcmfb}
+        pirbb_stage2 {o1p o1n outp outn ib_out}
+        pirbb_rzbias {ib_rep}
+    } {
+        foreach net $nets {
+            dict set ports $cell $net [port_centre $cell $net]
+        }
+    }
+    load pirbb_stage1
+    select top cell
+    lassign [box values] _ _ stage1_width stage1_height
+    load pirbb_stage2
+    select top cell
+    lassign [box values] _ _ stage2_width height
+    load pirbb_rzbias
+    select top cell
+    lassign [box values] _ _ replica_width
+
+    # Place stage 1 on the left, then stage 2 and the abutting replica
+    # The gap between stage 1 and stage 2 holds the o1 crossover and the vdd riser.
+    cellname create pirbb_core
+    load pirbb_core
+    set gap 8.0
+    set x2 [expr {$stage1_width + $gap}]
+    set x3 [expr {$x2 + $stage2_width}]
+    set width [expr {$x3 + $replica_width}]
+    place_cell pirbb_stage1 xs1 0 0
+    place_cell pirbb_stage2 xs2 $x2 0
+    place_cell pirbb_rzbias xrz $x3 0
+
+    # Join the rails across the gap
+    paint_rect m2 $stage1_width 0 $x2 2.5
+    paint_rect m2 $stage1_width [expr {$stage1_height - 2.5}] [expr {$stage1_width + 2.0}] $height
+    paint_rect m2 $stage1_width [expr {$height - 2.5}] $x2 $height
+
+    # Cross o1p and o1n over to stage 2, whose pads lie in the other order
+    foreach {net x_jog} [list o1p [expr {$stage1_width + 2.5}] o1n [expr {$stage1_width + 5.0}]] {
+        lassign [dict get $ports pirbb_stage1 $net] _ y_from
+        lassign [dict get $ports pirbb_stage2 $net] _ y_to
+        wire3 [expr {$stage1_width - 0.5}] $x_jog $y_from
+        jog4 $x_jog $y_from $y_to
+        wire3 $x_jog [expr {$x2 + 0.5}] $y_to
+    }
+
+    # Bring vcmfb up to the top edge
+    lassign [dict get $ports pirbb_stage1 vcmfb] _ y_cmfb
+    set x_cmfb [expr {$stage1_width + 6.5}]
+    wire3 [expr {$stage1_width - 0.5}] $x_cmfb $y_cmfb
+    via_at 3 $x_cmfb $y_cmfb
+    port_rect vcmfb m4 [expr {$x_cmfb - 0.5}] [expr {$y_cmfb - 0.25}] [expr {$x_cmfb + 0.5}] $height
+
+    # Run the outputs through the replica's free band to the right edge
+    foreach net {outp outn} {
+        lassign [dict get $ports pirbb_stage2 $net] _ y
+        wire3 [expr {$x3 - 0.5}] [expr {$width - 1.0}] $y
+        edge_pad $net $width $y right
+    }
+
+    # Label the core's ports on the subcells' pads and rails
+    # Stage 1's inp is the core's sumn, because sump drives the side whose output is outn.
+    foreach {net cell pin x0} [list sumn pirbb_stage1 inp 0 sump pirbb_stage1 inn 0 \
+            ib_tail pirbb_stage1 ib_tail 0 ib_out pirbb_stage2 ib_out $x2 ib_rep pirbb_rzbias ib_rep $x3] {
+        lassign [dict get $ports $cell $pin] x y
+        set x [expr {$x0 + $x}]
+        port_rect $net m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    }
+    port_rect vss m2 0 0 $width 2.5
+    port_rect vdd m2 $x2 [expr {$height - 2.5}] $width $height
+}
+
 # Write a cell and the devices under it to build/layout
 proc write_gds {cell} {
     global gds_dir root env
@@ -484,7 +1136,10 @@ proc write_gds {cell} {
 # Build the cells, and leave Magic with a failure status on any error
 if {[catch {
     draw_stage1
-    write_gds pirbb_stage1
+    draw_stage2
+    draw_rzbias
+    draw_core
+    write_gds pirbb_core
 } problem]} {
     puts stderr "pirbb_core.tcl: $problem"
     exit 1
