@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pirbb.toml
 TABLES := build/sizing/tables
-TOP_BENCHES := ac loop cmloop step hd3 noise power startup headroom latch
+TOP_BENCHES := ac loop cmloop step hd3 noise power startup headroom latch zero rzloop
 CROSSING := --corner ff_cold --at temp=85 --at vdd=1.08
 
 .PHONY: setup tables sizing typ corners crossings test layout model datasheet pending clean
@@ -31,8 +31,8 @@ corners: setup
 	$(SIGNOFF) run $(CONFIG)
 
 crossings: setup
-	$(SIGNOFF) sim $(CONFIG) ac loop cmloop step hd3 noise latch $(CROSSING)
-	$(SIGNOFF) sim crossings/pirbb_passives.toml ac loop cmloop step headroom --corner ss_bcs,ff_wcs
+	$(SIGNOFF) sim $(CONFIG) ac loop cmloop step hd3 noise latch headroom zero rzloop startup $(CROSSING)
+	$(SIGNOFF) sim crossings/pirbb_passives.toml ac loop cmloop step headroom zero rzloop startup --corner ss_bcs,ff_wcs
 
 test: setup tables
 	$(PYTHON) -m pytest -q tests

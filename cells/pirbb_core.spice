@@ -8,7 +8,7 @@
 
 * sump drives the side whose output is outn, so the loop through fbnet is negative
 xs1 vdd vss sumn sump o1p o1n vcmfb ib_tail pirbb_stage1
-xs2 vdd vss o1p o1n outp outn vgz ib_out pirbb_stage2
-xrz vdd vss vgz ib_rep pirbb_rzbias
+xs2 vdd vss o1p o1n outp outn vgz ib_out vb ro sc pirbb_stage2
+xrz vdd vss vgz ib_rep vb ro sc pirbb_rzbias
 
 .ends pirbb_core

@@ -1,19 +1,37 @@
 * pirbb nulling-resistor replica
 
-.subckt pirbb_rzbias vdd vss vgz ib_rep
+.subckt pirbb_rzbias vdd vss vgz ib_rep vb ro sc
 
-* replica of the output device
-xm11 vb vb vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 $ 2 of the 60 output fingers at 10 uA, so vb sits at the o1 level
+* replica stack
+* M11 sets vb from the stack current, and the loop below trims that current
+* until the output-stage replica balances at the output level, so vb is the o1 level.
+xm11 vb vb vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 $ 8 output fingers, carries I6 times 8/60
+xm10 vgz vgz vb w10 sg13_lv_pmos w=35u l=0.3u ng=7 $ copy of M8, its well forward-biased by its own VSG
+xrw10 w10 vgz vss rppd w=0.5u l=20u b=7 $ 85 kOhm, as the wells of M8
+xm9 vgz gs vss vss sg13_lv_nmos w=100u l=0.3u ng=20 $ 0.4 uA/um, low vdss at slow and cold
+xm9d gs gs vss vss sg13_lv_nmos w=25u l=0.3u ng=5 $ a quarter of M9, VGS above vdss at fast and hot
 
-* replica of the nulling resistor
-xm10 vgz vgz vb vb sg13_lv_pmos w=5u l=0.3u ng=1 $ one nulling-resistor finger, own well on its source
+* error amplifier
+xmbd ib_rep ib_rep vss vss sg13_lv_nmos w=20u l=1u ng=5 $ 10 uA bias diode at 0.5 uA/um
+xmt tail ib_rep vss vss sg13_lv_nmos w=0.4u l=1u ng=1 $ 0.2 uA tail, low gm for the loop pole
+xma da ro tail vss sg13_lv_nmos w=2u l=1u ng=1 $ replica input, its offset reaches vb divided by the replica gain
+xmb h sc tail vss sg13_lv_nmos w=2u l=1u ng=1 $ matches xma
+xmla da da vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ mirror load
+xmlb h da vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ matches xmla
+xmh gs h vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ 10 uA into the sink diode, low VSG keeps h above the tail
 
-* sink
-xm9d ib_rep ib_rep vss vss sg13_lv_nmos w=20u l=1u ng=4 $ 10 uA reference, weak inversion
-xm9 vgz ib_rep vss vss sg13_lv_nmos w=20u l=1u ng=4 $ 10 uA, weak inversion for the least vdss
+* loop pole and zero
+* The loop capacitor is split between vss and vdd, so h starts near mid-supply
+* after the supply ramp and the slow amplifier has little left to slew.
+xchl hz vss cap_cmim w=25.8u l=25.8u $ 1 pF, half the loop capacitor
+xchh hz vdd cap_cmim w=25.8u l=25.8u $ matches xchl
+xrz h hz vss rppd w=0.5u l=16u $ 8.3 kOhm, zero just above the crossover
 
 * wire loads
 xcw1 vgz vss cparasitic c=10f
 xcw2 vb vss cparasitic c=5f
+xcw3 gs vss cparasitic c=5f
+xcw4 h vss cparasitic c=2f
+xcw5 tail vss cparasitic c=2f
 
 .ends pirbb_rzbias

@@ -7,6 +7,8 @@ import pathlib
 import numpy as np
 
 COLUMNS = ("length_um", "region", "vgs", "vds", "id", "gm", "gds", "vdss", "cgg", "vth")
+# sat and lin have the bulk on the source, satgw and lingw have it on the gate
+REGIONS = ("sat", "lin", "satgw", "lingw")
 TABLE_WIDTH_UM = 10.0
 
 
@@ -89,7 +91,7 @@ class Tables:
                     values = [float(word) for word in row[2:]]
                 except ValueError:
                     raise TableError(f"{path}:{number}: a field is not a number") from None
-                if row[1] not in ("sat", "lin") or not all(map(math.isfinite, values)):
+                if row[1] not in REGIONS or not all(map(math.isfinite, values)):
                     raise TableError(f"{path}:{number}: bad region or value")
                 groups.setdefault((length, row[1]), []).append(values)
         if not groups:

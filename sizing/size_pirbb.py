@@ -25,13 +25,22 @@ CMFB_DIODE_CURRENT = 25e-6
 CMFB_DIODE_FINGERS = 4
 CC = 1e-12
 CLOAD = 1e-12
-# output load beyond cload: CMFB sense caps, drains of M6 and M7, feedback resistor bodies, wiring
-CL_EXTRA = 0.25e-12
+# output load beyond cload (CMFB and replica sense, drains of M6 and M7, feedback resistor
+# bodies, wiring), 1.5 pF in all from the zero bench's current balance at tt
+CL_EXTRA = 0.5e-12
 # o1 load beside M6 and M8: drains of the pair and loads, wiring
 C1_EXTRA = 0.12e-12
 FEEDBACK_FRACTION = 0.2
 FIT_RATIO = 4.0
 UNIT_OHMS = 1000.0
+# replica bias
+OUTPUT_REPLICA_FINGERS = 16
+STACK_FINGERS = 8
+SINK_DENSITY = 0.4e-6
+SINK_SPLIT = 4
+AMPLIFIER_TAIL = 0.2e-6
+LOOP_CAP = 2e-12
+LOOP_ZERO_RATIO = 1.6
 
 
 class SizingError(Exception):
@@ -106,28 +115,55 @@ def size_all(tables):
     cmfb = I_TAIL / 2 * (1 - FIXED_LOAD_SHARE)
     add("xm4p", "pirbb_stage1", "pmos", 0.5, 2.0, round(CMFB_DIODE_FINGERS * cmfb / CMFB_DIODE_CURRENT), cmfb, "CMFB load")
 
-    # output devices, the nearest multiple of the replica ratio so that M11 is whole fingers
+    # output devices, the nearest multiple of the sink ratio
     ratio = round(I_OUT / I_REFERENCE)
     raw = fingers_for(tables, "pmos", 0.3, 5.0, I_OUT, 17)
     out = ratio * max(1, round(raw / ratio))
     add("xm6p", "pirbb_stage2", "pmos", 0.3, 5.0, out, I_OUT, "output device")
-    add("xm11", "pirbb_rzbias", "pmos", 0.3, 5.0, out // ratio, I_REFERENCE, "replica of xm6")
+    finger_current = I_OUT / out
 
     # sinks
     sink = fingers_for(tables, "nmos", 1.0, 4.0, I_REFERENCE, 14)
     add("xm7d", "pirbb_stage2", "nmos", 1.0, 4.0, sink, I_REFERENCE, "sink reference")
     add("xm7p", "pirbb_stage2", "nmos", 1.0, 4.0, sink * ratio, I_OUT, "sink")
 
-    # replica sink, weak inversion for the least vdss
-    replica_sink = fingers_for(tables, "nmos", 1.0, 5.0, I_REFERENCE, 22)
-    add("xm9d", "pirbb_rzbias", "nmos", 1.0, 5.0, replica_sink, I_REFERENCE, "replica sink reference")
-    add("xm9", "pirbb_rzbias", "nmos", 1.0, 5.0, replica_sink, I_REFERENCE, "replica sink")
+    # output-stage replica, M6 and M7 fingers at their own densities
+    replica = OUTPUT_REPLICA_FINGERS
+    add("xm6r", "pirbb_stage2", "pmos", 0.3, 5.0, replica, finger_current * replica, "output-device replica")
+    add("xm7r", "pirbb_stage2", "nmos", 1.0, 4.0, replica * ratio // out, finger_current * replica, "sink replica")
 
-    # nulling resistor from the replica
-    add("xm10", "pirbb_rzbias", "pmos", 0.3, 5.0, 1, I_REFERENCE, "one nulling-resistor finger")
+    # replica stack, M11 at the output devices' density
+    stack_current = finger_current * STACK_FINGERS
+    add("xm11", "pirbb_rzbias", "pmos", 0.3, 5.0, STACK_FINGERS, stack_current, "output-device copy for vb")
+    nine = max(1, round(stack_current / (SINK_DENSITY * 5.0)))
+    add("xm9", "pirbb_rzbias", "nmos", 0.3, 5.0, nine, stack_current, "stack sink")
+    add("xm9d", "pirbb_rzbias", "nmos", 0.3, 5.0, max(1, nine // SINK_SPLIT), stack_current / SINK_SPLIT, "stack sink diode")
+
+    # nulling resistor: the most M10 fingers that keep M8's gate under Cc/4
     target = nulling_resistor(gm6_at(tables, devices, "tt"), CLOAD + CL_EXTRA, CC)
-    per_finger = finger_ohms(tables, devices, "tt")
-    add("xm8p", "pirbb_stage2", "pmos", 0.3, 5.0, max(1, round(per_finger / target)), 0.0, "nulling resistor")
+    chosen = None
+    for fingers in range(1, STACK_FINGERS * 2):
+        add("xm10", "pirbb_rzbias", "pmos", 0.3, 5.0, fingers, stack_current, "nulling-resistor replica")
+        eight = max(1, round(finger_ohms(tables, devices, "tt") / target))
+        gate = max(m8_gate(tables, devices, corner, eight) for corner in CORNERS)
+        if gate > CC / 4:
+            break
+        chosen = (fingers, eight)
+    if chosen is None:
+        raise SizingError("no M10 leaves M8's gate capacitance under Cc/4")
+    add("xm10", "pirbb_rzbias", "pmos", 0.3, 5.0, chosen[0], stack_current, "nulling-resistor replica")
+    add("xm8p", "pirbb_stage2", "pmos", 0.3, 5.0, chosen[1], 0.0, "nulling resistor")
+
+    # replica loop amplifier
+    bias = fingers_for(tables, "nmos", 1.0, 4.0, I_REFERENCE, density=0.5e-6)
+    add("xmbd", "pirbb_rzbias", "nmos", 1.0, 4.0, bias, I_REFERENCE, "amplifier bias diode")
+    tail_um = round(4.0 * bias * AMPLIFIER_TAIL / I_REFERENCE, 2)
+    add("xmt", "pirbb_rzbias", "nmos", 1.0, tail_um, 1, AMPLIFIER_TAIL, "amplifier tail")
+    add("xma", "pirbb_rzbias", "nmos", 1.0, 2.0, 1, AMPLIFIER_TAIL / 2, "amplifier pair")
+    add("xmla", "pirbb_rzbias", "pmos", 1.0, 2.0, 1, AMPLIFIER_TAIL / 2, "amplifier load")
+    drive = stack_current / SINK_SPLIT
+    add("xmh", "pirbb_rzbias", "pmos", 0.5, 5.0, fingers_for(tables, "pmos", 0.5, 5.0, drive, density=0.25e-6), drive,
+        "sink drive")
 
     # bias: NMOS reference deep in weak inversion so vbn stays low, PMOS mirrors at the vdss floor
     nmos_reference = fingers_for(tables, "nmos", 2.0, 5.0, I_REFERENCE, density=0.125e-6)
@@ -155,6 +191,9 @@ def size_all(tables):
 
 # resistor targets: (cell, instance, ohms, width um, bends, rounding um, reason)
 RESISTORS = (
+    ("pirbb_stage2", "xrcmp", 85e3, 0.5, 7, 1.0, "replica sense of the output common mode"),
+    ("pirbb_stage2", "xrwp", 85e3, 0.5, 7, 1.0, "well feed of M8 from vgz"),
+    ("pirbb_rzbias", "xrw10", 85e3, 0.5, 7, 1.0, "well feed of M10 from vgz"),
     ("pirbb_fbnet", "xrinp", UNIT_OHMS, 2.0, 0, 0.1, "feedback unit"),
     ("pirbb_stage1", "xrshift", 25e3, 0.5, 0, 1.0, "0.25 V cascode shift at 10 uA"),
     ("pirbb_bias", "xrp", 18.5e3, 0.5, 0, 1.0, "0.185 V puts the PMOS reference just above its vdss"),
@@ -164,6 +203,7 @@ RESISTORS = (
 # capacitor targets: (cell, instance, farads, reason)
 CAPACITORS = (
     ("pirbb_stage2", "xccp", CC, "Miller capacitor"),
+    ("pirbb_rzbias", "xchl", LOOP_CAP / 2, "half the replica loop capacitor"),
     ("pirbb_cmfb", "xcsp", 75e-15, "sense bypass"),
 )
 CMIM_F_PER_UM = 40e-18
@@ -176,6 +216,12 @@ def passives(tables):
         length = round(tables.resistor_length("typ", ohms, width, bends) / step) * step
         found[name] = {"cell": cell, "kind": "rppd", "w_um": width, "l_um": round(length, 3), "b": bends, "target": ohms,
                        "reason": reason, "ohms": {corner: tables.resistor_ohms(corner, length, width, bends) for corner in ("typ", "wcs", "bcs")}}
+    # the replica loop's zero sits a little above its crossover
+    zero_ohms = 1 / (2 * math.pi * LOOP_ZERO_RATIO * loop_crossover(tables) * LOOP_CAP)
+    length = round(tables.resistor_length("typ", zero_ohms, 0.5, 0))
+    found["xrz"] = {"cell": "pirbb_rzbias", "kind": "rppd", "w_um": 0.5, "l_um": float(length), "b": 0, "target": zero_ohms,
+                    "reason": "replica loop zero",
+                    "ohms": {corner: tables.resistor_ohms(corner, length, 0.5, 0) for corner in ("typ", "wcs", "bcs")}}
     for cell, name, farads, reason in CAPACITORS:
         # area and edge capacitance of a square plate: side^2 Ca + 4 side Cp = C
         area, edge = CMIM_F_PER_UM2, CMIM_F_PER_UM
@@ -193,16 +239,38 @@ def gm6_at(tables, devices, corner):
 
 
 def vsg10_at(tables, devices, corner):
+    """VSG of M10, whose well sits at its gate."""
     device = devices["xm10"]
-    return tables.curve("pmos", corner, device["l_um"]).at_density(device["current"] / device["w_um"], "vgs")
+    return tables.curve("pmos", corner, device["l_um"], "satgw").at_density(device["current"] / device["w_um"], "vgs")
 
 
 def finger_ohms(tables, devices, corner):
-    """Resistance of one M8 finger at VDS = 0, with the replica's VSG."""
+    """Resistance of one M8 finger at VDS = 0, with the replica's VSG and the well on the gate."""
     device = devices["xm10"]
-    triode = tables.curve("pmos", corner, device["l_um"], "lin")
+    triode = tables.curve("pmos", corner, device["l_um"], "lingw")
     conductance = triode.at_vgs(vsg10_at(tables, devices, corner), "id") / 0.005 * device["finger_um"]
     return 1 / conductance
+
+
+def m8_gate(tables, devices, corner, fingers):
+    """Gate capacitance of one M8 with its well on vgz."""
+    triode = tables.curve("pmos", corner, devices["xm10"]["l_um"], "lingw")
+    return triode.at_vgs(vsg10_at(tables, devices, corner), "cgg") * fingers * devices["xm10"]["finger_um"]
+
+
+def loop_crossover(tables, corner="tt"):
+    """Crossover of the replica loop in Hz: pair gm over the loop cap, times the replica stage gain.
+
+    The sink's gm over M11's gm is about one, since both carry the stack current in weak inversion."""
+    devices = size_all(tables)
+    pair, six, seven = devices["xma"], devices["xm6r"], devices["xm7r"]
+    gm_pair = tables.curve("nmos", corner, pair["l_um"]).at_density(pair["current"] / pair["w_um"], "gm") * pair["w_um"]
+    curve6 = tables.curve("pmos", corner, six["l_um"])
+    curve7 = tables.curve("nmos", corner, seven["l_um"])
+    density6, density7 = six["current"] / six["w_um"], seven["current"] / seven["w_um"]
+    gain = curve6.at_density(density6, "gm") * six["w_um"] / (
+        curve6.at_density(density6, "gds") * six["w_um"] + curve7.at_density(density7, "gds") * seven["w_um"])
+    return gm_pair * gain / (2 * math.pi * LOOP_CAP)
 
 
 def nulling_table(tables, devices, corners=CORNERS):
@@ -214,8 +282,7 @@ def nulling_table(tables, devices, corners=CORNERS):
         gm6 = gm6_at(tables, devices, corner)
         scale = CAP_SCALE[corner]
         cc, cl = CC * scale, CLOAD + CL_EXTRA * scale
-        triode = tables.curve("pmos", corner, 0.3, "lin")
-        cgg8 = triode.at_vgs(vsg10_at(tables, devices, corner), "cgg") * devices["xm8p"]["w_um"]
+        cgg8 = m8_gate(tables, devices, corner, devices["xm8p"]["ng"])
         six = devices["xm6p"]
         cgg6 = tables.curve("pmos", corner, six["l_um"]).at_density(six["current"] / six["w_um"], "cgg") * six["w_um"]
         c1 = cgg6 + cgg8 + C1_EXTRA
@@ -228,7 +295,7 @@ def nulling_table(tables, devices, corners=CORNERS):
 
 
 def replica_margin(tables, devices, corner):
-    """vdd - VSG11 - VSG10 - vdss9: the room that M9 keeps, with the sink at its nominal current."""
+    """vdd - VSG11 - VSG10 - vdss9: the room that M9 keeps, with M10's well on vgz."""
     eleven, nine = devices["xm11"], devices["xm9"]
     vsg11 = tables.curve("pmos", corner, eleven["l_um"]).at_density(eleven["current"] / eleven["w_um"], "vgs")
     vdss9 = tables.curve("nmos", corner, nine["l_um"]).at_density(nine["current"] / nine["w_um"], "vdss")
@@ -282,6 +349,8 @@ def report(tables, out):
         fits[corner] = row["p3"] / row["crossover"]
     worst = least(fits)
     print(f"least p3/fc {worst[1]:.2f} at {worst[0]} (at least {FIT_RATIO:g})")
+
+    print(f"\nreplica loop crossover {loop_crossover(tables) / 1e6:.1f} MHz at tt, zero resistor {parts['xrz']['target'] / 1e3:.1f} kOhm")
 
     print("\nreplica headroom estimate")
     replica = {corner: replica_margin(tables, devices, corner) for corner in (*CORNERS, CROSSING)}

@@ -21,6 +21,8 @@ CORNERS = {
     "ff_hot_low": ("ff", 1.08, 85),
 }
 LENGTHS_UM = (0.13, 0.3, 0.4, 0.5, 0.8, 1.0, 2.0)
+# PMOS lengths that are also tabled with the n-well tied to the gate
+WELL_LENGTHS_UM = (0.3,)
 TABLE_WIDTH_UM = 10.0
 SATURATED_VDS = 0.5
 TRIODE_VDS = 0.005
@@ -31,18 +33,23 @@ RESISTOR_SHAPES = ((2.0, 0), (1.0, 0), (0.5, 0), (0.5, 7))
 RESISTOR_LENGTHS_UM = (2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 20.0, 40.0, 60.0)
 
 
-def deck(kind, length, corner, saturated, out):
+def region_name(saturated, gate_well):
+    return ("sat" if saturated else "lin") + ("gw" if gate_well else "")
+
+
+def deck(kind, length, corner, saturated, out, gate_well=False):
     process, _, temp = CORNERS[corner]
     inner = f"@n.xm1.nsg13_lv_{kind}"
     vds = SATURATED_VDS if saturated else TRIODE_VDS
     sign = -1 if kind == "pmos" else 1
+    body = "g" if gate_well else "0"
     probes = " ".join(f"{inner}[{name}]" for name in ("ids", "gm", "gds", "vdss", "cgg", "vth"))
     return f"""* {kind} table at {corner}
 .lib {MODELS}/cornerMOSlv.lib mos_{process}
 .temp {temp}
 vd d 0 {sign * vds}
 vg g 0 0
-xm1 d g 0 0 sg13_lv_{kind} w={TABLE_WIDTH_UM}u l={length}u ng=1
+xm1 d g 0 {body} sg13_lv_{kind} w={TABLE_WIDTH_UM}u l={length}u ng=1
 .control
 set num_threads=1
 save {probes}
@@ -54,12 +61,12 @@ wrdata {out} {probes}
 
 
 def run_one(job):
-    kind, length, corner, saturated, folder = job
+    kind, length, corner, saturated, gate_well, folder = job
     folder = pathlib.Path(folder)
-    name = f"{kind}_{length}_{corner}_{'sat' if saturated else 'lin'}"
+    name = f"{kind}_{length}_{corner}_{region_name(saturated, gate_well)}"
     out = folder / f"{name}.txt"
     spice = folder / f"{name}.sp"
-    spice.write_text(deck(kind, length, corner, saturated, out))
+    spice.write_text(deck(kind, length, corner, saturated, out, gate_well))
     init = folder / ".spiceinit"
     if not init.exists():
         init.write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in sorted(OSDI.glob("*.osdi"))))
@@ -77,7 +84,7 @@ def run_one(job):
         vgs = abs(values[0])
         ids, gm, gds, vdss, cgg, vth = (abs(values[index]) for index in range(1, 12, 2))
         rows.append((vgs, vds, ids, gm, gds, vdss, cgg, vth))
-    return kind, length, corner, saturated, rows
+    return kind, length, corner, region_name(saturated, gate_well), rows
 
 
 def resistor_deck(corner, out):
@@ -127,9 +134,12 @@ def build(folder, workers):
         for kind in ("nmos", "pmos"):
             for length in LENGTHS_UM:
                 for saturated in (True, False):
-                    jobs.append((kind, length, corner, saturated, str(folder)))
+                    jobs.append((kind, length, corner, saturated, False))
+        for length in WELL_LENGTHS_UM:
+            for saturated in (True, False):
+                jobs.append(("pmos", length, corner, saturated, True))
     with tempfile.TemporaryDirectory(prefix="pirbb-tables-") as scratch:
-        jobs = [(*job[:4], scratch) for job in jobs]
+        jobs = [(*job, scratch) for job in jobs]
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             results = list(pool.map(run_one, jobs))
         build_resistors(folder, scratch)
@@ -139,11 +149,11 @@ def build(folder, workers):
             with path.open("w", newline="") as handle:
                 writer = csv.writer(handle)
                 writer.writerow(("length_um", "region", *COLUMNS))
-                for result_kind, length, result_corner, saturated, rows in results:
+                for result_kind, length, result_corner, region, rows in results:
                     if (result_kind, result_corner) != (kind, corner):
                         continue
                     for row in rows:
-                        writer.writerow((length, "sat" if saturated else "lin", *(f"{value:.6e}" for value in row)))
+                        writer.writerow((length, region, *(f"{value:.6e}" for value in row)))
             print(f"wrote {path}")
 
 

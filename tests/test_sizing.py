@@ -13,8 +13,9 @@ INSTANCES = {
     "xm1": ["xm1", "xm2"], "xm2": ["xm2"], "xm1r": ["xm1r", "xm2r"],
     "xm5d": ["xm5d"], "xm5c": ["xm5c"], "xm5": ["xm5"], "xm4b": ["xm4b"],
     "xm3d": ["xm3d"], "xm3p": ["xm3p", "xm3n"], "xm4p": ["xm4p", "xm4n"],
-    "xm6p": ["xm6p", "xm6n"], "xm11": ["xm11"], "xm7d": ["xm7d"], "xm7p": ["xm7p", "xm7n"],
-    "xm9d": ["xm9d"], "xm9": ["xm9"], "xm10": ["xm10"], "xm8p": ["xm8p", "xm8n"],
+    "xm6p": ["xm6p", "xm6n"], "xm7d": ["xm7d"], "xm7p": ["xm7p", "xm7n"], "xm6r": ["xm6r"], "xm7r": ["xm7r"],
+    "xm11": ["xm11"], "xm9": ["xm9"], "xm9d": ["xm9d"], "xm10": ["xm10"], "xm8p": ["xm8p", "xm8n"],
+    "xmbd": ["xmbd"], "xmt": ["xmt"], "xma": ["xma", "xmb"], "xmla": ["xmla", "xmlb"], "xmh": ["xmh"],
     "xmn1": ["xmn1", "xmn3"], "xmn2": ["xmn2", "xmn4"],
     "xmp1": ["xmp1", "xmp3", "xmp5", "xmp7", "xmp9"], "xmp2": ["xmp2", "xmp4", "xmp6", "xmp8", "xmp10"],
     "xm5d_cm": ["xm5d"], "xm5p_cm": ["xm5p", "xm5n"], "xm1_cm": ["xm1", "xm2"], "xm6_cm": ["xm6"], "xm3_cm": ["xm3", "xm4"],
@@ -22,7 +23,8 @@ INSTANCES = {
 PASSIVES = {
     "xrinp": ["xrinp", "xrinn", "xrf1p", "xrf2p", "xrf3p", "xrf4p", "xrf1n", "xrf2n", "xrf3n", "xrf4n"],
     "xrshift": ["xrshift"], "xrp": ["xrp"], "xrsp": ["xrsp", "xrsn"], "xrdeg": ["xrdeg"],
-    "xccp": ["xccp", "xccn"], "xcsp": ["xcsp", "xcsn"],
+    "xrcmp": ["xrcmp", "xrcmn"], "xrwp": ["xrwp", "xrwn"], "xrw10": ["xrw10"], "xrz": ["xrz"],
+    "xccp": ["xccp", "xccn"], "xcsp": ["xcsp", "xcsn"], "xchl": ["xchl", "xchh"],
 }
 
 
@@ -98,6 +100,22 @@ def test_table_densities_are_physical(tables):
     curve = gmid.Tables(tables).curve("nmos", "tt", 0.5)
     assert 1e-6 < curve.density_at_gmid(18) < 4e-6
     assert curve.density_at_gmid(10) > curve.density_at_gmid(18)
+
+
+def test_gate_tied_well_lowers_vsg(tables):
+    table = gmid.Tables(tables)
+    plain = table.curve("pmos", "ss_cold", 0.3).at_density(1e-6, "vgs")
+    forward = table.curve("pmos", "ss_cold", 0.3, "satgw").at_density(1e-6, "vgs")
+    assert 0.04 < plain - forward < 0.12
+
+
+def test_m8_gate_stays_under_a_quarter_of_cc(tables):
+    table = gmid.Tables(tables)
+    devices = size_pirbb.size_all(table)
+    fingers = devices["xm8p"]["ng"]
+    gates = {corner: size_pirbb.m8_gate(table, devices, corner, fingers) for corner in size_pirbb.CORNERS}
+    assert size_pirbb.greatest(gates)[1] <= size_pirbb.CC / 4
+    assert devices["xm10"]["current"] == pytest.approx(devices["xm11"]["current"])
 
 
 def test_m8_at_the_extremes_keeps_p3_above_four_crossovers(tables, tmp_path, capsys):
