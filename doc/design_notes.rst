@@ -18,7 +18,7 @@ A cascode on the leg with its gate on ib_tail, the first try at the fix above, m
 Loop gain at ss_hot
 -------------------
 
-With a 0.5 um input pair the input devices' output conductance set the first-stage gain, and T0 at ss_hot was 31.6 dB (38) against the budget of 40. The pair is now 0.8 um long at the same gm/ID, which gives T0 = 32.6 dB (42.6) at ss_hot, and the phase margin at ff_cold stays at 69 deg.
+With a 0.5 um input pair the input devices' output conductance set the first-stage gain, and T0 at ss_hot was 31.6 dB (38) against the budget of 40. The pair is now 0.8 um long at the same gm/ID, which gives T0 = 32.6 dB (42.6) at ss_hot, and the phase margin at ff_cold stays at 69 deg. The output common-mode sense of the replica loads the outputs a little, and the last run gives 32.3 dB (41.2) at ss_hot and 70.2 deg at ff_cold.
 
 CMFB tail at ss_cold
 --------------------
@@ -55,17 +55,165 @@ The replica stack holds VSG11 + VSG10 + VDS9 in the supply. At ss_cold (1.08 V, 
      - +3.2 mV
      - 67.0 deg at ff_cold, but M8 over Cc/4 and the estimated p3 under 4 fc, which the sizing test refuses
 
-Attempt 3 meets the row by a few millivolts only by giving up the fix of R1, so the committed sizes stay those of attempt 1, and the row stands on the pending list with its best figure of -41.5 mV. The plan's fallback, M8 on the output side of Cc with its replica referenced to vcm, is an architecture change that needs its own review.
+Attempt 3 meets the row by a few millivolts only by giving up the fix of R1. The cause is that vgz = vdd - VSG6 - VSG8 whatever the replica looks like, and that the plain mirrors of the first cut also let the replica current follow vgz. The replica bias was therefore rebuilt, as the next section describes.
+
+Replica bias
+------------
+
+The replica holds vb at the o1 level by feedback, and it makes the stack current a fixed fraction of I6, so the nulling resistor tracks the output device without any absolute current. Its parts sit in two cells.
+
+pirbb_stage2 holds an output-stage replica and a sense of the output common mode. M6r (16 fingers of M6) has its gate on vb, and M7r (8 fingers of M7) has its gate on ib_out. Both share node ro, which sits at the output level only when vb equals the o1 level, because the two devices then run exactly as M6 and M7 do. Two 85 kOhm rppd average outp and outn into sc.
+
+pirbb_rzbias holds the stack and an error amplifier. The amplifier compares ro with sc and drives the stack sink M9 through Mh and the diode M9d, so the stack current settles where M6r balances M7r. M11 (8 fingers of M6) then puts vb at the o1 level and carries I6 times 8/60 into M10 and M9. The 12 to 21 percent surplus that the M7 mirror gives I6 is shared by the replica, so it cancels. The amplifier's offset reaches vb divided by the gain of the replica stage (about 27), and M9 only has to stay saturated.
+
+The n-wells of M8p, M8n and M10 are each fed from vgz through their own 85 kOhm rppd. The forward bias is then VSG10 for M8 and M10 alike, 0.44 V at ss_cold and 0.30 to 0.39 V at the other corners, and the junction current lands in vgz. At ss and 85 C it drops 4 mV across the M8 feed. An overloaded side cannot pull the other well with it. A one-off run of the headroom bench with o1p held at vdd (not kept as a bench) gave 0.2 to 3.1 uA from that well into vgz over tt, ss_hot, ff_cold and fast process at 85 C and 1.08 V, and the loop held vgz within 0.05 mV.
+
+.. list-table:: Ports between the second stage and the replica
+   :header-rows: 1
+
+   * - Port
+     - From
+     - To
+     - Description
+   * - vb
+     - pirbb_rzbias
+     - pirbb_stage2
+     - o1 level from M11, gate of M6r
+   * - ro
+     - pirbb_stage2
+     - pirbb_rzbias
+     - output of the output-stage replica, amplifier input
+   * - sc
+     - pirbb_stage2
+     - pirbb_rzbias
+     - output common mode, amplifier reference
+   * - vgz
+     - pirbb_rzbias
+     - pirbb_stage2
+     - gate of M8 and feed of its wells
+
+The loop has its pole at the amplifier output h (0.2 uA tail, 2 pF) and a zero from an 8.3 kOhm rppd in series with the capacitor. The capacitor is split between vss and vdd. After the supply ramp h then starts near mid-supply with M9 on, so M8 conducts while the main loop settles and the slow amplifier has little to slew. The rzloop bench breaks the loop at vb with a Tian probe, where every path of the loop passes, and its row asks for 60 deg.
+
+The headroom bench now wires pirbb_bias, pirbb_stage2 and pirbb_rzbias from their own files, with o1 tied to vb and the outputs held at vcm, and it takes VDS - vdss of every device of the stack, the output-stage replica and the amplifier. Diodes count too. An NMOS diode in weak inversion at fast process and 85 C has a VGS below the PSP vdss, which is why M9 and M9d run at 0.46 uA/um.
+
+Five attempts were recorded with ``signoff sim`` on the schematic (zero, rzloop, headroom and startup benches). A proposal before them, a shared well held 0.3 V below vb by an rppd and an NMOS sink with L8 = L10 = 0.2 um, was reviewed and not built. Its plain sinks let I10 follow vgz (18.3 to 30.7 uA from 0.12 to 0.7 V of VDS at tt), which spread Rz gm6 by a factor of 2.9 in the review's own runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Topology and sizes
+     - Figures
+     - Cause and fix
+   * - 1
+     - wells on vgz, M6r 8 and M7r 4 fingers, amplifier with a 2 uA tail and a Miller capacitor from h to ro, M9 46 fingers of 5 x 0.5 um, M10 6 and M8 18 fingers
+     - zero_ratio 0.969 (ss_hot) to 1.069 (ss_cold) and M9 margin 17.4 mV at ss_cold, mismatch 2.76 percent with M10 7 and M8 20 fingers, rzloop -31 deg at tt with 1 pF, and in a step bench that was not kept a 2 uA step into vgz oscillated at about 7 MHz
+     - The Miller capacitor closes a local loop through gs, vgz and vb with a gain of about 22 and poles at 50 to 100 MHz. M10 went to 7 and M8 to 20 fingers (24.6 mV, 230 fF of gate at ff_cold), and M6r and M7r doubled (mismatch 2.3 percent).
+   * - 2
+     - as 1, with 3 pF from ro to vss
+     - rzloop 14 deg (ff_cold) to 41 deg (ss_cold), a step rang at 33 MHz
+     - The local loop is still too fast. The Miller capacitor was dropped.
+   * - 3
+     - pole at h, 0.2 uA tail, 2 pF from h to vss, then an rppd zero in series
+     - 43 deg at ff_cold without the zero, 73 to 93 deg with it
+     - kept
+   * - 4
+     - as 3, extended headroom bench
+     - M9d -15 mV at fast process, 85 C and 1.08 V, and the amplifier's Mb 7 mV at ss_hot
+     - M9 and M9d at 0.46 uA/um with L = 0.3 um (M9d +31 mV, M9 22.5 mV at ss_cold), Mh 40 x 0.5 um and the pair 2 x 1 um, so h sits higher (Mb 127 mV at ss_hot)
+   * - 5
+     - as 4, loop capacitor to vss only
+     - startup 6.6 us at ss_cold, h slewing up from ground at 0.1 V/us
+     - the capacitor split between vss and vdd, 2.2 to 2.6 us
+
+M10 sets the headroom and M8's gate capacitance against each other. With 8 fingers M8 needs 23 for the same Rz and its gate reaches 263 fF at ff_cold, over Cc/4, so ``make sizing`` picks the most M10 fingers that keep M8 under Cc/4 (7 and 20).
+
+The last run of ``signoff run signoff/pirbb.toml`` gave these figures on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - zero_placement
+     - 0.995
+     - 1.074
+     - 0.979
+     - 1.036
+   * - replica_headroom_margin (mV)
+     - 140.6
+     - 22.5
+     - 103.8
+     - 164.4
+   * - replica_loop_phase_margin (deg)
+     - 94.7
+     - 96.0
+     - 95.1
+     - 83.3
+   * - startup (us)
+     - 2.59
+     - 2.17
+     - 2.53
+     - 2.30
+
+The mismatch rows gave 2.31 percent for zero_placement_mismatch (20 samples at tt) and 16.9 mV for the least headroom sample (ss_cold, sample 18). The output-stage replica sets most of that spread. Alone it gave 2.35 percent with 8 and 4 fingers, against 0.8 percent for M11, 0.6 for M10 and 0.5 for M8.
 
 Tracking of the nulling resistor
 --------------------------------
 
-``make sizing`` estimates Rz gm6/(1 + CL/Cc) from the tables at the four corners. It gives 1.009 at ss_hot to 1.148 at ss_cold, a drift of 13.7 percent against the plan's budget of 10 percent. The table assumes M9 at its nominal current, so the real figure at ss_cold is higher still. The loop bench shows no loss from it: the phase margin is 69 to 82 deg over the corners.
+``make sizing`` estimates Rz gm6/(1 + CL/Cc) from the tables, with M8 and M10 taken from curves whose well sits on the gate. It gives 1.017 at ss_hot to 1.141 at ss_cold, and the zero bench gives 0.979 to 1.074, a drift of 9.7 percent against the plan's budget of 10 percent. Rz gm6 itself is 7.7 percent higher at ss_cold than at ss_hot. M11 runs at its own VSG (about 0.45 V) while M6 sees vdd - 0.65 V, so I11 also moves with the supply by the output conductance of a 0.3 um device. The capacitor corners move 1 + CL/Cc from 2.51 at tt to 2.37 at wcs and 2.62 at bcs.
 
 Crossings
 ---------
 
-``make crossings`` runs the benches outside CI at the crossings that the ranges allow beyond the locked corners. Slow and cold is the ss_cold corner itself. At fast process, 85 C and 1.08 V, where the stage-1 loads have their least headroom, it gave 11.786 dB of gain, 79.9 MHz, 74.2 deg of phase margin with T0 = 32.0 dB (the least of all runs), 71.2 deg in the common-mode loop, -73.6 dBc of HD3, 10.45 nV/rtHz and a tail ratio of 1.377. The gain, bandwidth and phase margin there are also rows of signoff/pirbb.toml. With the passives against the transistors (crossings/pirbb_passives.toml: slow MOS at -40 C and 1.08 V with bcs passives, fast MOS at -40 C and 1.32 V with wcs passives) it gave a gain of 11.864 and 11.927 dB, 98.4 and 99.9 MHz, 78.7 and 71.9 deg, and 71.0 deg in the common-mode loop at both. The replica headroom there is -41.6 mV with slow MOS, as at ss_cold, and 312 mV with fast MOS.
+``make crossings`` runs the benches outside CI at the crossings that the ranges allow beyond the locked corners. Slow and cold is the ss_cold corner itself. The last run gave these figures on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff, 85 C, 1.08 V
+     - ss, -40 C, 1.08 V, bcs passives
+     - ff, -40 C, 1.32 V, wcs passives
+   * - gain (dB)
+     - 11.779
+     - 11.860
+     - 11.925
+   * - bandwidth (MHz)
+     - 78.4
+     - 109.0
+     - 97.0
+   * - phase margin (deg)
+     - 74.7
+     - 71.7
+     - 73.0
+   * - common-mode phase margin (deg)
+     - 70.7
+     - 68.9
+     - 70.9
+   * - replica headroom (mV)
+     - 31.0
+     - 22.4
+     - 164.4
+   * - replica loop phase margin (deg)
+     - 89.8
+     - 89.9
+     - 82.5
+   * - startup (us)
+     - 1.71
+     - 1.94
+     - 2.67
+   * - zero_ratio
+     - 0.878
+     - 0.962
+     - 1.153
+
+At fast process, 85 C and 1.08 V it also gave T0 = 31.7 dB, -73.2 dBc of HD3, 10.46 nV/rtHz, a tail ratio of 1.377, 27.9 mV for the least of 20 headroom samples and 2.27 percent of zero_ratio spread. The gain, bandwidth, phase margin and replica headroom there are also rows of signoff/pirbb.toml.
+
+The zero placement misses its window at two crossings, 0.878 at fast process, 85 C and 1.08 V and 1.153 with fast MOS and wcs passives. Both add the temperature drift of Rz gm6 to a capacitor corner that pushes the same way, and together they span 31 percent against the 22 percent that 0.9 to 1.1 allows, so no M8 size can centre both. No row covers these cases. The main loop keeps 74.7 and 73.0 deg there.
 
 Bench notes
 -----------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of pirbb was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with small nodal models, and ran no circuit simulation. The plan was fixed afterwards. A second review of the fixed plan followed, again by reading alone, and its cases are entered below as S1 to S3. Every number in the failing-case column is the reviewers' estimate, and the last column names the test or run in this project that now covers the case.
+The plan of pirbb was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with small nodal models, and ran no circuit simulation. The plan was fixed afterwards. A second review of the fixed plan followed, again by reading alone, and its cases are entered below as S1 to S3. The replica bias was changed later, and its first proposal was reviewed the same way, this time with simulations of a standalone replica stack, and its cases are entered as C1 to C4. Every number in the failing-case column is the reviewers' estimate, and the last column names the test or run in this project that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The plan of pirbb was reviewed before design work by reviewers who had no part i
    * - R1
      - A long M8 in weak inversion needs W/L near 1000 and puts 7 to 16 pF on o1, so p3 = 1/(Rz C1) falls to about 20 MHz and the phase margin and bandwidth fail.
      - blocks phase margin and bandwidth
-     - L8 = L10 = 0.3 um, 16 fingers of 5 um, gate capacitance about 190 fF (under Cc/4), counted in C1.
-     - ``make sizing`` prints W8, L8 and M8's capacitance at ss_cold and ff_cold and its test asserts p3 of at least 4 fc (4.85 at ff_cold). loop at ff_cold gives 69.1 deg, ac at ss_hot 55.1 MHz.
+     - L8 = L10 = 0.3 um, now 20 fingers of 5 um with the well forward-biased from vgz, gate capacitance 230 fF at ff_cold (under Cc/4), counted in C1.
+     - ``make sizing`` prints W8, L8 and M8's capacitance at ss_cold and ff_cold, and its tests assert p3 of at least 4 fc (4.20 at ff_cold) and M8 under Cc/4. loop at ff_cold gives 70.2 deg, ac at ss_hot 56.7 MHz.
    * - R2
      - With M10 at M6's inversion level the replica stack leaves M9 about 20 mV against the 80 mV it needs at ss_cold.
      - blocks replica_headroom
      - M6 near weak inversion, M10 at a fixed inversion level, M9 in weak inversion, drift of Rz gm6 budgeted at 10 percent, a reviewed fallback (M8 on the output side).
-     - headroom at ss_cold gives -41.5 mV, on the pending list after three recorded attempts. ``make sizing`` prints Rz gm6/(1 + CL/Cc) at the four corners (13.7 percent drift). The slow-and-cold crossing is the ss_cold corner of every run.
+     - headroom at ss_cold gave -41.5 mV with the first cut and gives 22.5 mV with the rebuilt replica (C1, C2). ``make sizing`` prints Rz gm6/(1 + CL/Cc) at the four corners (12.2 percent estimated drift, 9.7 percent in the zero bench). The slow-and-cold crossing is the ss_cold corner of every run.
    * - R3
      - A loop of the wrong sign can sit at its balanced point, and .ac then shows a plausible gain, bandwidth and phase margin.
      - an unstable loop passes
@@ -36,17 +36,17 @@ The plan of pirbb was reviewed before design work by reviewers who had no part i
      - The common-mode loop has a feedback factor of 1 against 0.19, so with a 50/50 load split its crossover equals the differential one and its margin is 35 to 50 deg.
      - threatens cmfb_phase_margin
      - The CMFB loads carry a quarter of the load current, the error pair is degenerated, the vcmfb pole sits above 300 MHz, the CMFB loads have L = 0.5 um. The probe was moved by S1.
-     - cmloop at every corner prints its crossover, 12.6 to 20.4 MHz against 44 to 81 MHz for the differential loop, and a margin of 68.5 deg or more.
+     - cmloop at every corner prints its crossover, 12.6 to 20.6 MHz against 44 to 81 MHz for the differential loop, and a margin of 68.0 deg or more.
    * - R6
      - Output-stage distortion at 6 MHz is suppressed only by abs(1 + T(6 MHz)), so the plan's HD3 was about 10 dB optimistic.
      - binding HD3 margin
      - HD3 budgeted at the third harmonic, fc of at least 40 MHz at ss_hot.
-     - hd3 at the four corners (-74.8 dBc worst, ss_hot). loop prints abs(T) at 6 MHz (7.3 at ss_hot) and fc (44 MHz at ss_hot).
+     - hd3 at the four corners (-74.3 dBc worst, ss_hot). loop prints abs(T) at 6 MHz (7.2 at ss_hot) and fc (44 MHz at ss_hot).
    * - R7
      - A1 of 54 dB from a 1.2 um input pair adds 1.9 pF at the input and costs phase margin at ff_cold.
      - gain and phase-margin margins
      - T0 of at least 40 at ss_hot, gain from long PMOS loads, the input capacitance in the fbnet pole budget.
-     - The input pair is 0.8 um long, not 0.5 um, because 0.5 um gave T0 = 38 at ss_hot. loop gives T0 = 42.6 (32.6 dB) at ss_hot and 69.1 deg at ff_cold, ac 11.806 dB at ss_hot.
+     - The input pair is 0.8 um long, not 0.5 um, because 0.5 um gave T0 = 38 at ss_hot. loop gives T0 = 41.2 (32.3 dB) at ss_hot and 70.2 deg at ff_cold, ac 11.799 dB at ss_hot.
    * - R8
      - The headroom figure reads device names, which extraction renumbers.
      - could void replica_headroom
@@ -66,9 +66,29 @@ The plan of pirbb was reviewed before design work by reviewers who had no part i
      - At ss_cold the outputs may stay at ground after the supply ramp if the starved tail sinks less than the fixed loads supply, and a bench that watches only vgz passes.
      - start-up
      - settle_us is the later of vgz and both outputs settling within 1 percent, from every node at ground. The fixed-load bias leg carries a replica of the input pair, so the fixed loads shrink with the starved tail.
-     - startup (1.02 us worst) and the project's row startup_tail_margin, tail over fixed-load current at 0.52 V input, at least 1.2 (1.386 worst).
+     - startup (2.59 us worst) and the project's row startup_tail_margin, tail over fixed-load current at 0.52 V input, at least 1.2 (1.385 worst).
    * - S3
      - The stage-1 loads have the least headroom at fast process, 85 C and 1.08 V, where no run was planned.
      - gain at an unrun crossing
      - ``make sizing`` budgets VSG6 against the loads' vdss there (132 mV least margin), and the loads run at gm/ID of about 10.
-     - The project's rows gain, bandwidth and phase margin at fast process, 85 C and 1.08 V (11.786 dB, 79.9 MHz, 74.2 deg), and ``make crossings``.
+     - The project's rows gain, bandwidth and phase margin at fast process, 85 C and 1.08 V (11.779 dB, 78.4 MHz, 74.7 deg), and ``make crossings``.
+   * - C1
+     - The proposed replica's weak-inversion sinks change their current by 68 percent from VDS 0.12 to 0.7 V, so I10 follows vgz and Rz gm6 spreads by a factor of 2.9.
+     - blocks zero_placement
+     - An output-stage replica (M6r over M7r) is compared with the output common mode, and the error amplifier drives M9 until vb equals the o1 level. M11 at M6's density then carries I6 times 8/60, and M9 only has to stay saturated.
+     - zero (0.979 to 1.074 over the corners) and zero_placement_mismatch (2.31 percent), rzloop (83.3 deg or more), startup (2.6 us or less).
+   * - C2
+     - With correct currents the proposed forward bias of about 0.3 V leaves under 20 mV at slow and cold with bcs passives, and it follows the resistor corner and the supply.
+     - blocks replica_headroom_margin
+     - The wells of M8 and M10 are fed from vgz, so the forward bias is VSG10 (0.44 V at ss_cold) whatever the resistor corner. M9 runs at 0.46 uA/um.
+     - headroom gives 22.5 mV at ss_cold, 31.0 mV at fast process, 85 C and 1.08 V, 16.9 mV in the least mismatch sample, and ``make crossings`` 22.4 mV with bcs passives.
+   * - C3
+     - A well shared by M8p, M8n and M10 carries one side's overload, with o1 at vdd, to the other side and to the replica.
+     - overload recovery
+     - Each well has its own 85 kOhm feed from vgz.
+     - A one-off run with o1p held at vdd gave 0.2 to 3.1 uA into vgz and moved vgz by under 0.05 mV. No bench was kept for it.
+   * - C4
+     - L8 = L10 = 0.2 um widens the temperature spread of Rz gm6 beyond the window.
+     - tracking margin
+     - L8 = L10 stays 0.3 um.
+     - zero at the corners (9.7 percent of drift).
