@@ -10,7 +10,7 @@ CORE_CONFIG := signoff/pirbb_core.toml
 CORE_GDS := build/layout/pirbb_core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TABLES := build/sizing/tables
-TOP_BENCHES := ac loop cmloop step hd3 noise power startup headroom latch zero rzloop
+TOP_BENCHES := ac loop cmloop step hd3 noise power startup headroom latch zero rzloop overload
 CROSSING := --corner ff_cold --at temp=85 --at vdd=1.08
 
 .PHONY: setup tables sizing typ corners crossings test gds layout rules picture model datasheet pending clean
@@ -40,7 +40,7 @@ corners: setup gds
 # Both crossings run even when the first misses a row, and the target fails if either did
 crossings: setup gds
 	status=0; \
-	$(SIGNOFF) sim $(CONFIG) ac loop cmloop step hd3 noise latch headroom zero rzloop startup $(CROSSING) || status=1; \
+	$(SIGNOFF) sim $(CONFIG) ac loop cmloop step hd3 noise latch headroom zero rzloop startup overload $(CROSSING) || status=1; \
 	$(SIGNOFF) sim crossings/pirbb_passives.toml ac loop cmloop step headroom zero rzloop startup --corner ss_bcs,ff_wcs || status=1; \
 	exit $$status
 

@@ -105,3 +105,19 @@ def test_zero_ratio_without_the_miller_node_fails(tmp_path):
                           env={"PATH": subprocess.os.environ["PATH"], "SPICE_USERINIT_DIR": str(tmp_path)})
     assert re.search(r"(?m)^\s*error", done.stdout + done.stderr, re.I)
     assert "zero_ratio =" not in done.stdout
+
+
+def test_overload_recovery_of_the_output(tmp_path):
+    figures = run_case(tmp_path, "overload_known")
+    assert figures["recovery_ns"] == pytest.approx(100 * math.log(0.3 / 0.006), rel=0.01)
+    assert figures["vgz_excursion_mv"] == pytest.approx(10, rel=1e-3)
+
+
+def test_overload_recovery_follows_twice_the_time_constant(tmp_path):
+    figures = run_case(tmp_path, "overload_known", recovery_tau="200n")
+    assert figures["recovery_ns"] == pytest.approx(200 * math.log(0.3 / 0.006), rel=0.01)
+
+
+def test_overload_recovery_when_the_replica_is_slower(tmp_path):
+    figures = run_case(tmp_path, "overload_known", replica_tau="500n")
+    assert figures["recovery_ns"] == pytest.approx(500 * math.log(10 / 3), rel=0.01)
