@@ -6,7 +6,7 @@
 * M11 sets vb from the stack current, and the loop below trims that current
 * until the output-stage replica balances at the output level, so vb is the o1 level.
 xm11 vb vb vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 $ 8 output fingers, carries I6 times 8/60
-xm10 vgz vgz vb w10 sg13_lv_pmos w=35u l=0.3u ng=7 $ copy of M8, its well forward-biased by its own VSG
+xm10 vgz vgz vb w10 sg13_lv_pmos w=55u l=0.25u ng=11 $ copy of M8, its well forward-biased by its own VSG
 xrw10 w10 vgz vss rppd w=0.5u l=20u b=7 $ 85 kOhm, as the wells of M8
 xm9 vgz gs vss vss sg13_lv_nmos w=100u l=0.3u ng=20 $ 0.4 uA/um, low vdss at slow and cold
 xm9d gs gs vss vss sg13_lv_nmos w=25u l=0.3u ng=5 $ a quarter of M9, VGS above vdss at fast and hot

@@ -14,8 +14,8 @@ xm7n outn ib_out vss vss sg13_lv_nmos w=120u l=1u ng=30 $ matches xm7p
 * nulling resistors
 * Each well is fed from vgz through its own resistor, so M8 sees the forward
 * bias of M10 and an overloaded side cannot pull the other well with it.
-xm8p zp vgz o1p w8p sg13_lv_pmos w=100u l=0.3u ng=20 $ triode, most fingers that keep the gate under Cc/4 with the replica at M10's density
-xm8n zn vgz o1n w8n sg13_lv_pmos w=100u l=0.3u ng=20 $ matches xm8p
+xm8p zp vgz o1p w8p sg13_lv_pmos w=140u l=0.25u ng=28 $ triode, most fingers that keep the gate under Cc/4 with the replica at M10's density
+xm8n zn vgz o1n w8n sg13_lv_pmos w=140u l=0.25u ng=28 $ matches xm8p
 xrwp w8p vgz vss rppd w=0.5u l=20u b=7 $ 85 kOhm, the junction current at 85 C drops a few mV
 xrwn w8n vgz vss rppd w=0.5u l=20u b=7 $ matches xrwp
 

@@ -36,6 +36,8 @@ UNIT_OHMS = 1000.0
 # replica bias
 OUTPUT_REPLICA_FINGERS = 16
 STACK_FINGERS = 8
+# M8 and M10 are shorter than M6, so the gate under Cc/4 buys more replica fingers
+NULLING_LENGTH = 0.25
 SINK_DENSITY = 0.4e-6
 SINK_SPLIT = 4
 AMPLIFIER_TAIL = 0.2e-6
@@ -139,20 +141,19 @@ def size_all(tables):
     add("xm9", "pirbb_rzbias", "nmos", 0.3, 5.0, nine, stack_current, "stack sink")
     add("xm9d", "pirbb_rzbias", "nmos", 0.3, 5.0, max(1, nine // SINK_SPLIT), stack_current / SINK_SPLIT, "stack sink diode")
 
-    # nulling resistor: the most M10 fingers that keep M8's gate under Cc/4
+    # nulling resistor: the most M10 fingers that keep M8's gate under Cc/4 at every corner
     target = nulling_resistor(gm6_at(tables, devices, "tt"), CLOAD + CL_EXTRA, CC)
     chosen = None
     for fingers in range(1, STACK_FINGERS * 2):
-        add("xm10", "pirbb_rzbias", "pmos", 0.3, 5.0, fingers, stack_current, "nulling-resistor replica")
+        add("xm10", "pirbb_rzbias", "pmos", NULLING_LENGTH, 5.0, fingers, stack_current, "nulling-resistor replica")
         eight = max(1, round(finger_ohms(tables, devices, "tt") / target))
-        gate = max(m8_gate(tables, devices, corner, eight) for corner in CORNERS)
-        if gate > CC / 4:
+        if not all(m8_gate(tables, devices, corner, eight) <= quarter_cc(corner) for corner in CORNERS):
             break
         chosen = (fingers, eight)
     if chosen is None:
         raise SizingError("no M10 leaves M8's gate capacitance under Cc/4")
-    add("xm10", "pirbb_rzbias", "pmos", 0.3, 5.0, chosen[0], stack_current, "nulling-resistor replica")
-    add("xm8p", "pirbb_stage2", "pmos", 0.3, 5.0, chosen[1], 0.0, "nulling resistor")
+    add("xm10", "pirbb_rzbias", "pmos", NULLING_LENGTH, 5.0, chosen[0], stack_current, "nulling-resistor replica")
+    add("xm8p", "pirbb_stage2", "pmos", NULLING_LENGTH, 5.0, chosen[1], 0.0, "nulling resistor")
 
     # replica loop amplifier
     bias = fingers_for(tables, "nmos", 1.0, 4.0, I_REFERENCE, density=0.5e-6)
@@ -250,6 +251,11 @@ def finger_ohms(tables, devices, corner):
     triode = tables.curve("pmos", corner, device["l_um"], "lingw")
     conductance = triode.at_vgs(vsg10_at(tables, devices, corner), "id") / 0.005 * device["finger_um"]
     return 1 / conductance
+
+
+def quarter_cc(corner):
+    """A quarter of the Miller capacitor at the cap_cmim corner that goes with a process corner."""
+    return CC * CAP_SCALE[corner] / 4
 
 
 def m8_gate(tables, devices, corner, fingers):

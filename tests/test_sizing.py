@@ -104,8 +104,8 @@ def test_table_densities_are_physical(tables):
 
 def test_gate_tied_well_lowers_vsg(tables):
     table = gmid.Tables(tables)
-    plain = table.curve("pmos", "ss_cold", 0.3).at_density(1e-6, "vgs")
-    forward = table.curve("pmos", "ss_cold", 0.3, "satgw").at_density(1e-6, "vgs")
+    plain = table.curve("pmos", "ss_cold", 0.25).at_density(1e-6, "vgs")
+    forward = table.curve("pmos", "ss_cold", 0.25, "satgw").at_density(1e-6, "vgs")
     assert 0.04 < plain - forward < 0.12
 
 
@@ -113,9 +113,18 @@ def test_m8_gate_stays_under_a_quarter_of_cc(tables):
     table = gmid.Tables(tables)
     devices = size_pirbb.size_all(table)
     fingers = devices["xm8p"]["ng"]
-    gates = {corner: size_pirbb.m8_gate(table, devices, corner, fingers) for corner in size_pirbb.CORNERS}
-    assert size_pirbb.greatest(gates)[1] <= size_pirbb.CC / 4
+    for corner in size_pirbb.CORNERS:
+        gate = size_pirbb.m8_gate(table, devices, corner, fingers)
+        print(f"{corner}: M8 gate {gate * 1e15:.0f} fF, Cc/4 {size_pirbb.quarter_cc(corner) * 1e15:.0f} fF")
+        assert gate <= size_pirbb.quarter_cc(corner)
     assert devices["xm10"]["current"] == pytest.approx(devices["xm11"]["current"])
+
+
+def test_quarter_cc_follows_the_capacitor_corner():
+    assert size_pirbb.quarter_cc("tt") == pytest.approx(250e-15)
+    assert size_pirbb.quarter_cc("ff_cold") == pytest.approx(225e-15)
+    assert not 230e-15 <= size_pirbb.quarter_cc("ff_cold")
+    assert 230e-15 <= size_pirbb.quarter_cc("ss_cold")
 
 
 def test_m8_at_the_extremes_keeps_p3_above_four_crossovers(tables, tmp_path, capsys):
