@@ -6,8 +6,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set gds_dir [file join $root build layout]
 file mkdir $gds_dir
 
-# Cell height and row centres of the second stage and the replica, which abut
-set shared_rows [dict create height 74.5 output 27.45 null 37.4]
+# Cell height, row centres and shared pad heights of the second stage and the replica, which abut
+set shared_rows [dict create height 74.5 output 27.45 null 37.4 ro 8.9 vb 32.3 sc 47.0]
 
 # Geometry in um on the 5 nm grid
 
@@ -134,6 +134,65 @@ proc place_rppd {name w l x cy} {
         paint_rect m2 [expr {$x_end - 0.21}] [expr {$cy - 0.21}] [expr {$x_end + 0.21}] [expr {$cy + 0.21}]
     }
     return $ends
+}
+
+# Draw a bent rppd in a cell of its own, left loaded, and return the cell's name
+# Magic's snake generator draws a resistor whose two ends extract as one node,
+# so the stripes and bends are painted here, upright with both ends at the
+# bottom. The end stripes reach below the lower bends to keep their contacts
+# clear of the bends' SalBlock, and every stripe is shortened so that the
+# centre line stays that of the PCell, (b + 1) l + b (2 w + 0.18).
+proc bent_rppd_cell {w l bends} {
+    if {$bends % 2 == 0} {
+        error "a bent rppd needs an odd number of bends to end at the bottom"
+    }
+    set name [string map {. p} "rppd_bent_${w}_${l}_$bends"]
+    if {[info exists ::drawn_cells($name)]} {
+        return $name
+    }
+    set ::drawn_cells($name) 1
+    set pitch [expr {$w + 0.18}]
+    set push [expr {$w + 0.2}]
+    set height [expr {$l - 2.0 * $push / ($bends + 1)}]
+    cellname create $name
+    load $name
+
+    # Paint the stripes and the bends
+    for {set i 0} {$i <= $bends} {incr i} {
+        set x [expr {$i * $pitch}]
+        set bottom [expr {($i == 0 || $i == $bends) ? -$push : 0.0}]
+        paint_rect pres $x $bottom [expr {$x + $w}] $height
+        if {$i == $bends} {
+            break
+        }
+        if {$i % 2 == 0} {
+            paint_rect pres $x $height [expr {$x + $pitch + $w}] [expr {$height + $w}]
+        } else {
+            paint_rect pres $x [expr {-$w}] [expr {$x + $pitch + $w}] 0
+        }
+    }
+
+    # Draw the end contacts as the kit's generator does, with a full Metal2 pad
+    foreach x [list 0 [expr {$bends * $pitch}]] {
+        foreach {layer near far inset} {poly 0 0.43 0 polycont 0.2 0.36 0.07 m1 0.095 0.385 0.02 via1 0.1 0.38 0.07} {
+            paint_rect $layer [expr {$x + $inset}] [expr {-$push - $far}] [expr {$x + $w - $inset}] [expr {-$push - $near}]
+        }
+        set cx [expr {$x + $w / 2.0}]
+        set cy [expr {-$push - 0.24}]
+        paint_rect m2 [expr {$cx - 0.21}] [expr {$cy - 0.21}] [expr {$cx + 0.21}] [expr {$cy + 0.21}]
+    }
+    return $name
+}
+
+# Place a bent rppd with its lower left corner at (x, y) and return {x_first x_last y} of its ends
+proc place_bent_rppd {name cell x y} {
+    set_box $x $y $x $y
+    getcell $cell
+    identify $name
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [list [expr {$x1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y1 + 0.21}]]
 }
 
 # Order the fingers of two matched devices as A BB AA .. BB .. B
@@ -533,18 +592,31 @@ proc free_x {start stop taken clearance} {
 
 
 # Draw an n-well of its own with a tie strip along its bottom
-# The tie is jumped on Metal2 to the contact above it at x_tie, up to y_contact.
-proc device_well {x1 y1 x2 y2 y_tap x_tie y_contact} {
+proc device_well {x1 y1 x2 y2 y_tap} {
     paint_rect nwell $x1 $y1 $x2 $y2
     tap_strip n [expr {$x1 + 0.41}] [expr {$x2 - 0.41}] $y_tap
-    via_at 1 $x_tie $y_tap
-    paint_rect m2 [expr {$x_tie - 0.1}] [expr {$y_tap - 0.145}] [expr {$x_tie + 0.1}] $y_contact
 }
 
 # Carry a net on Metal4 from a via to Metal3 up to a via to Metal5
 proc riser {x y_low y_high} {
     via_at 3 $x $y_low
     paint_rect m4 [expr {$x - 0.15}] [expr {$y_low - 0.15}] [expr {$x + 0.15}] [expr {$y_high + 0.15}]
+}
+
+# Draw a plain Metal4 column between two heights
+proc column {x y1 y2} {
+    paint_rect m4 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
+}
+
+# Draw a horizontal Metal5 wire
+proc wire5 {x1 x2 y} {
+    paint_rect m5 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
+}
+
+# Bring a resistor end on Metal2 to a Metal3 height on a Metal4 strap
+proc end_strap {x y_end y_to} {
+    via_stack $x $y_end 2 3
+    strap $x [list $y_end $y_to]
 }
 
 # Draw a Metal5 tab down from the bottom plate of a capacitor onto a strap
@@ -709,12 +781,15 @@ proc draw_stage1 {} {
 proc draw_stage2 {} {
     global shared_rows
 
-    # Set the nulling resistor sizes
-    # The well tie of each resistor lands on its outer dummy, so keep m8_dummies at 1 or more.
-    set m8_fingers 16
+    # Set the nulling resistor and replica sizes
+    # M7r is split over the four ends of the sink rows, m7r_end fingers at each.
+    set m8_fingers 20
     set m8_width 5
     set m8_length 0.3
     set m8_dummies 1
+    set m6r_fingers 16
+    set m7r_end 2
+    set bent [bent_rppd_cell 0.5 20 7]
 
     cellname create pirbb_stage2
     load pirbb_stage2
@@ -734,23 +809,29 @@ proc draw_stage2 {} {
     # Finger kinds, each {drain gate source}
     set m6p {outp o1p vdd}
     set m6n {outn o1n vdd}
+    set m6r {ro vb vdd}
     set m7p {outp ib_out vss}
     set m7n {outn ib_out vss}
     set m7d {ib_out ib_out vss}
+    set m7r {ro ib_out vss}
     set m8p {zp vgz o1p}
     set m8n {zn vgz o1n}
     set nmos_dummy {vss vss vss}
     set pmos_dummy {vdd vdd vdd}
 
     # Place the sink rows, the reference finger in the middle of the lower one
-    set x_sink [expr {$axis - [row_length 1 {1 15 1 15 1}] / 2.0}]
+    # and the replica sink at the four row ends
+    set x_sink [expr {$axis - [row_length 1 [list 1 $m7r_end 15 1 15 $m7r_end 1]] / 2.0}]
+    set ends [lrepeat $m7r_end $m7r]
     set fingers [interleave $m7p $m7n 15]
-    set fingers [list $nmos_dummy | {*}[lrange $fingers 0 14] | $m7d | {*}[lrange $fingers 15 end] | $nmos_dummy]
-    set tracks {{outp 1.2} {ib_out 0.6 2} {vss 0} {outn -1.2}}
+    set fingers [list $nmos_dummy | {*}$ends | {*}[lrange $fingers 0 14] | $m7d | \
+        {*}[lrange $fingers 15 end] | {*}$ends | $nmos_dummy]
+    set tracks {{outp 1.2} {ib_out 0.6 3} {vss 0} {ro -0.6 1} {ro -0.6 5} {outn -1.2}}
     set sink1 [device_row xm7a sg13_lv_nmos 4 1 $x_sink 5.6 $fingers $tracks ib_out ib_out]
     set fingers [interleave $m7n $m7p 15]
-    set fingers [list $nmos_dummy | {*}[lrange $fingers 0 14] | $nmos_dummy | {*}[lrange $fingers 15 end] | $nmos_dummy]
-    set tracks {{outp 1.2} {vss 0} {outn -1.2}}
+    set fingers [list $nmos_dummy | {*}$ends | {*}[lrange $fingers 0 14] | $nmos_dummy | \
+        {*}[lrange $fingers 15 end] | {*}$ends | $nmos_dummy]
+    set tracks {{outp 1.2} {vss 0} {ro -0.6 1} {ro -0.6 5} {outn -1.2}}
     set sink2 [device_row xm7b sg13_lv_nmos 4 1 $x_sink 12.2 $fingers $tracks ib_out ib_out]
 
     # Place the output rows in one well on vdd, common centroid over both rows
@@ -771,9 +852,9 @@ proc draw_stage2 {} {
     set out2 [device_row xm6b sg13_lv_pmos 5 0.3 $x_out $cy_out2 $fingers $tracks o1p o1n]
 
     # Place the nulling resistors at the right end of their row, each in its own well
-    # The left part of the row is kept free for the replica redesign.
     set cy_null [dict get $shared_rows null]
     set y_null_tap [expr {$cy_null - $m8_width / 2.0 - 1.3}]
+    set y_well_top [expr {$cy_null + $m8_width / 2.0 + 0.31}]
     set null_length [row_length $m8_length [part_counts $m8_dummies $m8_fingers]]
     set x_null_n [expr {$width - 1.21 - $null_length}]
     set x_null_p [expr {$x_null_n - 2.42 - $null_length}]
@@ -783,12 +864,23 @@ proc draw_stage2 {} {
     set tracks {{o1n 0.9} {zn -0.9}}
     set fingers [with_dummies {o1n o1n o1n} $m8_dummies [lrepeat $m8_fingers $m8n]]
     set nulln [device_row xm8n sg13_lv_pmos $m8_width $m8_length $x_null_n $cy_null $fingers $tracks vgz]
-    set y_well_top [expr {$cy_null + $m8_width / 2.0 + 0.31}]
     foreach row [list $nullp $nulln] {
         device_well [expr {[dict get $row x1] - 0.31}] [expr {$y_null_tap - 0.5}] \
-            [expr {[dict get $row x2] + 0.31}] $y_well_top $y_null_tap [part_x $row 0 0] \
-            [expr {$cy_null - $m8_width / 2.0}]
+            [expr {[dict get $row x2] + 0.31}] $y_well_top $y_null_tap
     }
+
+    # Place the output-stage replica in the left part of the same row
+    # Its well joins the output well, and it keeps NW.b (1.8 um) from the M8p well.
+    set x_copy [expr {$well_x1 + 0.31}]
+    set tracks {{vdd 0.9} {ro -0.9}}
+    set fingers [with_dummies $pmos_dummy 1 [lrepeat $m6r_fingers $m6r]]
+    set copy [device_row xm6r sg13_lv_pmos 5 0.3 $x_copy $cy_null $fingers $tracks vb]
+    set copy_x2 [expr {[dict get $copy x2] + 0.31}]
+    if {$copy_x2 > $x_null_p - 0.31 - 1.8} {
+        error "the M6r well comes within 1.8 um of the M8p well"
+    }
+    paint_rect nwell $well_x1 [expr {$cy_out2 + 3.5}] $copy_x2 $y_well_top
+    tap_strip n [expr {$well_x1 + 0.4}] [expr {$copy_x2 - 0.4}] $y_null_tap
 
     # Place the Miller capacitors side by side about the axis
     set y_cap 44.8
@@ -799,28 +891,33 @@ proc draw_stage2 {} {
         magic::gencell sg13g2::cap_cmim $name w 25.8 l 25.8 doports 0
     }
 
-    # Strap the sinks to vss and the reference to its pad
-    set x_ref [part_x $sink1 2 1]
+    # Place the sense and well resistors under the capacitors
+    # Each sense resistor has its output end over that output's riser, so the
+    # two are mirror images about the axis. The well feeds sit over their rows.
+    set x_riser_p 16.24
+    set x_riser_n [expr {$width - $x_riser_p}]
+    set y_bent [expr {$y_cap + 0.05}]
+    lassign [place_bent_rppd xrcmp $bent [expr {$x_riser_p - 0.25}] $y_bent] x_cmp_out x_cmp_sc y_end
+    lassign [place_bent_rppd xrcmn $bent [expr {$x_riser_n - 5.01}] $y_bent] x_cmn_sc x_cmn_out
+    lassign [place_bent_rppd xrwp $bent [expr {$x_null_p + 0.21}] $y_bent] x_wp_vgz x_wp_well
+    lassign [place_bent_rppd xrwn $bent [expr {$x_riser_n + 1.24}] $y_bent] x_wn_vgz x_wn_well
+
+    # Strap the sinks and the ties to vss and the reference to its pad
+    set x_ref [part_x $sink1 3 1]
     strap $x_ref [list 0.5 [dict get $sink1 bottom] [track $sink1 ib_out] [dict get $sink1 top] \
         [dict get $sink2 bottom] [dict get $sink2 top]]
     foreach offset {7 18} {
         foreach x [list [expr {$axis - $offset}] [expr {$axis + $offset}]] {
-            strap $x [list $y_rail_vss [track $sink1 vss] [track $sink2 vss]]
+            strap $x [list $y_rail_vss [track $sink1 vss] $y_sink_tap [track $sink2 vss] $y_well_tap]
             via_stack $x $y_rail_vss 2 4
+            via_stack $x $y_sink_tap 1 4
+            via_stack $x $y_well_tap 1 4
         }
-    }
-    foreach x [list [expr {$x_sink - 1.0}] [expr {$width - $x_sink + 1.0}]] {
-        strap $x [list $y_rail_vss $y_sink_tap $y_well_tap]
-        via_stack $x $y_rail_vss 2 4
-        via_stack $x $y_sink_tap 1 4
-        via_stack $x $y_well_tap 1 4
     }
 
     # Join the drains of the sinks and the output devices
-    set x_outp {10.0 16.24 26.0}
-    set x_outn {34.0 43.76 50.0}
-    set x_riser_p [lindex $x_outp 1]
-    set x_riser_n [lindex $x_outn 1]
+    set x_outp [list 10.0 $x_riser_p 26.0]
+    set x_outn [list 34.0 $x_riser_n 50.0]
     set outputs [list [track $sink1 outp] [track $sink2 outp] [track $out1 outp] [track $out2 outp]]
     foreach x $x_outp {
         strap $x $outputs
@@ -830,7 +927,7 @@ proc draw_stage2 {} {
         strap $x $outputs
     }
 
-    # Strap the output devices and their well to vdd
+    # Strap the output devices, the replica and their well to vdd
     set x_supply {}
     foreach offset {7 18} {
         foreach x [list [expr {$axis - $offset}] [expr {$axis + $offset}]] {
@@ -840,14 +937,44 @@ proc draw_stage2 {} {
             lappend x_supply $x
         }
     }
-    foreach x [list [expr {$well_x1 + 0.6}] [expr {$well_x2 - 0.6}]] {
-        lappend x_supply $x
-        strap $x [concat $well_taps $y_rail_vdd]
-        foreach y $well_taps {
-            via_stack $x $y 1 4
-        }
-        via_stack $x $y_rail_vdd 2 4
+    set x_well [expr {$well_x1 + 0.6}]
+    strap $x_well [concat $well_taps $y_null_tap [track $copy vdd] $y_rail_vdd]
+    foreach y [concat $well_taps $y_null_tap] {
+        via_stack $x_well $y 1 4
     }
+    via_stack $x_well $y_rail_vdd 2 4
+    set x_well [expr {$well_x2 - 0.6}]
+    strap $x_well [concat $well_taps $y_rail_vdd]
+    foreach y $well_taps {
+        via_stack $x_well $y 1 4
+    }
+    via_stack $x_well $y_rail_vdd 2 4
+    lappend x_supply [expr {$well_x1 + 0.6}] $x_well
+
+    # Join the replica drains and bring ro to its pad on Metal5
+    set y_ro [dict get $shared_rows ro]
+    set x_ro_left [part_x $sink1 1 1]
+    set x_ro_right [part_x $sink1 5 1]
+    strap $x_ro_left [list [track $sink1 ro] [track $sink2 ro] [track $copy ro]]
+    track_rect [expr {$x_ro_left - 0.15}] [dict get $copy x1] [track $copy ro]
+    strap $x_ro_right [list [track $sink1 ro] [track $sink2 ro]]
+    foreach x [list $x_ro_left $x_ro_right] {
+        via_at 4 $x $y_ro
+    }
+    wire5 $x_ro_left [expr {$width - 0.6}] $y_ro
+    via_stack [expr {$width - 0.6}] $y_ro 3 5
+    edge_pad ro $width $y_ro right
+
+    # Bring vb from its pad on Metal5 down onto the replica gates
+    set y_vb [dict get $shared_rows vb]
+    set crossing [concat $x_supply $x_riser_p $x_riser_n]
+    set x_vb [free_x [expr {[dict get $copy x2] - 0.5}] [dict get $copy x1] $crossing 0.8]
+    column $x_vb $y_vb [dict get $copy top]
+    via_at 3 $x_vb [dict get $copy top]
+    via_at 4 $x_vb $y_vb
+    wire5 $x_vb [expr {$width - 0.6}] $y_vb
+    via_stack [expr {$width - 0.6}] $y_vb 3 5
+    edge_pad vb $width $y_vb right
 
     # Join the nulling resistors to the stage inputs and the bottom plates
     # Their straps take free places between the straps that cross their row,
@@ -855,7 +982,7 @@ proc draw_stage2 {} {
     set x_gates [expr {$x_out + 0.37}]
     strap $x_gates [list [dict get $out1 top] [dict get $out2 top]]
     strap [expr {$x_gates + 0.6}] [list [dict get $out1 bottom] [dict get $out2 bottom]]
-    set crossing [concat $x_supply $x_riser_p $x_riser_n]
+    lappend crossing $x_cmp_sc $x_cmn_sc $x_wp_vgz $x_wp_well $x_wn_vgz $x_wn_well
     set x_zp [free_x [expr {$x_cap_p + 24.7}] [expr {$x_cap_p + 1.0}] $crossing 1.3]
     if {$x_zp < [dict get $nullp x1]} {
         track_rect [expr {$x_zp - 0.15}] [dict get $nullp x1] [track $nullp zp]
@@ -888,8 +1015,27 @@ proc draw_stage2 {} {
         edge_pad $net $width $y right
     }
 
-    # Draw the input and vgz pads
+    # Join the sense resistors to the risers and to sc
+    set y_sc [dict get $shared_rows sc]
+    foreach x [list $x_cmp_out $x_cmn_out] {
+        via_stack $x $y_end 2 4
+        column $x [expr {$y_cap - 1.1}] $y_end
+    }
+    foreach x [list $x_cmp_sc $x_cmn_sc] {
+        end_strap $x $y_end $y_sc
+    }
+    track_rect [expr {$x_cmp_sc - 0.15}] $width $y_sc
+    edge_pad sc $width $y_sc right
+
+    # Feed each nulling well from vgz through its resistor
     set y_vgz [dict get $nullp top]
+    foreach {x_vgz x_well} [list $x_wp_vgz $x_wp_well $x_wn_vgz $x_wn_well] {
+        end_strap $x_vgz $y_end $y_vgz
+        end_strap $x_well $y_end $y_null_tap
+        via_stack $x_well $y_null_tap 1 3
+    }
+
+    # Draw the input and vgz pads
     track_rect [dict get $nullp x2] [dict get $nulln x1] $y_vgz
     track_rect [dict get $nulln x2] $width $y_vgz
     edge_pad vgz $width $y_vgz right
@@ -905,23 +1051,25 @@ proc draw_stage2 {} {
 proc draw_rzbias {} {
     global shared_rows
 
-    # Set the replica sizes
-    # The well tie of M10 lands on its outer dummy, so keep dummies at 1 or more.
-    set m11_fingers 2
+    # Set the replica and amplifier sizes
+    # The vgz pad lies on the gate track of M10, so m10_width must follow m8_width.
+    set m11_fingers 8
     set m11_width 5
     set m11_length 0.3
-    set m10_fingers 1
+    set m10_fingers 7
     set m10_width 5
     set m10_length 0.3
-    set m9_fingers 4
+    set m9_fingers 20
+    set m9d_fingers 5
     set m9_width 5
-    set m9_length 1
-    set dummies 1
+    set m9_length 0.3
+    set mh_fingers 8
+    set mbd_fingers 5
+    set bent [bent_rppd_cell 0.5 20 7]
 
     cellname create pirbb_rzbias
     load pirbb_rzbias
-    set sink_length [row_length $m9_length [part_counts $dummies [expr {2 * $m9_fingers}]]]
-    set width [tcl::mathfunc::max 20.0 [expr {ceil($sink_length + 4.0)}]]
+    set width 57.0
     set height [dict get $shared_rows height]
 
     # Draw the rails and substrate ties
@@ -930,33 +1078,56 @@ proc draw_rzbias {} {
     set y_rail_vss 1.25
     set y_rail_vdd [expr {$height - 1.25}]
     set cy_sink [expr {3.25 + $m9_width / 2.0 + 0.37}]
+    set cy_amp 5.6
     set y_sink_tap [expr {$cy_sink + $m9_width / 2.0 + 1.1}]
     substrate_ties 1.0 [expr {$width - 1.0}] [list $y_rail_vss $y_sink_tap]
 
     # Finger kinds, each {drain gate source}
-    set m9d {ib_rep ib_rep vss}
-    set m9 {vgz ib_rep vss}
+    set m9 {vgz gs vss}
+    set m9d {gs gs vss}
     set m10 {vgz vgz vb}
     set m11 {vb vb vdd}
+    set mh {gs h vdd}
+    set mbd {ib_rep ib_rep vss}
+    set ma {da ro tail}
+    set mb {h sc tail}
+    set mla {da da vdd}
+    set mlb {h da vdd}
+    set nmos_dummy {vss vss vss}
+    set pmos_dummy {vdd vdd vdd}
 
-    # Place the replica sink, common centroid with its reference
-    if {$m9_fingers % 2} {
-        set fingers [interleave $m9d $m9 $m9_fingers]
-    } else {
-        set fingers [palindrome $m9d $m9 $m9_fingers]
-    }
-    set fingers [with_dummies {vss vss vss} $dummies $fingers]
-    set x_sink [expr {($width - $sink_length) / 2.0}]
-    set tracks {{vss 1.5} {ib_rep 0.5} {vgz -0.5} {vss -1.5}}
-    set sink [device_row xm9 sg13_lv_nmos $m9_width $m9_length $x_sink $cy_sink $fingers $tracks ib_rep]
+    # Place the stack sink and its diode in one row
+    # M9d's ratio to M9 only sets the current of Mh, which the loop trims.
+    set x_sink 1.5
+    set fingers [list $nmos_dummy | {*}[lrepeat $m9_fingers $m9] | {*}[lrepeat $m9d_fingers $m9d] | $nmos_dummy]
+    set tracks {{vss 1.5} {gs 0.5 2} {vgz -0.5 1} {vss -1.5}}
+    set sink [device_row xm9 sg13_lv_nmos $m9_width $m9_length $x_sink $cy_sink $fingers $tracks gs]
 
-    # Place the copy of M6 level with the upper output row of the second stage
+    # Place the amplifier pair, its tail and the bias diode along the sink row
+    # The pair's dummies sit on tail, which leaves the pair with no extra track.
+    set x_pair [expr {[dict get $sink x2] + 1.9}]
+    set fingers [list {tail tail tail} | $ma $mb | {tail tail tail}]
+    set tracks {{da 0.6 1} {tail 0} {h -0.6 1}}
+    set pair [device_row xmab sg13_lv_nmos 2 1 $x_pair $cy_amp $fingers $tracks ro sc]
+    set x_tail [expr {[dict get $pair x2] + 0.66 + (0.3 + 1.38) / 2.0}]
+    lassign [place_mos xmt sg13_lv_nmos 0.4 1 1 $x_tail $cy_amp] x_tail_drain x_tail_source
+    set x_bias [expr {$x_tail + (0.3 + 1.38) / 2.0 + 0.66}]
+    set fingers [with_dummies $nmos_dummy 1 [lrepeat $mbd_fingers $mbd]]
+    set bias [device_row xmbd sg13_lv_nmos 4 1 $x_bias $cy_amp $fingers {{ib_rep 1.2} {vss 0}} ib_rep]
+
+    # Place the copy of M6, Mh and the amplifier load level with the upper output row, in one well
+    # The load sits over the pair, so that their drains line up.
     set cy_out [dict get $shared_rows output]
     set x_left 1.21
-    set fingers [with_dummies {vdd vdd vdd} $dummies [lrepeat $m11_fingers $m11]]
-    set tracks {{vdd 1.2} {vb -1.2}}
-    set out [device_row xm11 sg13_lv_pmos $m11_width $m11_length $x_left $cy_out $fingers $tracks vb]
-    set well_x2 [expr {[dict get $out x2] + 1.6}]
+    set fingers [with_dummies $pmos_dummy 1 [lrepeat $m11_fingers $m11]]
+    set out [device_row xm11 sg13_lv_pmos $m11_width $m11_length $x_left $cy_out $fingers {{vdd 1.2} {vb -1.2}} vb]
+    set x_drive [expr {[dict get $out x2] + 1.4}]
+    set fingers [with_dummies $pmos_dummy 1 [lrepeat $mh_fingers $mh]]
+    set drive [device_row xmh sg13_lv_pmos 5 0.5 $x_drive $cy_out $fingers {{vdd 1.2} {gs -1.2}} h]
+    set fingers [list $pmos_dummy | $mla $mlb | $pmos_dummy]
+    set tracks {{da 0.6 1} {vdd 0} {h -0.6 1}}
+    set load [device_row xmlab sg13_lv_pmos 2 1 $x_pair $cy_out $fingers $tracks da]
+    set well_x2 [expr {[dict get $load x2] + 1.6}]
     set reach [expr {$m11_width / 2.0 + 0.85}]
     set well_taps [list [expr {$cy_out - $reach}] [expr {$cy_out + $reach}]]
     paint_rect nwell 0.9 [expr {$cy_out - $reach - 0.6}] $well_x2 [expr {$cy_out + $reach + 0.5}]
@@ -966,44 +1137,144 @@ proc draw_rzbias {} {
 
     # Place the copy of M8 in its own well, level with the nulling resistors
     set cy_null [dict get $shared_rows null]
-    set fingers [with_dummies {vb vb vb} $dummies [lrepeat $m10_fingers $m10]]
-    set tracks {{vb 0.9} {vgz -0.9}}
-    set null [device_row xm10 sg13_lv_pmos $m10_width $m10_length $x_left $cy_null $fingers $tracks vgz]
+    set fingers [with_dummies {vb vb vb} 1 [lrepeat $m10_fingers $m10]]
+    set null [device_row xm10 sg13_lv_pmos $m10_width $m10_length $x_left $cy_null $fingers \
+        {{vb 0.9} {vgz -0.9}} vgz]
     set y_null_tap [expr {$cy_null - $m10_width / 2.0 - 1.3}]
     device_well 0.9 [expr {$y_null_tap - 0.5}] [expr {[dict get $null x2] + 0.31}] \
-        [expr {$cy_null + $m10_width / 2.0 + 0.31}] $y_null_tap [part_x $null 0 0] \
-        [expr {$cy_null - $m10_width / 2.0}]
+        [expr {$cy_null + $m10_width / 2.0 + 0.31}] $y_null_tap
 
-    # Strap the sink to vss and the reference to its pad
-    set x_ref [expr {$width / 2.0}]
-    strap $x_ref [list 0.5 [track $sink ib_rep] [dict get $sink top]]
-    foreach x [list [expr {$x_sink + 3.7}] [expr {$width - $x_sink - 3.7}]] {
+    # Place the loop capacitors, level with the Miller capacitors
+    set y_cap 44.8
+    set x_cap_low 1.0
+    set x_cap_high [expr {$x_cap_low + 27.0 + 1.4}]
+    foreach {name x} [list xchl $x_cap_low xchh $x_cap_high] {
+        set_box $x $y_cap $x $y_cap
+        magic::gencell sg13g2::cap_cmim $name w 25.8 l 25.8 doports 0
+    }
+
+    # Place the well feed of M10 and the zero resistor under the capacitors
+    set x_vgz 3.5
+    lassign [place_bent_rppd xrw10 $bent [expr {$x_vgz - 0.25}] [expr {$y_cap + 0.05}]] _ x_w10 y_end
+    set x_h [part_x $pair 1 2]
+    set y_zero 46.0
+    lassign [place_rppd xrz 0.5 16 [expr {$x_h - 16.67}] $y_zero] x_hz x_h_end
+    if {abs($x_h_end - $x_h) > 0.003} {
+        error "the h end of xrz is at $x_h_end, not over the pair's drain at $x_h"
+    }
+
+    # Strap the sink row, the bias diode and the ties to vss
+    foreach x [list [expr {$x_sink + 5.0}] [expr {$x_sink + 12.0}]] {
         strap $x [list $y_rail_vss [track $sink vss 0] [track $sink vss 1]]
         via_stack $x $y_rail_vss 2 4
     }
-    foreach x [list [expr {$x_sink - 1.0}] [expr {$width - $x_sink + 1.0}]] {
-        strap $x [list $y_rail_vss $y_sink_tap]
-        via_stack $x $y_rail_vss 2 4
-        via_stack $x $y_sink_tap 1 4
+    set x_bias_vss [part_x $bias 1 2]
+    strap $x_bias_vss [list $y_rail_vss [track $bias vss]]
+    via_stack $x_bias_vss $y_rail_vss 2 4
+    set x_tie [expr {[dict get $bias x2] + 1.0}]
+    strap $x_tie [list $y_rail_vss $y_sink_tap]
+    via_stack $x_tie $y_rail_vss 2 4
+    via_stack $x_tie $y_sink_tap 1 4
+
+    # Tie the bottom plate of xchl to vss on a strap beside the sink row
+    set x_plate [expr {[dict get $sink x2] + 0.95}]
+    strap $x_plate [list $y_rail_vss $y_sink_tap]
+    column $x_plate $y_sink_tap [expr {$y_cap - 0.7}]
+    via_stack $x_plate $y_rail_vss 2 4
+    via_stack $x_plate $y_sink_tap 1 4
+    bottom_plate_tab $x_plate $y_cap
+
+    # Tie the bottom plate of xchh to vdd through a tab into the rail
+    set x_plate [expr {$x_cap_high + 13.5}]
+    paint_rect m5 [expr {$x_plate - 0.5}] [expr {$y_cap + 26.5}] [expr {$x_plate + 0.5}] [expr {$y_rail_vdd + 0.21}]
+    via_stack $x_plate $y_rail_vdd 2 5
+
+    # Strap the bias diode and the tail to ib_rep and its pad
+    set x_ref [part_x $bias 1 3]
+    strap $x_ref [list 0.5 [track $bias ib_rep] [dict get $bias top]]
+    port_rect ib_rep m3 [expr {$x_ref - 0.5}] 0 [expr {$x_ref + 0.5}] 1.0
+
+    # Wire the tail device, whose narrow contacts take no track
+    # Its contact pads are widened outwards to the minimum areas of Metal1 and
+    # Metal2, and its gate pad is lengthened on Metal2 up to the bias diode's gate track.
+    foreach x [list $x_tail_drain $x_tail_source] side {-1 1} {
+        set x_far [expr {$x + $side * 0.45}]
+        paint_rect m1 [expr {min($x_far, $x - $side * 0.15)}] [expr {$cy_amp - 0.13}] \
+            [expr {max($x_far, $x - $side * 0.15)}] [expr {$cy_amp + 0.13}]
+        set x_far [expr {$x + $side * 0.5}]
+        paint_rect m2 [expr {min($x_far, $x - $side * 0.1)}] [expr {$cy_amp - 0.17}] \
+            [expr {max($x_far, $x - $side * 0.1)}] [expr {$cy_amp + 0.17}]
+        via_at 2 $x $cy_amp
     }
+    track_rect [dict get $pair x2] [expr {$x_tail_drain + 0.15}] [track $pair tail]
+    track_rect [expr {$x_tail_source - 0.15}] [dict get $bias x1] [track $bias vss]
+    set y_gate [dict get $bias top]
+    paint_rect m2 [expr {$x_tail - 0.39}] [expr {$cy_amp + 0.3}] [expr {$x_tail + 0.39}] [expr {$y_gate + 0.145}]
+    via_at 2 $x_tail $y_gate
+    track_rect [expr {$x_tail - 0.15}] [dict get $bias x1] $y_gate
 
     # Wire the replica stack
-    strap 3.5 [list [track $sink vgz] [track $null vgz] [dict get $null top]]
-    strap 2.3 [list [track $out vb] [dict get $out top] [track $null vb]]
-    strap 5.0 [list [track $out vdd] $y_rail_vdd]
-    via_stack 5.0 $y_rail_vdd 2 4
-    set x_well [expr {$well_x2 - 0.6}]
-    strap $x_well [concat $well_taps $y_rail_vdd]
-    foreach y $well_taps {
-        via_stack $x_well $y 1 4
+    strap $x_vgz [list [track $sink vgz] [track $null vgz] [dict get $null top] $y_end]
+    via_stack $x_vgz $y_end 2 3
+    set y_vb [dict get $shared_rows vb]
+    set x_vb 2.3
+    strap $x_vb [list [track $out vb] [dict get $out top] $y_vb [track $null vb]]
+    track_rect 0 [expr {$x_vb + 0.15}] $y_vb
+    edge_pad vb 0 $y_vb left
+    end_strap $x_w10 $y_end $y_null_tap
+    via_stack $x_w10 $y_null_tap 1 3
+
+    # Join the sink diode to Mh
+    set x_gs [part_x $sink 2 1]
+    strap $x_gs [list [track $sink gs] [dict get $sink top] [track $drive gs]]
+
+    # Wire the amplifier
+    set x_da [part_x $pair 1 0]
+    strap $x_da [list [track $pair da] [track $load da] [dict get $load top]]
+    track_rect [dict get $drive x2] [expr {$x_h + 0.15}] [dict get $drive top]
+    strap $x_h [list [track $pair h] [track $load h] [dict get $drive top] $y_zero]
+    via_stack $x_h $y_zero 2 3
+
+    # Bring ro from its pad on Metal5 to the pair's top gate track
+    set y_ro [dict get $shared_rows ro]
+    set x_ro [expr {[part_x $pair 0 0] + 0.69}]
+    edge_pad ro 0 $y_ro left
+    via_stack 0.5 $y_ro 3 5
+    wire5 0.5 $x_ro $y_ro
+    via_at 4 $x_ro $y_ro
+    column $x_ro [dict get $pair top] $y_ro
+    via_at 3 $x_ro [dict get $pair top]
+
+    # Bring sc from its pad down to the pair's bottom gate track
+    set y_sc [dict get $shared_rows sc]
+    set x_sc [expr {[part_x $pair 2 0] + 0.69}]
+    edge_pad sc 0 $y_sc left
+    track_rect 0 [expr {$x_sc + 0.15}] $y_sc
+    strap $x_sc [list $y_sc [dict get $pair bottom]]
+
+    # Join the zero resistor to the top plates, which are bridged on TopMetal1
+    top_plate_tab $x_hz $y_cap
+    column $x_hz [expr {$y_cap - 1.1}] $y_zero
+    via_stack $x_hz $y_zero 2 4
+    paint_rect m6 [expr {$x_cap_low + 25.2}] [expr {$y_cap + 12.5}] [expr {$x_cap_high + 1.8}] [expr {$y_cap + 14.5}]
+
+    # Strap the loads, the copies and their well to vdd
+    foreach x [list 5.0 [expr {$x_drive + 5.0}] [part_x $load 1 1]] row [list $out $drive $load] {
+        strap $x [list [track $row vdd] $y_rail_vdd]
+        via_stack $x $y_rail_vdd 2 4
     }
-    via_stack $x_well $y_rail_vdd 2 4
+    foreach x [list [expr {[dict get $out x2] + 0.7}] [expr {$well_x2 - 0.6}]] {
+        strap $x [concat $well_taps $y_rail_vdd]
+        foreach y $well_taps {
+            via_stack $x $y 1 4
+        }
+        via_stack $x $y_rail_vdd 2 4
+    }
 
     # Draw the vgz pad, which meets the one of the second stage
     set y_vgz [dict get $null top]
     track_rect 0 $x_left $y_vgz
     edge_pad vgz 0 $y_vgz left
-    port_rect ib_rep m3 [expr {$x_ref - 0.5}] 0 [expr {$x_ref + 0.5}] 1.0
 }
 
 # Core
@@ -1050,8 +1321,8 @@ proc draw_core {} {
     set ports {}
     foreach {cell nets} {
         pirbb_stage1 {inp inn ib_tail o1p o1n vcmfb}
-        pirbb_stage2 {o1p o1n outp outn ib_out}
-        pirbb_rzbias {ib_rep}
+        pirbb_stage2 {o1p o1n outp outn ib_out vgz vb ro sc}
+        pirbb_rzbias {ib_rep vgz vb ro sc}
     } {
         foreach net $nets {
             dict set ports $cell $net [port_centre $cell $net]
@@ -1078,6 +1349,15 @@ proc draw_core {} {
     place_cell pirbb_stage1 xs1 0 0
     place_cell pirbb_stage2 xs2 $x2 0
     place_cell pirbb_rzbias xrz $x3 0
+
+    # Check that the pads of the shared nets meet on the common edge
+    foreach net {vgz vb ro sc} {
+        lassign [dict get $ports pirbb_stage2 $net] _ y_left
+        lassign [dict get $ports pirbb_rzbias $net] _ y_right
+        if {abs($y_left - $y_right) > 0.003} {
+            error "the $net pads of stage 2 and the replica miss each other ($y_left, $y_right)"
+        }
+    }
 
     # Join the rails across the gap
     paint_rect m2 $stage1_width 0 $x2 2.5
