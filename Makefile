@@ -56,6 +56,7 @@ pending:
 gds:
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "PYTHON_EXE=$(PYTHON_EXE) has no klayout module"; exit 1; }
 	mkdir -p build/layout
+	rm -f $(CORE_GDS)
 	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pirbb_core.tcl
 	test -s $(CORE_GDS)
 

@@ -783,9 +783,9 @@ proc draw_stage2 {} {
 
     # Set the nulling resistor and replica sizes
     # M7r is split over the four ends of the sink rows, m7r_end fingers at each.
-    set m8_fingers 20
+    set m8_fingers 28
     set m8_width 5
-    set m8_length 0.3
+    set m8_length 0.25
     set m8_dummies 1
     set m6r_fingers 16
     set m7r_end 2
@@ -793,7 +793,7 @@ proc draw_stage2 {} {
 
     cellname create pirbb_stage2
     load pirbb_stage2
-    set width 60.0
+    set width 76.0
     set height [dict get $shared_rows height]
     set axis [expr {$width / 2.0}]
 
@@ -894,7 +894,7 @@ proc draw_stage2 {} {
     # Place the sense and well resistors under the capacitors
     # Each sense resistor has its output end over that output's riser, so the
     # two are mirror images about the axis. The well feeds sit over their rows.
-    set x_riser_p 16.24
+    set x_riser_p [expr {$axis - 13.76}]
     set x_riser_n [expr {$width - $x_riser_p}]
     set y_bent [expr {$y_cap + 0.05}]
     lassign [place_bent_rppd xrcmp $bent [expr {$x_riser_p - 0.25}] $y_bent] x_cmp_out x_cmp_sc y_end
@@ -916,8 +916,8 @@ proc draw_stage2 {} {
     }
 
     # Join the drains of the sinks and the output devices
-    set x_outp [list 10.0 $x_riser_p 26.0]
-    set x_outn [list 34.0 $x_riser_n 50.0]
+    set x_outp [list [expr {$axis - 20.0}] $x_riser_p [expr {$axis - 4.0}]]
+    set x_outn [list [expr {$axis + 4.0}] $x_riser_n [expr {$axis + 20.0}]]
     set outputs [list [track $sink1 outp] [track $sink2 outp] [track $out1 outp] [track $out2 outp]]
     foreach x $x_outp {
         strap $x $outputs
@@ -1056,9 +1056,9 @@ proc draw_rzbias {} {
     set m11_fingers 8
     set m11_width 5
     set m11_length 0.3
-    set m10_fingers 7
+    set m10_fingers 11
     set m10_width 5
-    set m10_length 0.3
+    set m10_length 0.25
     set m9_fingers 20
     set m9d_fingers 5
     set m9_width 5
