@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met while building the first cut, with its cause and its fix. Figures are from the schematic with the kit's cparasitic wire loads, from ``signoff sim`` or ``signoff run`` on signoff/pirbb.toml unless a block testbench is named.
+These notes keep each design failure met while building pirbb, with its cause and its fix. Figures come from ``signoff sim`` or ``signoff run`` on signoff/pirbb.toml unless a block testbench is named. Up to the section on the drawn core they are from the schematic, with the kit's cparasitic wire loads on every block, and from there on the core is drawn and has no wire loads on its schematic.
 
 Fixed-load current and the output common mode
 ---------------------------------------------
@@ -66,7 +66,7 @@ pirbb_stage2 holds an output-stage replica and a sense of the output common mode
 
 pirbb_rzbias holds the stack and an error amplifier. The amplifier compares ro with sc and drives the stack sink M9 through Mh and the diode M9d, so the stack current settles where M6r balances M7r. M11 (8 fingers of M6) then puts vb at the o1 level and carries I6 times 8/60 into M10 and M9. The 12 to 21 percent surplus that the M7 mirror gives I6 is shared by the replica, so it cancels. The amplifier's offset reaches vb divided by the gain of the replica stage (about 27), and M9 only has to stay saturated.
 
-The n-wells of M8p, M8n and M10 are each fed from vgz through their own 85 kOhm rppd. The forward bias is then VSG10 for M8 and M10 alike, 0.44 V at ss_cold and 0.30 to 0.39 V at the other corners, and the junction current lands in vgz. At ss and 85 C it drops 4 mV across the M8 feed. An overloaded side cannot pull the other well with it. A one-off run of the headroom bench with o1p held at vdd (not kept as a bench) gave 0.2 to 3.1 uA from that well into vgz over tt, ss_hot, ff_cold and fast process at 85 C and 1.08 V, and the loop held vgz within 0.05 mV.
+The n-wells of M8p, M8n and M10 are each fed from vgz through their own 85 kOhm rppd. The forward bias is then VSG10 for M8 and M10 alike, 0.44 V at ss_cold and 0.30 to 0.39 V at the other corners, and the junction current lands in vgz. At ss and 85 C it drops 4 mV across the M8 feed. An overloaded side cannot pull the other well with it. A one-off run of the headroom bench with o1p held at vdd gave 0.2 to 3.1 uA from that well into vgz over tt, ss_hot, ff_cold and fast process at 85 C and 1.08 V, and the loop held vgz within 0.05 mV. The overload bench now covers the case in the whole circuit: eight times the full-scale input for 1 us moves vgz by 43 to 65 mV, and the output and vgz are back within 6 mV and 1 percent 35 to 200 ns after the release (200 ns at ss_cold, extracted core).
 
 .. list-table:: Ports between the second stage and the replica
    :header-rows: 1
@@ -96,7 +96,7 @@ The loop has its pole at the amplifier output h (0.2 uA tail, 2 pF) and a zero f
 
 The headroom bench now wires pirbb_bias, pirbb_stage2 and pirbb_rzbias from their own files, with o1 tied to vb and the outputs held at vcm, and it takes VDS - vdss of every device of the stack, the output-stage replica and the amplifier. Diodes count too. An NMOS diode in weak inversion at fast process and 85 C has a VGS below the PSP vdss, which is why M9 and M9d run at 0.46 uA/um.
 
-Five attempts were recorded with ``signoff sim`` on the schematic (zero, rzloop, headroom and startup benches). A proposal before them, a shared well held 0.3 V below vb by an rppd and an NMOS sink with L8 = L10 = 0.2 um, was reviewed and not built. Its plain sinks let I10 follow vgz (18.3 to 30.7 uA from 0.12 to 0.7 V of VDS at tt), which spread Rz gm6 by a factor of 2.9 in the review's own runs.
+Six attempts were recorded with ``signoff sim`` on the schematic (zero, rzloop, headroom and startup benches). A proposal before them, a shared well held 0.3 V below vb by an rppd and an NMOS sink with L8 = L10 = 0.2 um, was reviewed and not built. Its plain sinks let I10 follow vgz (18.3 to 30.7 uA from 0.12 to 0.7 V of VDS at tt), which spread Rz gm6 by a factor of 2.9 in the review's own runs.
 
 .. list-table::
    :header-rows: 1
@@ -125,10 +125,14 @@ Five attempts were recorded with ``signoff sim`` on the schematic (zero, rzloop,
      - as 4, loop capacitor to vss only
      - startup 6.6 us at ss_cold, h slewing up from ground at 0.1 V/us
      - the capacitor split between vss and vdd, 2.2 to 2.6 us
+   * - 6
+     - as 5, M8 and M10 at 0.25 um, the Cc/4 limit taken at each corner's capacitor
+     - M10 11 and M8 28 fingers, 214 fF of gate at ff_cold against 225 fF, headroom 40.5 mV at ss_cold, zero_ratio 0.963 to 1.053, mismatch 2.60 percent, rzloop 84.0 deg at ff_cold
+     - kept
 
-M10 sets the headroom and M8's gate capacitance against each other. With 8 fingers M8 needs 23 for the same Rz and its gate reaches 263 fF at ff_cold, over Cc/4, so ``make sizing`` picks the most M10 fingers that keep M8 under Cc/4 (7 and 20).
+M10 sets the headroom and M8's gate capacitance against each other, so ``make sizing`` picks the most M10 fingers that keep M8 under Cc/4. At 0.3 um that gave 7 and 20 fingers, with 230 fF of gate at ff_cold. The review of the rebuilt replica (F1) showed that this is over a quarter of Cc there, because cap_cmim is 10 percent low at bcs (226 fF). The limit is now taken at the capacitor corner that goes with each process corner, and M8 and M10 are 0.25 um long. The shorter gate leaves room for 11 M10 and 28 M8 fingers, and the lower current density in M10 nearly doubles the headroom at ss_cold.
 
-The last run of ``signoff run signoff/pirbb.toml`` gave these figures on the schematic:
+The last run of ``signoff run signoff/pirbb.toml`` (the one behind the README's results) gave these figures on the schematic of the replica:
 
 .. list-table::
    :header-rows: 1
@@ -139,37 +143,52 @@ The last run of ``signoff run signoff/pirbb.toml`` gave these figures on the sch
      - ss_hot
      - ff_cold
    * - zero_placement
-     - 0.995
-     - 1.074
      - 0.979
-     - 1.036
+     - 1.053
+     - 0.963
+     - 1.019
    * - replica_headroom_margin (mV)
      - 140.6
-     - 22.5
-     - 103.8
+     - 40.5
+     - 124.3
      - 164.4
    * - replica_loop_phase_margin (deg)
-     - 94.7
-     - 96.0
      - 95.1
-     - 83.3
-   * - startup (us)
-     - 2.59
-     - 2.17
-     - 2.53
-     - 2.30
+     - 96.3
+     - 95.4
+     - 84.0
+   * - startup (us, extracted core)
+     - 2.60
+     - 2.22
+     - 2.52
+     - 2.31
 
-The mismatch rows gave 2.31 percent for zero_placement_mismatch (20 samples at tt) and 16.9 mV for the least headroom sample (ss_cold, sample 18). The output-stage replica sets most of that spread. Alone it gave 2.35 percent with 8 and 4 fingers, against 0.8 percent for M11, 0.6 for M10 and 0.5 for M8.
+The mismatch rows gave 2.60 percent for zero_placement_mismatch (20 samples at tt) and 35.4 mV for the least headroom sample (ss_cold, sample 18). The output-stage replica sets most of that spread. With 8 and 4 fingers it alone gave 2.35 percent, against 0.8 percent for M11, 0.6 for M10 and 0.5 for M8 (attempt 1 sizes).
+
+Drawn core
+----------
+
+pirbb_core is drawn by layout/pirbb_core.tcl from the kit's Magic generators: stage 1 on the left, stage 2 in the middle and the replica abutting it on the right, 212 um by 74.5 um (15794 um2 in signoff's figure). Its extraction adds 1314 fF of wiring capacitance, and every closed-loop bench simulates it. Against the schematic of the core, which has no wire loads since it was drawn, the extracted core gives 58.8 MHz instead of 56.8 MHz at ss_hot and 67.8 deg instead of 70.1 deg at ff_cold (``signoff sim`` ac and loop, with and without ``--schematic``). These failures were met on the way.
+
+- A Tcl error in a Magic batch script still ends Magic with status 0, so a broken layout looked built. The build runs inside ``catch`` and exits with status 1, and ``make gds`` deletes the old GDS first, so that a failed build leaves nothing that a later check could judge.
+- The kit's via procedures read the box in internal units while the script works in microns, and every via was refused as too small. ``via_at`` switches units around the call.
+- End dummies first shared diffusion with o1p and o1n. Magic then gave each such dummy the whole net's junction area (as = 32.4 um2, ps = 237 um), which would have added about 50 fF of false load to each output. Every dummy now sits on its own diffusion on a supply.
+- The kit's Metal2 gate pads at L = 0.3 um and 0.5 um and the rppd end pads are under the minimum area of 0.144 um2. The script lengthens them, and the two M6 rows moved 7 um apart so that the lengthened pads keep their space.
+- Magic's own bent rppd (snake) extracted with both ends on one node and drew a far end that KLayout's deck refused. The b = 7 resistors are painted by hand, with the centre line at the PCell's length, so that signoff reads them back as l = 20 um, b = 7.
+- Magic writes rppd without EXTBlock (111/0). layout/extblock.py adds it over every resistor's pSD after Magic has written the GDS.
+- M8 at 28 fingers of 0.25 um no longer fitted beside the output-stage replica M6r in a 60 um stage 2. Widening the cell to 76 um then shorted o1p and o1n to outp, because the output straps sat at fixed positions. They are now placed about the cell's axis.
+
+The project's own rule script (layout/check_rules.py) measures LU.b and the wide-metal spacing on the same GDS and finds no violation. On its test cases it is stricter than the kit's deck in two places: the deck passes an N+ area that reaches a tie's 20 um range only in part, and it passes two wide Metal1 lines 0.21 um apart, because KLayout's shielding hides a line's own edge from its wide copy.
 
 Tracking of the nulling resistor
 --------------------------------
 
-``make sizing`` estimates Rz gm6/(1 + CL/Cc) from the tables, with M8 and M10 taken from curves whose well sits on the gate. It gives 1.017 at ss_hot to 1.141 at ss_cold, and the zero bench gives 0.979 to 1.074, a drift of 9.7 percent against the plan's budget of 10 percent. Rz gm6 itself is 7.7 percent higher at ss_cold than at ss_hot. M11 runs at its own VSG (about 0.45 V) while M6 sees vdd - 0.65 V, so I11 also moves with the supply by the output conductance of a 0.3 um device. The capacitor corners move 1 + CL/Cc from 2.51 at tt to 2.37 at wcs and 2.62 at bcs.
+``make sizing`` estimates Rz gm6/(1 + CL/Cc) from the tables, with M8 and M10 taken from curves whose well sits on the gate. It gives 1.010 at ss_hot to 1.133 at ss_cold, and the zero bench gives 0.963 to 1.053, a drift of 9.4 percent against the plan's budget of 10 percent. Rz gm6 itself is 7.7 percent higher at ss_cold than at ss_hot. M11 runs at its own VSG (about 0.45 V) while M6 sees vdd - 0.65 V, so I11 also moves with the supply by the output conductance of a 0.3 um device. The capacitor corners move 1 + CL/Cc from 2.51 at tt to 2.37 at wcs and 2.62 at bcs.
 
 Crossings
 ---------
 
-``make crossings`` runs the benches outside CI at the crossings that the ranges allow beyond the locked corners. Slow and cold is the ss_cold corner itself. The last run gave these figures on the schematic:
+``make crossings`` runs the benches outside CI at the crossings that the ranges allow beyond the locked corners. Slow and cold is the ss_cold corner itself. The last run, after the core was drawn, gave these figures, on the extracted core for the benches that instantiate pirbb_core and on the schematic for headroom, zero and rzloop:
 
 .. list-table::
    :header-rows: 1
@@ -183,37 +202,37 @@ Crossings
      - 11.860
      - 11.925
    * - bandwidth (MHz)
-     - 78.4
-     - 109.0
-     - 97.0
+     - 81.4
+     - 113.5
+     - 101.4
    * - phase margin (deg)
-     - 74.7
-     - 71.7
-     - 73.0
+     - 72.7
+     - 69.4
+     - 70.8
    * - common-mode phase margin (deg)
-     - 70.7
-     - 68.9
-     - 70.9
+     - 68.4
+     - 66.3
+     - 68.4
    * - replica headroom (mV)
-     - 31.0
-     - 22.4
+     - 29.6
+     - 40.4
      - 164.4
    * - replica loop phase margin (deg)
-     - 89.8
-     - 89.9
-     - 82.5
+     - 90.2
+     - 90.0
+     - 83.6
    * - startup (us)
-     - 1.71
-     - 1.94
-     - 2.67
+     - 1.72
+     - 1.99
+     - 2.68
    * - zero_ratio
-     - 0.878
-     - 0.962
-     - 1.153
+     - 0.867
+     - 0.944
+     - 1.135
 
-At fast process, 85 C and 1.08 V it also gave T0 = 31.7 dB, -73.2 dBc of HD3, 10.46 nV/rtHz, a tail ratio of 1.377, 27.9 mV for the least of 20 headroom samples and 2.27 percent of zero_ratio spread. The gain, bandwidth, phase margin and replica headroom there are also rows of signoff/pirbb.toml.
+At fast process, 85 C and 1.08 V it also gave T0 = 31.7 dB, -73.0 dBc of HD3, 10.46 nV/rtHz, a tail ratio of 1.377, 26.5 mV for the least of 20 headroom samples, 2.57 percent of zero_ratio spread and 28 ns of overload recovery. The gain, bandwidth, phase margin and replica headroom there are also rows of signoff/pirbb.toml. ``make crossings`` ends with an error because the zero placement misses its window there.
 
-The zero placement misses its window at two crossings, 0.878 at fast process, 85 C and 1.08 V and 1.153 with fast MOS and wcs passives. Both add the temperature drift of Rz gm6 to a capacitor corner that pushes the same way, and together they span 31 percent against the 22 percent that 0.9 to 1.1 allows, so no M8 size can centre both. No row covers these cases. The main loop keeps 74.7 and 73.0 deg there.
+The zero placement misses its window at two crossings, 0.867 at fast process, 85 C and 1.08 V and 1.135 with fast MOS and wcs passives. Both add the temperature drift of Rz gm6 to a capacitor corner that pushes the same way, and together they span 31 percent against the 22 percent that 0.9 to 1.1 allows, so no M8 size can centre both. No row covers these cases. The main loop keeps 72.7 and 70.8 deg there.
 
 Bench notes
 -----------

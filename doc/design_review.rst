@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of pirbb was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with small nodal models, and ran no circuit simulation. The plan was fixed afterwards. A second review of the fixed plan followed, again by reading alone, and its cases are entered below as S1 to S3. The replica bias was changed later, and its first proposal was reviewed the same way, this time with simulations of a standalone replica stack, and its cases are entered as C1 to C4. Every number in the failing-case column is the reviewers' estimate, and the last column names the test or run in this project that now covers the case.
+The plan of pirbb was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with small nodal models, and ran no circuit simulation. The plan was fixed afterwards. A second review of the fixed plan followed, again by reading alone, and its cases are entered below as S1 to S3. The measurements of the first cut, taken from its sign-off logs and short extra runs, are entered as V1 to V4. The replica bias was then rebuilt. Its first proposal was reviewed the same way, this time with simulations of a standalone replica stack, and its cases are entered as C1 to C4. The replica as built had a review of its own, again with a standalone replica stack of the reviewer's own, and its one case is F1. Every number in the failing-case column is the reviewers' estimate or the measurement of the first cut, and the last column names the test or run in this project that now covers the case. Figures in that column come from the last ``signoff run`` of signoff/pirbb.toml, on the extracted core where a bench instantiates pirbb_core and on the schematic otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The plan of pirbb was reviewed before design work by reviewers who had no part i
    * - R1
      - A long M8 in weak inversion needs W/L near 1000 and puts 7 to 16 pF on o1, so p3 = 1/(Rz C1) falls to about 20 MHz and the phase margin and bandwidth fail.
      - blocks phase margin and bandwidth
-     - L8 = L10 = 0.3 um, now 20 fingers of 5 um with the well forward-biased from vgz, gate capacitance 230 fF at ff_cold (under Cc/4), counted in C1.
-     - ``make sizing`` prints W8, L8 and M8's capacitance at ss_cold and ff_cold, and its tests assert p3 of at least 4 fc (4.20 at ff_cold) and M8 under Cc/4. loop at ff_cold gives 70.2 deg, ac at ss_hot 56.7 MHz.
+     - L8 = L10 = 0.25 um, now 28 fingers of 5 um with the well forward-biased from vgz, gate capacitance 214 fF at ff_cold (under Cc/4 at that corner's capacitor, F1), counted in C1.
+     - ``make sizing`` prints W8, L8 and M8's capacitance at ss_cold and ff_cold, and its tests assert p3 of at least 4 fc (4.25 at ff_cold) and M8 under Cc/4 at every corner. loop at ff_cold gives 67.8 deg, ac at ss_hot 58.8 MHz.
    * - R2
      - With M10 at M6's inversion level the replica stack leaves M9 about 20 mV against the 80 mV it needs at ss_cold.
      - blocks replica_headroom
      - M6 near weak inversion, M10 at a fixed inversion level, M9 in weak inversion, drift of Rz gm6 budgeted at 10 percent, a reviewed fallback (M8 on the output side).
-     - headroom at ss_cold gave -41.5 mV with the first cut and gives 22.5 mV with the rebuilt replica (C1, C2). ``make sizing`` prints Rz gm6/(1 + CL/Cc) at the four corners (12.2 percent estimated drift, 9.7 percent in the zero bench). The slow-and-cold crossing is the ss_cold corner of every run.
+     - headroom at ss_cold gave -41.5 mV with the first cut and gives 40.5 mV with the rebuilt replica (C1, C2, F1). ``make sizing`` prints Rz gm6/(1 + CL/Cc) at the four corners (12.2 percent estimated drift, 9.4 percent in the zero bench). The slow-and-cold crossing is the ss_cold corner of every run.
    * - R3
      - A loop of the wrong sign can sit at its balanced point, and .ac then shows a plausible gain, bandwidth and phase margin.
      - an unstable loop passes
@@ -76,19 +76,44 @@ The plan of pirbb was reviewed before design work by reviewers who had no part i
      - The proposed replica's weak-inversion sinks change their current by 68 percent from VDS 0.12 to 0.7 V, so I10 follows vgz and Rz gm6 spreads by a factor of 2.9.
      - blocks zero_placement
      - An output-stage replica (M6r over M7r) is compared with the output common mode, and the error amplifier drives M9 until vb equals the o1 level. M11 at M6's density then carries I6 times 8/60, and M9 only has to stay saturated.
-     - zero (0.979 to 1.074 over the corners) and zero_placement_mismatch (2.31 percent), rzloop (83.3 deg or more), startup (2.6 us or less).
+     - zero (0.963 to 1.053 over the corners) and zero_placement_mismatch (2.60 percent), rzloop (84.0 deg or more), startup (2.6 us or less).
    * - C2
      - With correct currents the proposed forward bias of about 0.3 V leaves under 20 mV at slow and cold with bcs passives, and it follows the resistor corner and the supply.
      - blocks replica_headroom_margin
      - The wells of M8 and M10 are fed from vgz, so the forward bias is VSG10 (0.44 V at ss_cold) whatever the resistor corner. M9 runs at 0.46 uA/um.
-     - headroom gives 22.5 mV at ss_cold, 31.0 mV at fast process, 85 C and 1.08 V, 16.9 mV in the least mismatch sample, and ``make crossings`` 22.4 mV with bcs passives.
+     - headroom gives 40.5 mV at ss_cold, 29.6 mV at fast process, 85 C and 1.08 V, 35.4 mV in the least mismatch sample, and ``make crossings`` 40.4 mV with bcs passives.
    * - C3
      - A well shared by M8p, M8n and M10 carries one side's overload, with o1 at vdd, to the other side and to the replica.
      - overload recovery
      - Each well has its own 85 kOhm feed from vgz.
-     - A one-off run with o1p held at vdd gave 0.2 to 3.1 uA into vgz and moved vgz by under 0.05 mV. No bench was kept for it.
+     - The overload bench and its row overload_recovery: eight times the full-scale input for 1 us, released, with the output back within 6 mV and vgz within 1 percent after 200 ns at most (ss_cold). A one-off run with o1p held at vdd gave 0.2 to 3.1 uA into vgz.
    * - C4
      - L8 = L10 = 0.2 um widens the temperature spread of Rz gm6 beyond the window.
      - tracking margin
-     - L8 = L10 stays 0.3 um.
-     - zero at the corners (9.7 percent of drift).
+     - L8 = L10 is not 0.2 um. It is 0.25 um since F1, where the zero bench still keeps the drift at 9.4 percent.
+     - zero at the corners (0.963 to 1.053).
+   * - F1
+     - At ff_cold cap_cmim is 10 percent low, so Cc/4 is 226 fF, while M8 (20 fingers of 5 um x 0.3 um) has 230 fF of gate. The sizing rule compared against a fixed 250 fF.
+     - R1 missed by 2 percent at a locked corner
+     - The Cc/4 limit is taken at the capacitor corner of each process corner, and M8 and M10 are 0.25 um long, which fits 11 M10 and 28 M8 fingers (214 fF at ff_cold).
+     - tests/test_sizing.py checks the limit at each corner and that 230 fF fails against the ff_cold capacitor. headroom 40.5 mV at ss_cold, zero 0.963 to 1.053, rzloop 84.0 deg at ff_cold.
+   * - V1
+     - replica_headroom read -41.5 mV at ss_cold and +1.8 mV at ss_hot, and 20 mismatch samples at ss_hot ran from -4.0 to +7.4 mV.
+     - blocks replica_headroom
+     - The replica was rebuilt (C1, C2, F1): wells of M8 and M10 forward-biased from vgz, and the stack current set by a loop, so M9 only has to stay saturated.
+     - headroom gives 40.5 mV at ss_cold and 124.3 mV at ss_hot, and the row replica_headroom_mismatch gives 35.4 mV for the least of 20 samples at ss_cold and ss_hot.
+   * - V2
+     - Rz gm6 read 2.60 at tt and 4.86 at ss_cold, because M9 was in triode there and the replica current fell.
+     - zero far below the output pole at ss_cold
+     - The stack current is I6 times 8/60 by the replica loop, and M9 keeps 40.5 mV of headroom.
+     - the row zero_placement, 0.963 to 1.053 over the corners.
+   * - V3
+     - Rz gm6 spread with a sigma of 4.2 percent over 20 mismatch samples at tt, because M10 was one finger and M11 two.
+     - poor matching of the replica
+     - M11 has 8 fingers, M10 11, M6r 16 and M7r 8.
+     - the row zero_placement_mismatch, 2.60 percent over 20 samples at tt.
+   * - V4
+     - vgz = vdd - VSG6 - VSG8 whatever the replica looks like, so every DC path from vgz to ground had only 54 mV at ss_cold.
+     - no replica of the first-cut kind can fit
+     - VSG8 and VSG10 are lowered by forward-biasing the wells of M8 and M10 from vgz (0.44 V of forward bias at ss_cold) and by a lower current density in M10.
+     - headroom at the four corners and ``make crossings`` (40.4 mV with slow MOS and bcs passives, 29.6 mV at fast process, 85 C and 1.08 V).

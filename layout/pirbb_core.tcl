@@ -256,6 +256,24 @@ proc row_contacts {fingers} {
     error "no order of contacts fits the fingers {$fingers}"
 }
 
+# Draw the gate tracks over the top and bottom gate contacts of a row where asked
+# The row dict gets both track heights, and top or bottom where a track is drawn.
+proc gate_tracks {row x_first x_last cy w top bottom} {
+    set y_top [expr {$cy + $w / 2.0 + 0.22}]
+    set y_bottom [expr {$cy - $w / 2.0 - 0.22}]
+    dict set row y_top $y_top
+    dict set row y_bottom $y_bottom
+    if {$top ne {}} {
+        track_rect $x_first $x_last $y_top
+        dict set row top $y_top
+    }
+    if {$bottom ne {}} {
+        track_rect $x_first $x_last $y_bottom
+        dict set row bottom $y_bottom
+    }
+    return $row
+}
+
 # Place and wire a row of fingers {drain gate source}, left diffusion edge at x
 # Sources and drains go to Metal3 tracks, each {net offset} from the row centre,
 # and gates to a track over the top or bottom gate contacts. A dummy, whose three
@@ -330,16 +348,9 @@ proc mos_row {name device w l x cy fingers tracks {top {}} {bottom {}}} {
 
     # Wire gates
     set strip [expr {$w / 2.0 - 0.03}]
-    set y_top [expr {$cy + $w / 2.0 + 0.22}]
-    set y_bottom [expr {$cy - $w / 2.0 - 0.22}]
-    if {$top ne {}} {
-        track_rect $x_first $x_last $y_top
-        dict set row top $y_top
-    }
-    if {$bottom ne {}} {
-        track_rect $x_first $x_last $y_bottom
-        dict set row bottom $y_bottom
-    }
+    set row [gate_tracks $row $x_first $x_last $cy $w $top $bottom]
+    set y_top [dict get $row y_top]
+    set y_bottom [dict get $row y_bottom]
     set half_pad [expr {($l - 0.22) / 2.0}]
     foreach gate $gates {
         lassign $gate x_finger net x_outer
@@ -517,16 +528,9 @@ proc device_row {name device w l x cy fingers tracks {top {}} {bottom {}}} {
     }
 
     # Wire gates
-    set y_top [expr {$cy + $w / 2.0 + 0.22}]
-    set y_bottom [expr {$cy - $w / 2.0 - 0.22}]
-    if {$top ne {}} {
-        track_rect $x_first $x_last $y_top
-        dict set row top $y_top
-    }
-    if {$bottom ne {}} {
-        track_rect $x_first $x_last $y_bottom
-        dict set row bottom $y_bottom
-    }
+    set row [gate_tracks $row $x_first $x_last $cy $w $top $bottom]
+    set y_top [dict get $row y_top]
+    set y_bottom [dict get $row y_bottom]
     set pad_width [tcl::mathfunc::max [expr {$l - 0.22}] 0.2]
     set reach [tcl::mathfunc::max 0.41 [expr {0.15 / $pad_width - 0.145}]]
     foreach part $placed {
