@@ -1,5 +1,7 @@
 * pirbb first stage at the start-up input level
 
+* Stage 1 is read from its own file and probed by device name, so this bench
+* runs its schematic also once the core is drawn.
 .include ../cells/pirbb_bias.spice
 .include ../cells/pirbb_stage1.spice
 .param start_input={vcm_ref * 0.8} o1_drop=0.3

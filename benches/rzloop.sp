@@ -3,6 +3,7 @@
 * The leaves are wired here, so that a probe can break the replica loop at vb,
 * between the replica stack and the output-stage replica. Every path of the
 * loop, the one through the amplifier's pole and zero included, passes vb.
+* The core's leaves therefore stay schematic here, also once the core is drawn.
 .include ../cells/pirbb_bias.spice
 .include ../cells/pirbb_stage1.spice
 .include ../cells/pirbb_stage2.spice
