@@ -101,7 +101,7 @@ The project adds rows of its own from the reviews of the plan and of the replica
 
 | Row | Limit | Worst figure | Netlist, corner | Status |
 |---|---|---|---|---|
-| startup_tail_margin | at least 1.2 | 1.386 | schematic, ff_cold | met |
+| startup_tail_margin | at least 1.2 | 1.385 | schematic, ff_cold | met |
 | gain_fast_hot_low | 11.7 to 12.3 dB | 11.779 dB | extracted core, ff process, 85 C, 1.08 V | met |
 | bandwidth_fast_hot_low | at least 25 MHz | 81.4 MHz | extracted core, ff process, 85 C, 1.08 V | met |
 | phase_margin_fast_hot_low | at least 55 deg | 72.7 deg | extracted core, ff process, 85 C, 1.08 V | met |
