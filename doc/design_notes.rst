@@ -185,6 +185,8 @@ Tracking of the nulling resistor
 
 ``make sizing`` estimates Rz gm6/(1 + CL/Cc) from the tables, with M8 and M10 taken from curves whose well sits on the gate. It gives 1.010 at ss_hot to 1.133 at ss_cold, and the zero bench gives 0.963 to 1.053, a drift of 9.4 percent against the plan's budget of 10 percent. Rz gm6 itself is 7.7 percent higher at ss_cold than at ss_hot. M11 runs at its own VSG (about 0.45 V) while M6 sees vdd - 0.65 V, so I11 also moves with the supply by the output conductance of a 0.3 um device. The capacitor corners move 1 + CL/Cc from 2.51 at tt to 2.37 at wcs and 2.62 at bcs.
 
+The zero bench wires the core's leaves from their schematics, which carry no wire loads since the core was drawn, so it does not see the drawn core's wiring. The extraction puts 132 fF on each output, 156 fF on each o1 and 54 fF on each Miller node. A one-off run of the zero bench with those capacitances added as lumped capacitors (not kept as a bench) gave CL = 1.62 pF at tt instead of 1.50 pF, and zero_ratio 0.929 at tt, 1.001 at ss_cold, 0.916 at ss_hot and 0.964 at ff_cold. That is still inside 0.9 to 1.1, but only 1.6 percent from the edge at ss_hot. The sizing estimate of CL (0.5 pF beside the 1 pF load) was set from the schematic and does not hold the drawn wiring either. Re-centring M8 on the drawn core would push the schematic's ss_cold figure to about 1.09, so it waits for a zero bench that reads the extracted wiring.
+
 Crossings
 ---------
 

@@ -126,6 +126,8 @@ The replica headroom (least VDS - vdss over every device of the replica stack an
 | ff_cold | 164.4 mV | 1.019 |
 | ff process, 85 C, 1.08 V | 29.6 mV | not a row, see below |
 
+The zero bench runs the core's leaves on their schematics, so the zero placement above does not see the drawn core's wiring (132 fF on each output). A one-off run with the extracted wiring added as lumped capacitors gave 0.916 (ss_hot) to 1.001 (ss_cold), still inside the window. doc/design_notes.rst records it.
+
 The crossings run outside CI (`make crossings`) and doc/design_notes.rst records their figures. The zero placement misses its window there, at fast process, 85 C and 1.08 V and with fast MOS and wcs passives, because the temperature drift of Rz gm6 and the capacitor corner push the same way. No row covers those cases, and the main loop keeps its phase margin there.
 
 The loop benches also print the crossover and abs(T) at 6 MHz. The differential crossover runs from 43 MHz (ss_hot) to 80 MHz (ff_cold), on the extracted core.
