@@ -19,6 +19,7 @@ setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+	@for tool in iverilog vvp verilator; do command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; done
 
 $(TABLES)/rppd.csv:
 	$(PYTHON) sizing/tables.py --out $(TABLES)
@@ -70,7 +71,11 @@ rules: gds
 picture: gds
 	$(PYTHON_EXE) layout/plot_layout.py $(CORE_GDS) doc/pirbb_core_layout.png
 
-model datasheet:
+# The model bench fits the model to the blocks at tt and runs it in Icarus and Verilator
+model: setup gds
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
