@@ -236,6 +236,58 @@ At fast process, 85 C and 1.08 V it also gave T0 = 31.7 dB, -73.0 dBc of HD3, 10
 
 The zero placement misses its window at two crossings, 0.867 at fast process, 85 C and 1.08 V and 1.135 with fast MOS and wcs passives. Both add the temperature drift of Rz gm6 to a capacitor corner that pushes the same way, and together they span 31 percent against the 22 percent that 0.9 to 1.1 allows, so no M8 size can centre both. No row covers these cases. The main loop keeps 72.7 and 70.8 deg there.
 
+Real-number model
+-----------------
+
+model/pirbb.sv models the closed loop from its parts. The open-loop core is a gain with a dominant pole, an output pole with the compensation zero, and a third pole with a right-half-plane feedthrough zero, each section stepped with its exact exponential. The feedback network is Rin and Rf with the 50 Ohm source in series with Rin, and each summing node carries a capacitance. The loop is closed inside the model, one step of 5 ps at a time, so the model's bandwidth is a prediction from the blocks and not a fit of the closed-loop curve. A cubic term and hard clipping act at the core's output, inside the loop.
+
+The model bench (benches/model/run_model.py, bench ``model``) simulates the blocks at each corner through signoff's netlist, with the extracted core:
+
+- the core's open-loop response into its real load, with the loop opened at the core's inputs by 1 GH chokes and the feedback network and 1 pF on the outputs, fitted from 1 kHz to 2 GHz,
+- the feedback network alone, for Rin, Rf and its own capacitance at the summing node,
+- a DC sweep of the whole amplifier for the clipping levels,
+- the third harmonic at 2 MHz and 0.6 Vppd with its phase, which gives the cubic once the model's own loop gain at 6 MHz is divided out,
+- and a transistor .ac run of the whole amplifier, the reference for the bandwidth.
+
+It then runs a differential step with 100 ps edges through the 50 Ohm sources in Icarus and in Verilator, and takes the gain at 1 MHz and the -3 dB bandwidth from the transforms of the step's input and output derivatives. The two simulators give identical records, and the bench fails if they differ by more than 0.01 dB or 0.1 percent.
+
+The core's input capacitance must be in the model. The core presents about 0.55 pF per side at the loop crossing (1.56 pF at 1 kHz, where the first stage's gain multiplies its gate-drain capacitance), and with the summing nodes' 0.8 kOhm it adds a pole near 360 MHz to the feedback. The closed-loop formula on the measured open-loop response at tt gave 67.6 MHz without that capacitance and 83.7 MHz with it, against 83.5 MHz from the transistors (a Python calculation run once, not kept). The model therefore takes the core's input capacitance at the loop crossing from the open-loop run and adds the feedback network's own.
+
+A fit with more freedom (two zeros and four poles, run once) finds a pole-zero pair at 7.9 and 8.0 MHz that cancels within 1 percent, and a complex pair of non-dominant poles near 460 MHz where the model has a double real pole near 290 MHz with its zero at 188 MHz. The model leaves out the pair at 8 MHz. The fitted pole and zero frequencies are therefore figures of the fit and not of particular devices.
+
+``signoff sim signoff/pirbb.toml model`` at the four corners gave these figures (model against the transistors, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model gain
+     - Model bandwidth
+     - Transistor bandwidth
+     - Error
+   * - tt
+     - 11.880 dB
+     - 84.80 MHz
+     - 83.47 MHz
+     - 1.59 %
+   * - ss_cold
+     - 11.893 dB
+     - 90.69 MHz
+     - 89.25 MHz
+     - 1.62 %
+   * - ss_hot
+     - 11.824 dB
+     - 58.86 MHz
+     - 58.75 MHz
+     - 0.18 %
+   * - ff_cold
+     - 11.926 dB
+     - 134.13 MHz
+     - 128.74 MHz
+     - 4.19 %
+
+The cubic came out between -0.023 (ff_cold) and -0.050 (ss_hot) per square volt, compressive at every corner, and the differential clipping levels between 1.00 V (ss_hot) and 1.26 V (ff_cold). The short_feedback patch, run on a copy through the same bench at tt and ss_hot, moved the model's gain to 9.40 and 9.35 dB, so the fault entry short_feedback_model fails the row model_gain.
+
 Bench notes
 -----------
 
