@@ -51,12 +51,12 @@ The plan of pirbb was reviewed before design work by reviewers who had no part i
      - The headroom figure reads device names, which extraction renumbers.
      - could void replica_headroom
      - The headroom bench includes the rzbias file itself.
-     - headroom runs under ``signoff run`` without --schematic. The check after the core is drawn is pending with the layout.
+     - headroom runs under ``signoff run`` without --schematic, with the core drawn, and reads the rzbias schematic by name.
    * - R9
      - short_feedback fails no model item, because the model is fitted again to the faulty circuit.
      - model half of the faults requirement
      - short_feedback fails spec:gain, and a second entry runs the model bench on the copy.
-     - short_feedback in signoff/pirbb.toml fails spec:gain (9.3 dB). The model entry is pending with the model.
+     - short_feedback in signoff/pirbb.toml fails spec:gain (9.3 dB), and short_feedback_model fails the project's row model_gain, because the model fitted to the patched copy gives 9.40 dB at tt and 9.35 dB at ss_hot (model bench on a patched copy, one-off run).
    * - S1
      - Breaking only the pirbb_cmfb input leaves the positive common-mode path through fbnet and the tail closed, so a correct CMFB reads a negative return ratio and the swapped one passes.
      - sign test inverted
