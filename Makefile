@@ -12,8 +12,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TABLES := build/sizing/tables
 TOP_BENCHES := ac loop cmloop step hd3 noise power startup headroom latch zero rzloop overload
 CROSSING := --corner ff_cold --at temp=85 --at vdd=1.08
+MODEL_PARAMS := build/signoff/pirbb.sim.model/spec/model/tt/pirbb_params.txt
+PARAMS ?=
 
-.PHONY: setup tables sizing typ corners crossings test gds layout rules picture model datasheet pending clean
+.PHONY: setup tables sizing typ corners crossings test gds layout rules picture model multitone twotone datasheet pending clean
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
@@ -69,6 +71,16 @@ rules: gds
 
 picture: gds
 	$(PYTHON_EXE) layout/plot_layout.py $(CORE_GDS) doc/pirbb_core_layout.png
+
+# PARAMS=FILE runs the model on that parameter file instead of the one make model writes
+multitone: setup $(if $(PARAMS),,model)
+	$(PYTHON) benches/model/multitone.py --params $(or $(PARAMS),$(MODEL_PARAMS)) --folder build/multitone \
+		--record model/multitone_record.txt --command "make multitone$(if $(PARAMS), PARAMS=$(PARAMS))"
+
+twotone: setup $(if $(PARAMS),,model)
+	$(SIGNOFF) sim records/pirbb_twotone.toml twotone --corner tt --schematic -j 1
+	$(PYTHON) benches/model/multitone.py --params $(or $(PARAMS),$(MODEL_PARAMS)) --folder build/twotone \
+		--tones-mhz 9,11 --record-us 1 --record build/twotone/model_record.txt
 
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
