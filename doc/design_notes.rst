@@ -236,6 +236,67 @@ At fast process, 85 C and 1.08 V it also gave T0 = 31.7 dB, -73.0 dBc of HD3, 10
 
 The zero placement misses its window at two crossings, 0.867 at fast process, 85 C and 1.08 V and 1.135 with fast MOS and wcs passives. Both add the temperature drift of Rz gm6 to a capacitor corner that pushes the same way, and together they span 31 percent against the 22 percent that 0.9 to 1.1 allows, so no M8 size can centre both. No row covers these cases. The main loop keeps 72.7 and 70.8 deg there.
 
+Intermodulation
+---------------
+
+``make multitone`` drives the real-number model in Verilator (model/pirbb_multitone_tb.sv, run by benches/model/multitone.py) and writes model/multitone_record.txt. The source carries 16 tones from 1.005 to 24.965 MHz, each on an odd multiple of 5 kHz, so the 200 us record holds whole periods and needs no window. Odd bins keep every second-order product off the third-order ones, and each tone is moved from an even spacing to the nearest bin on which no third-order product of the set lands. The phases are drawn from MULTITONE_PHASE_SEED (20261225). After 2 us of settling at the 5 ps step, the differential output is written every 1 ns. The source is scaled, and the run repeated, until the peak-to-peak differential output of the composite on those samples is 0.6 V within 0.5 percent. The third-order products include the tones' own third harmonics, and the figures are defined as follows:
+
+- im3_dbc is the strongest third-order product up to 25 MHz against the mean tone power.
+- im3_total_dbc is the power of all third-order products up to 25 MHz against the power of all tones.
+- The worst product is the strongest third-order product anywhere in the record, in band or above it.
+
+``make model`` is not built yet, so the record was written by ``make multitone PARAMS=FILE`` on a trial parameter set. It must be written again once ``make model`` gives the parameters at tt.
+
+.. list-table:: Model under 16 tones, trial parameters
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - im3_dbc
+     - -85.22 dBc at 20.135 MHz
+   * - im3_total_dbc
+     - -80.21 dBc
+   * - Worst product
+     - -81.76 dBc at 29.795 MHz
+   * - Strongest other line up to 75 MHz
+     - -136.68 dBc
+
+``make twotone PARAMS=FILE`` ran the same comparison at two tones on the transistors and on the model. Its first step is ``signoff sim records/pirbb_twotone.toml twotone --corner tt --schematic -j 1``, which runs benches/twotone.sp with 9 and 11 MHz from the hd3 bench's 50 Ohm sources into its 1 pF loads, at 0.5999 Vppd of composite output. The configuration stays outside signoff/, so CI does not run it. The last microsecond of a 3 us transient holds both tones whole, and benches/intermod.py measures it as it measures the model's record. One-off runs of the deck with a 50 ps time step and with 4 us of settling, both at 0.5981 Vppd, gave the same im3_dbc (-76.36 dBc) and im3_total_dbc as the deck itself at that level. The model then ran the same tones in sine phase, levelled to 0.6 Vppd, on the same trial parameters.
+
+.. list-table:: Two tones at 9 and 11 MHz, tt
+   :header-rows: 1
+
+   * - Product
+     - Transistors (dBc)
+     - Model (dBc)
+     - Model minus transistors (dB)
+   * - 7 MHz (2f1 - f2)
+     - -79.32
+     - -81.50
+     - -2.18
+   * - 13 MHz (2f2 - f1), im3_dbc
+     - -76.30
+     - -76.27
+     - +0.03
+   * - 27 MHz (3f1)
+     - -87.70
+     - -79.65
+     - +8.05
+   * - 29 MHz (2f1 + f2)
+     - -78.42
+     - -69.61
+     - +8.81
+   * - 31 MHz (f1 + 2f2)
+     - -78.57
+     - -69.10
+     - +9.47
+   * - 33 MHz (3f2)
+     - -88.09
+     - -78.13
+     - +9.96
+
+In band the model gives im3_dbc within 0.03 dB of the transistors, and its weaker product at 7 MHz is 2.2 dB low. Note that this agreement rests on the trial parameters. On the schematic at tt the hd3 bench gives -81.80 dBc at 2 MHz (``signoff sim signoff/pirbb.toml hd3 --corner tt --schematic``), and the model gives -80.51 dBc there on the trial set (benches/model/multitone.py with the lone tone ``--tones-mhz 2``, whose only third-order product is its harmonic), so the cubic that ``make model`` fits to the hd3 figure will be about 1.3 dB weaker, and the in-band figure is expected to drop by about as much. Above the band the model is 8 to 10 dB high at every product. Its only nonlinearity is one memoryless cubic at the output, fitted at 2 MHz, and the loop holds that cubic down only by its gain at the product's frequency, which falls above the band. A difference there is therefore expected. The transistors' products above 25 MHz, however, stay 2 to 12 dB below their in-band product, and this check does not explain a difference of that size, so it is recorded as a miss of the model above the band. The multitone record's worst product (29.795 MHz) lies in that range and overstates the transistors for the same reason.
+
 Bench notes
 -----------
 

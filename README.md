@@ -52,7 +52,7 @@ The core is 212 um by 74.5 um: stage 1 on the left, stage 2 in the middle with t
 
 ## Getting started
 
-You need ngspice, Magic, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pip, a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and `signoff`, the project's sign-off command, which the project needs and does not provide. The commands below install the Python packages of requirements.txt when they are missing and build the device tables.
+You need ngspice, Magic, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pip, a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), `signoff`, the project's sign-off command, which the project needs and does not provide, and Verilator 5 for the model's multitone run and its test. The commands below install the Python packages of requirements.txt when they are missing and build the device tables.
 
 | Command | What it does |
 |---|---|
@@ -60,7 +60,7 @@ You need ngspice, Magic, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pip, 
 | `make test` | builds the core's GDS, runs the tests (pytest), then `signoff run signoff/pirbb_core.toml` and `signoff run signoff/pirbb.toml` |
 | `make layout` | builds the core's GDS into build/layout, runs signoff's drc, lvs and pex on it, and the project's own rule script |
 
-Other targets: `make gds` builds the GDS alone, `make rules` runs the own rule script, `make picture` redraws the layout picture, `make sizing` prints the device sizes and the budget tables, `make corners` runs both sign-off configurations, `make crossings` runs the benches at fast process, 85 C and 1.08 V and with the passives at the corner opposite the transistors, and `make pending` lists what is open. `make model` and `make datasheet` stop with an error, because those parts are not built yet.
+Other targets: `make gds` builds the GDS alone, `make rules` runs the own rule script, `make picture` redraws the layout picture, `make sizing` prints the device sizes and the budget tables, `make corners` runs both sign-off configurations, `make crossings` runs the benches at fast process, 85 C and 1.08 V and with the passives at the corner opposite the transistors, and `make pending` lists what is open. `make model` and `make datasheet` stop with an error, because those parts are not built yet. `make multitone` runs the model under 16 tones and writes model/multitone_record.txt, and `make twotone` compares the model's two-tone intermodulation with the transistors at tt, outside CI. Both run `make model` first, unless you name a parameter file with PARAMS=FILE.
 
 ## Sign-off
 
@@ -142,10 +142,12 @@ signoff/pending holds every row that is not met and every part that is not built
 |---|---|
 | cells | one hand-written SPICE subcircuit a block |
 | layout | the Magic script of the core, the EXTBlock fix of its GDS, the own rule script and the layout picture script |
-| benches | ngspice testbenches, their measurement blocks, and loopgain.py, which reads the Tian probe |
+| benches | ngspice testbenches, their measurement blocks, loopgain.py, which reads the Tian probe, and intermod.py, which measures intermodulation |
 | benches/block | block testbenches of the bias and CMFB cells, run by hand |
+| benches/model | the script that runs the model's multitone testbench |
 | sizing | device-table generator and the gm/ID sizing script |
 | signoff | sign-off configurations, the copy of the locked limits, and the pending list |
 | crossings | the configuration of the passives-against-transistors crossing |
+| records | the configuration of the two-tone run at tt |
 | tests | pytest tests, known cases in tests/cases and planted faults in tests/faults |
 | doc | design review table, design notes and the layout picture |
