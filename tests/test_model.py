@@ -245,8 +245,19 @@ def test_cubic_from_known_harmonics():
     cubic, loop = -0.03, 5.0 - 2.0j
     first = 0.3 * np.exp(0.4j)
     third = -cubic * first ** 3 / (4 * (1 + loop))
-    assert modelfit.cubic_from_harmonics(first, third, loop) == pytest.approx(cubic, rel=1e-9)
-    assert modelfit.cubic_from_harmonics(first, 2 * third, loop) == pytest.approx(2 * cubic, rel=1e-9)
+    assert modelfit.cubic_from_harmonics(first, third, loop) == pytest.approx((cubic, 0.0), abs=1e-9)
+    assert modelfit.cubic_from_harmonics(first, 2 * third, loop)[0] == pytest.approx(2 * cubic, rel=1e-9)
+    assert modelfit.cubic_from_harmonics(first, -third, loop)[0] == pytest.approx(-cubic, rel=1e-9)
+
+
+def test_cubic_keeps_the_magnitude_of_a_turned_harmonic():
+    print("recovering a cubic whose harmonic is turned by 40 degrees")
+    cubic, loop = -0.03, 5.0 - 2.0j
+    first = 0.3 * np.exp(0.4j)
+    third = -cubic * first ** 3 / (4 * (1 + loop)) * np.exp(0.7j)
+    found, phase = modelfit.cubic_from_harmonics(first, third, loop)
+    assert found == pytest.approx(cubic, rel=1e-9)
+    assert phase == pytest.approx(math.degrees(0.7), abs=1e-6)
 
 
 def test_feedback_network_values():

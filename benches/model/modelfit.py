@@ -194,14 +194,18 @@ def closed_loop(params, frequency, source_ohms):
 
 
 def cubic_from_harmonics(first, third, loop_at_third):
-    """Cubic of the core's output stage from the closed loop's harmonics.
+    """Cubic of the core's output stage from the closed loop's harmonics, and its phase error.
 
     first and third are the output's phasors of sin(wt) and sin(3wt). A cubic
     c v^3 at the core's output adds -c A^3/4 at 3w, which the loop divides by
-    1 + T(3w), so c = -4 third (1 + T) / first^3.
+    1 + T(3w), so c = -4 third (1 + T) / first^3. A real circuit gives that
+    ratio a phase, so the cubic keeps its magnitude, which sets the harmonic's
+    level, and takes the sign of its real part.
     """
-    ratio = -4 * third * (1 + loop_at_third) / first ** 3
-    return float(np.real(ratio))
+    ratio = complex(-4 * third * (1 + loop_at_third) / first ** 3)
+    sign = 1.0 if ratio.real >= 0 else -1.0
+    phase = math.degrees(math.atan2(ratio.imag * sign, ratio.real * sign))
+    return sign * abs(ratio), phase
 
 
 def write_parameters(path, params, header_lines):

@@ -119,7 +119,8 @@ def block_parameters(folder, source_ohms):
     first = found["s1_int"] + 1j * found["c1_int"]
     third = found["s3_int"] + 1j * found["c3_int"]
     loop = modelfit.loop_gain(params, 3 * DISTORTION_TONE_HZ, source_ohms)
-    params["cubic_per_v2"] = modelfit.cubic_from_harmonics(first * 2 / 1e-6, third * 2 / 1e-6, loop)
+    params["cubic_per_v2"], params["cubic_phase_deg"] = modelfit.cubic_from_harmonics(
+        first * 2 / 1e-6, third * 2 / 1e-6, loop)
     params["transistor_hd3_dbc"] = found["hd3_dbc"]
     return params
 
@@ -252,6 +253,7 @@ def main():
         "clip_high_v": params["clip_high_v"],
         "clip_low_v": params["clip_low_v"],
         "cubic_per_v2": params["cubic_per_v2"],
+        "cubic_phase_deg": params["cubic_phase_deg"],
         "transistor_hd3_dbc": params["transistor_hd3_dbc"],
     }
     for name, value in figures.items():
