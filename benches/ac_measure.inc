@@ -10,4 +10,7 @@ let edge = dc_db - 3
 meas ac bw when gdb=edge fall=1
 let bw_mhz = bw / 1e6
 print bw_mhz
+
+* keep the response for the datasheet
+wrdata closed_loop.txt gain
 .endc

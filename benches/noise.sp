@@ -27,4 +27,14 @@ noise v(outp,outn) vsp lin 1 1meg 1meg
 setplot noise1
 let vn_nv = onoise_spectrum / ac1.pin_gain * 1e9
 print vn_nv
+
+* Keep a density sweep for the datasheet. Its gain comes from an .ac run at
+* the same points, and its spectrum is the plot before the integrated noise
+* that .noise leaves current.
+ac dec 10 10k 1g
+let sweep_gain = abs((v(outp) - v(outn)) / (v(inp) - v(inn)))
+noise v(outp,outn) vsp dec 10 10k 1g
+setplot previous
+let density = onoise_spectrum / ac2.sweep_gain
+wrdata noise_density.txt density
 .endc

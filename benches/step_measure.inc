@@ -18,4 +18,8 @@ if gain > 0
 else
   echo "gain_db = nan"
 end
+
+* keep the waveform for the datasheet
+let vocm = (v(outp) + v(outn)) / 2
+wrdata step_wave.txt vid vod vocm
 .endc
