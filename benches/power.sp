@@ -22,4 +22,6 @@ meas tran supply_amps avg i(vdd) from=2u to=3u
 meas tran supply_volts avg v(vdd) from=2u to=3u
 let supply_mw = -supply_amps * supply_volts * 1000
 print supply_mw
+let supply_ma = -supply_amps * 1000
+print supply_ma
 .endc
