@@ -16,7 +16,7 @@ CROSSING := --corner ff_cold --at temp=85 --at vdd=1.08
 .PHONY: setup tables sizing typ corners crossings test gds layout rules picture model datasheet pending clean
 
 setup:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 
@@ -70,8 +70,12 @@ rules: gds
 picture: gds
 	$(PYTHON_EXE) layout/plot_layout.py $(CORE_GDS) doc/pirbb_core_layout.png
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# The datasheet reads the last runs of both configurations and runs only its own HD3 sweep
+datasheet: setup
+	$(PYTHON) datasheet/build_datasheet.py
 
 clean:
 	rm -rf build
