@@ -60,7 +60,7 @@ You need ngspice, Magic, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pip, 
 | `make test` | builds the core's GDS, runs the tests (pytest), then `signoff run signoff/pirbb_core.toml` and `signoff run signoff/pirbb.toml` |
 | `make layout` | builds the core's GDS into build/layout, runs signoff's drc, lvs and pex on it, and the project's own rule script |
 
-Other targets: `make gds` builds the GDS alone, `make rules` runs the own rule script, `make picture` redraws the layout picture, `make sizing` prints the device sizes and the budget tables, `make corners` runs both sign-off configurations, `make crossings` runs the benches at fast process, 85 C and 1.08 V and with the passives at the corner opposite the transistors, and `make pending` lists what is open. `make model` and `make datasheet` stop with an error, because those parts are not built yet.
+Other targets: `make gds` builds the GDS alone, `make rules` runs the own rule script, `make picture` redraws the layout picture, `make sizing` prints the device sizes and the budget tables, `make corners` runs both sign-off configurations, `make crossings` runs the benches at fast process, 85 C and 1.08 V and with the passives at the corner opposite the transistors, and `make pending` lists what is open. `make datasheet` writes doc/datasheet.rst and its plots in doc/plots from the last runs of both configurations, and `make model` stops with an error, because the model is not built yet.
 
 ## Sign-off
 
@@ -134,7 +134,7 @@ The loop benches also print the crossover and abs(T) at 6 MHz. The differential 
 
 ## Open items
 
-signoff/pending holds every row that is not met and every part that is not built: the model and its row, the model half of the short_feedback fault, and the datasheet.
+signoff/pending holds every row that is not met and every part that is not built: the model and its row, the model half of the short_feedback fault, and the datasheet. `make datasheet` stops with an error until the model bench has run and model/multitone_record.txt exists, because the datasheet needs the model's rows.
 
 ## Repository
 
@@ -148,4 +148,5 @@ signoff/pending holds every row that is not met and every part that is not built
 | signoff | sign-off configurations, the copy of the locked limits, and the pending list |
 | crossings | the configuration of the passives-against-transistors crossing |
 | tests | pytest tests, known cases in tests/cases and planted faults in tests/faults |
-| doc | design review table, design notes and the layout picture |
+| datasheet | the datasheet generator, its HD3 amplitude sweep and its plot script |
+| doc | design review table, design notes, the layout picture and the datasheet's plots |
