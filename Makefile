@@ -18,7 +18,7 @@ PARAMS ?=
 .PHONY: setup tables sizing typ corners crossings test gds layout rules picture model multitone twotone datasheet pending clean
 
 setup:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	@for tool in iverilog vvp verilator; do command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; done
@@ -87,8 +87,9 @@ twotone: setup $(if $(PARAMS),,model)
 	$(PYTHON) benches/model/multitone.py --params $(or $(PARAMS),$(MODEL_PARAMS)) --folder build/twotone \
 		--tones-mhz 9,11 --record-us 1 --record build/twotone/model_record.txt
 
-datasheet:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# The datasheet reads the last runs of both configurations and runs only its own HD3 sweep
+datasheet: setup
+	$(PYTHON) datasheet/build_datasheet.py
 
 clean:
 	rm -rf build
