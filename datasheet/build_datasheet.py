@@ -289,7 +289,27 @@ def load(arguments):
     return sheet
 
 
+# Cases that no row covers, recorded in doc/design_notes.rst by runs outside CI
+KNOWN_MISSES = [
+    "These cases lie outside the rows and were run outside CI. doc/design_notes.rst records them with their runs:", "",
+    "- The zero placement misses its window of 0.9 to 1.1 at two crossings beyond the locked corners, 0.867 at fast "
+    "process, 85 C and 1.08 V and 1.135 with fast MOS and wcs passives (``make crossings``, section Crossings). No row "
+    "covers these cases, and the main loop keeps its phase margin there.",
+    "- The zero-placement rows read the schematic of the core's leaves, which does not carry the drawn core's wiring. "
+    "A one-off run with that wiring added as lumped capacitors gave 0.916 to 1.001 over the four corners (section "
+    "Tracking of the nulling resistor).",
+    "- The model's intermodulation is a miss above the band. In a two-tone check at 9 and 11 MHz at tt (``make "
+    "twotone``, section Intermodulation) the model's products above 25 MHz are 7 to 9 dB higher than the "
+    "transistors', and its in-band product is 0.9 dB lower.",
+    "- Antenna and density rules are not run on the drawn core, and the parasitic vertical PNP of the forward-biased "
+    "wells of M8 and M10 is not in the device models, so no bench includes it.",
+    "",
+]
+
+
 def fmt(value):
+    if float(value).is_integer() and abs(value) < 1e15:
+        return str(int(value))
     return f"{value:.5g}"
 
 
@@ -551,8 +571,13 @@ def write_rst(sheet, plot_names):
                 left_out.append(f"- ``{label}``, {check}: {note}")
     if left_out:
         lines += ["signoff reports these checks as not applicable, or notes what they left out:", ""] + left_out + [""]
-    lines += ["The pending list, ``signoff/pending``, holds what is not met or not built yet:", ""]
-    lines += list_table("signoff/pending", ["Key", "Reason"], [[f"``{key}``", reason] for key, reason in sheet.pending])
+    lines += KNOWN_MISSES
+    if sheet.pending:
+        lines += ["The pending list, ``signoff/pending``, holds what is not met or not built yet:", ""]
+        lines += list_table("signoff/pending", ["Key", "Reason"], [[f"``{key}``", reason] for key, reason in sheet.pending])
+    else:
+        lines += ["The pending list, ``signoff/pending``, is empty: every row is met and every part of the "
+                  "specification is built.", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines).rstrip("\n") + "\n")
     print(f"build_datasheet: wrote {arguments.out}", flush=True)

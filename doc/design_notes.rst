@@ -255,7 +255,7 @@ The core's input capacitance must be in the model. The core presents about 0.55 
 
 A fit with more freedom (two zeros and four poles, run once) finds a pole-zero pair at 7.9 and 8.0 MHz that cancels within 1 percent, and a complex pair of non-dominant poles near 460 MHz where the model has a double real pole near 290 MHz with its zero at 188 MHz. The model leaves out the pair at 8 MHz. The fitted pole and zero frequencies are therefore figures of the fit and not of particular devices.
 
-``signoff sim signoff/pirbb.toml model`` at the four corners gave these figures (model against the transistors, extracted core):
+The last ``signoff run signoff/pirbb.toml`` gave these figures in its model folders (model fitted to the extracted core, against the transistors with the extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -272,21 +272,21 @@ A fit with more freedom (two zeros and four poles, run once) finds a pole-zero p
      - 1.59 %
    * - ss_cold
      - 11.893 dB
-     - 90.69 MHz
+     - 90.68 MHz
      - 89.25 MHz
-     - 1.62 %
+     - 1.60 %
    * - ss_hot
      - 11.824 dB
-     - 58.86 MHz
+     - 58.85 MHz
      - 58.75 MHz
-     - 0.18 %
+     - 0.17 %
    * - ff_cold
      - 11.926 dB
-     - 134.13 MHz
+     - 134.12 MHz
      - 128.74 MHz
-     - 4.19 %
+     - 4.18 %
 
-The cubic came out between -0.023 (ff_cold) and -0.050 (ss_hot) per square volt, compressive at every corner, and the differential clipping levels between 1.00 V (ss_hot) and 1.26 V (ff_cold). The short_feedback patch, run on a copy through the same bench at tt and ss_hot, moved the model's gain to 9.40 and 9.35 dB, so the fault entry short_feedback_model fails the row model_gain.
+The cubic came out between -0.030 (ff_cold) and -0.065 (ss_hot) per square volt, compressive at every corner, with a phase of -39 to -42 deg in the ratio of the harmonics (see the section on intermodulation), and the differential clipping levels between 1.00 V (ss_hot) and 1.26 V (ff_cold). The short_feedback patch, run once on a copy through the same bench at tt and ss_hot, moved the model's gain to 9.40 and 9.35 dB, and the fault entry short_feedback_model, which plants it at every corner, fails the row model_gain in the same run.
 Intermodulation
 ---------------
 
@@ -296,23 +296,25 @@ Intermodulation
 - im3_total_dbc is the power of all third-order products up to 25 MHz against the power of all tones.
 - The worst product is the strongest third-order product anywhere in the record, in band or above it.
 
-``make model`` is not built yet, so the record was written by ``make multitone PARAMS=FILE`` on a trial parameter set. It must be written again once ``make model`` gives the parameters at tt.
+The record was written by ``make multitone``, on the parameters that ``make model`` fitted at tt to the extracted core.
 
-.. list-table:: Model under 16 tones, trial parameters
+.. list-table:: Model under 16 tones at tt
    :header-rows: 1
 
    * - Figure
      - Value
    * - im3_dbc
-     - -85.22 dBc at 20.135 MHz
+     - -86.12 dBc at 20.135 MHz
    * - im3_total_dbc
-     - -80.21 dBc
+     - -81.11 dBc
    * - Worst product
-     - -81.76 dBc at 29.795 MHz
+     - -82.66 dBc at 29.795 MHz
    * - Strongest other line up to 75 MHz
-     - -136.68 dBc
+     - -138.45 dBc
 
-``make twotone PARAMS=FILE`` ran the same comparison at two tones on the transistors and on the model. Its first step is ``signoff sim records/pirbb_twotone.toml twotone --corner tt --schematic -j 1``, which runs benches/twotone.sp with 9 and 11 MHz from the hd3 bench's 50 Ohm sources into its 1 pF loads, at 0.5999 Vppd of composite output. The configuration stays outside signoff/, so CI does not run it. The last microsecond of a 3 us transient holds both tones whole, and benches/intermod.py measures it as it measures the model's record. One-off runs of the deck with a 50 ps time step and with 4 us of settling, both at 0.5981 Vppd, gave the same im3_dbc (-76.36 dBc) and im3_total_dbc as the deck itself at that level. The model then ran the same tones in sine phase, levelled to 0.6 Vppd, on the same trial parameters.
+``make twotone`` runs the same comparison at two tones on the transistors and on the model. Its first step is ``signoff sim records/pirbb_twotone.toml twotone --corner tt --schematic -j 1``, which runs benches/twotone.sp with 9 and 11 MHz from the hd3 bench's 50 Ohm sources into its 1 pF loads, at 0.5999 Vppd of composite output. The configuration stays outside signoff/, so CI does not run it. The last microsecond of a 3 us transient holds both tones whole, and benches/intermod.py measures it as it measures the model's record. One-off runs of the deck with a 50 ps time step and with 4 us of settling, both at 0.5981 Vppd, gave the same im3_dbc (-76.36 dBc) and im3_total_dbc as the deck itself at that level. The model then ran the same tones in sine phase, levelled to 0.6 Vppd.
+
+The first fitted cubic took the real part of the ratio of the harmonics, and the model then gave -83.69 dBc of HD3 at 2 MHz against -81.52 dBc from the hd3 deck on the extracted core. The ratio has a phase of -39 deg at tt, because the transistors' distortion is not a single memoryless cubic at the output. The cubic now keeps the ratio's magnitude and the sign of its real part, and the model gives -81.43 dBc at 2 MHz (benches/model/multitone.py with the lone tone ``--tones-mhz 2``, whose only third-order product is its harmonic). The model bench prints the phase as cubic_phase_deg.
 
 .. list-table:: Two tones at 9 and 11 MHz, tt
    :header-rows: 1
@@ -323,30 +325,30 @@ Intermodulation
      - Model minus transistors (dB)
    * - 7 MHz (2f1 - f2)
      - -79.32
-     - -81.50
-     - -2.18
+     - -82.42
+     - -3.10
    * - 13 MHz (2f2 - f1), im3_dbc
      - -76.30
-     - -76.27
-     - +0.03
+     - -77.18
+     - -0.88
    * - 27 MHz (3f1)
      - -87.70
-     - -79.65
-     - +8.05
+     - -80.56
+     - +7.14
    * - 29 MHz (2f1 + f2)
      - -78.42
-     - -69.61
-     - +8.81
+     - -70.51
+     - +7.91
    * - 31 MHz (f1 + 2f2)
      - -78.57
-     - -69.10
-     - +9.47
+     - -70.00
+     - +8.57
    * - 33 MHz (3f2)
      - -88.09
-     - -78.13
-     - +9.96
+     - -79.03
+     - +9.06
 
-In band the model gives im3_dbc within 0.03 dB of the transistors, and its weaker product at 7 MHz is 2.2 dB low. Note that this agreement rests on the trial parameters. On the schematic at tt the hd3 bench gives -81.80 dBc at 2 MHz (``signoff sim signoff/pirbb.toml hd3 --corner tt --schematic``), and the model gives -80.51 dBc there on the trial set (benches/model/multitone.py with the lone tone ``--tones-mhz 2``, whose only third-order product is its harmonic), so the cubic that ``make model`` fits to the hd3 figure will be about 1.3 dB weaker, and the in-band figure is expected to drop by about as much. Above the band the model is 8 to 10 dB high at every product. Its only nonlinearity is one memoryless cubic at the output, fitted at 2 MHz, and the loop holds that cubic down only by its gain at the product's frequency, which falls above the band. A difference there is therefore expected. The transistors' products above 25 MHz, however, stay 2 to 12 dB below their in-band product, and this check does not explain a difference of that size, so it is recorded as a miss of the model above the band. The multitone record's worst product (29.795 MHz) lies in that range and overstates the transistors for the same reason.
+In band the model's im3_dbc is 0.9 dB below the transistors', and its weaker product at 7 MHz is 3.1 dB low. The transistors ran on the schematic and the model on parameters from the extracted core, whose HD3 at 2 MHz is 0.3 dB worse than the schematic's. Above the band the model is 7 to 9 dB high at every product. Its only nonlinearity is one memoryless cubic at the output, fitted at 2 MHz, and the loop holds that cubic down only by its gain at the product's frequency, which falls above the band. A difference there is therefore expected. The transistors' products above 25 MHz, however, stay 2 to 12 dB below their in-band product, and this check does not explain a difference of that size, so it is recorded as a miss of the model above the band. The multitone record's worst product (29.795 MHz) lies in that range and overstates the transistors for the same reason.
 
 Bench notes
 -----------
