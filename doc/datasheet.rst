@@ -633,7 +633,7 @@ The multitone record (``model/multitone_record.txt``) holds the intermodulation 
    * - simulator
      - ``Verilator 5.046``
    * - seed
-     - 2.0261e+07
+     - 20261225
    * - tones
      - 16
    * - low_mhz
@@ -779,10 +779,11 @@ signoff reports these checks as not applicable, or notes what they left out:
 - ``signoff/pirbb_core.toml``, drc: antenna rules are not run
 - ``signoff/pirbb_core.toml``, pex: wire resistance is extracted only where parasitics = "rc"
 
-The pending list, ``signoff/pending``, holds what is not met or not built yet:
+These cases lie outside the rows and were run outside CI. doc/design_notes.rst records them with their runs:
 
-.. list-table:: signoff/pending
-   :header-rows: 1
+- The zero placement misses its window of 0.9 to 1.1 at two crossings beyond the locked corners, 0.867 at fast process, 85 C and 1.08 V and 1.135 with fast MOS and wcs passives (``make crossings``, section Crossings). No row covers these cases, and the main loop keeps its phase margin there.
+- The zero-placement rows read the schematic of the core's leaves, which does not carry the drawn core's wiring. A one-off run with that wiring added as lumped capacitors gave 0.916 to 1.001 over the four corners (section Tracking of the nulling resistor).
+- The model's intermodulation is a miss above the band. In a two-tone check at 9 and 11 MHz at tt (``make twotone``, section Intermodulation) the model's products above 25 MHz are 7 to 9 dB higher than the transistors', and its in-band product is 0.9 dB lower.
+- Antenna and density rules are not run on the drawn core, and the parasitic vertical PNP of the forward-biased wells of M8 and M10 is not in the device models, so no bench includes it.
 
-   * - Key
-     - Reason
+The pending list, ``signoff/pending``, is empty: every row is met and every part of the specification is built.
