@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+import rowfile
+
 BAND_MHZ = 25.0
 LISTED_TONES = 3
 
@@ -62,46 +64,12 @@ def place_tones(low_bin, high_bin, count):
 
 def read_record(path):
     """One value a line, with comment lines starting with #."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    values = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number: {text[:60]!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}:{number}: the value is not finite")
-        values.append(value)
-    if not values:
-        raise MeasurementError(f"{path}: holds no sample")
-    return np.array(values)
+    return rowfile.read_rows(path, MeasurementError, 1, comments=True)[:, 0]
 
 
 def read_waveform(path, period):
     """The last whole period of a uniformly sampled wrdata file (time, value)."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(values) != 2 or not all(map(math.isfinite, values)):
-            raise MeasurementError(f"{path}:{number}: expected a finite time and value")
-        rows.append(values)
-    if len(rows) < 3:
-        raise MeasurementError(f"{path}: {len(rows)} rows, too few for a record")
-    time, value = np.array(rows).T
+    time, value = rowfile.read_rows(path, MeasurementError, 2, least=3).T
     step = (time[-1] - time[0]) / (len(time) - 1)
     if np.any(np.abs(np.diff(time) - step) > 1e-3 * step):
         raise MeasurementError(f"{path}: the samples are not evenly spaced")

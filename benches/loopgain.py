@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+import rowfile
+
 # The probe is a voltage source from the driving node L to the driven node R
 # (v(R) - v(L) = vinj) and a current source into L. The voltage run gives
 # Tv = -v(L)/v(R); the current run gives Ti = iL/iR, where iR is the current
@@ -25,26 +27,7 @@ class LoopRejected(Exception):
 
 def read_table(path, columns):
     """Rows of a wrdata file: frequency, then real and imaginary part of each vector."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(values) != 3 * columns:
-            raise MeasurementError(f"{path}:{number}: {len(values)} numbers, expected {3 * columns}")
-        if not all(map(math.isfinite, values)):
-            raise MeasurementError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
-    if len(rows) < 3:
-        raise MeasurementError(f"{path}: {len(rows)} rows, too few for a sweep")
-    table = np.array(rows)
+    table = rowfile.read_rows(path, MeasurementError, 3 * columns, least=3)
     frequency = table[:, 0]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasurementError(f"{path}: the frequencies do not rise from above zero")

@@ -2,8 +2,13 @@
 
 import math
 import pathlib
+import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import rowfile  # noqa: E402
 
 # Names of the model's parameter file, in the order that it is written
 PARAMETERS = (
@@ -31,26 +36,7 @@ class ModelError(Exception):
 def read_table(path, columns, complex_values=True):
     """Frequency (or sweep value) and the vectors of a wrdata file."""
     width = 3 if complex_values else 2
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(values) != width * columns:
-            raise ModelError(f"{path}:{number}: {len(values)} numbers, expected {width * columns}")
-        if not all(map(math.isfinite, values)):
-            raise ModelError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise ModelError(f"{path}: {len(rows)} rows, too few")
-    table = np.array(rows)
+    table = rowfile.read_rows(path, ModelError, width * columns, least=2)
     sweep = table[:, 0]
     if complex_values:
         vectors = [table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(columns)]

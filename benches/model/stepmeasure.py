@@ -2,8 +2,13 @@
 
 import math
 import pathlib
+import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import rowfile  # noqa: E402
 
 # Frequency that the ac bench takes as the low-frequency gain
 REFERENCE_HZ = 1e4
@@ -20,24 +25,7 @@ class StepError(Exception):
 
 def read_step(path):
     """Time, differential input and differential output of a step record."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise StepError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise StepError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(values) != 3 or not all(map(math.isfinite, values)):
-            raise StepError(f"{path}:{number}: expected three finite numbers")
-        rows.append(values)
-    if len(rows) < 100:
-        raise StepError(f"{path}: {len(rows)} samples, too few for a step record")
-    time, vin, vout = np.array(rows).T
+    time, vin, vout = rowfile.read_rows(path, StepError, 3, least=100, comments=True).T
     if np.any(np.diff(time) <= 0):
         raise StepError(f"{path}: time does not rise")
     return time, vin, vout
