@@ -312,7 +312,7 @@ The record was written by ``make multitone``, on the parameters that ``make mode
    * - Strongest other line up to 75 MHz
      - -138.45 dBc
 
-``make twotone`` runs the same comparison at two tones on the transistors and on the model. Its first step is ``signoff sim records/pirbb_twotone.toml twotone --corner tt --schematic -j 1``, which runs benches/twotone.sp with 9 and 11 MHz from the hd3 bench's 50 Ohm sources into its 1 pF loads, at 0.5999 Vppd of composite output. The configuration stays outside signoff/, so CI does not run it. The last microsecond of a 3 us transient holds both tones whole, and benches/intermod.py measures it as it measures the model's record. One-off runs of the deck with a 50 ps time step and with 4 us of settling, both at 0.5981 Vppd, gave the same im3_dbc (-76.36 dBc) and im3_total_dbc as the deck itself at that level. The model then ran the same tones in sine phase, levelled to 0.6 Vppd.
+``make twotone`` runs the same comparison at two tones on the transistors and on the model. Its first step is ``signoff sim records/pirbb_twotone.toml twotone --corner tt --schematic -j 1``, which runs benches/twotone.sp with 9 and 11 MHz from the hd3 bench's 50 Ohm sources into its 1 pF loads, at 0.5999 Vppd of composite output. The configuration stays outside signoff/, so CI does not run it. The last microsecond of a 3 us transient holds both tones whole, and benches/intermod.py measures it as it measures the model's record. One-off runs of the deck with a 50 ps time step and with 4 us of settling, both at 0.5981 Vppd, gave the same im3_dbc (-76.36 dBc) and im3_total_dbc as the deck itself at that level. The model then ran the same tones in sine phase, levelled to 0.6 Vppd. The model's column below comes from the second step of ``make twotone`` (benches/model/multitone.py with ``--tones-mhz 9,11``), run again on the parameters of ``make model`` after the cubic was changed as the next paragraph describes.
 
 The first fitted cubic took the real part of the ratio of the harmonics, and the model then gave -83.69 dBc of HD3 at 2 MHz against -81.52 dBc from the hd3 deck on the extracted core. The ratio has a phase of -39 deg at tt, because the transistors' distortion is not a single memoryless cubic at the output. The cubic now keeps the ratio's magnitude and the sign of its real part, and the model gives -81.43 dBc at 2 MHz (benches/model/multitone.py with the lone tone ``--tones-mhz 2``, whose only third-order product is its harmonic). The model bench prints the phase as cubic_phase_deg.
 

@@ -47,17 +47,25 @@ def top_subcircuit():
     return match.group(0) + "\n"
 
 
-def stage_deck(name, folder, header, netlist):
-    """Copy a deck of the bench into the run folder with this run's includes."""
-    text = (HERE / name).read_text()
+def stage_deck(name, folder, header, netlist, source=None):
+    """Copy a deck into the run folder with this run's includes.
+
+    The transistor reference and the third harmonic are the ac and hd3 benches
+    themselves, with the top level's include turned into signoff's netlist and
+    the pirbb subcircuit.
+    """
+    text = (source or HERE / name).read_text()
     replacements = {
         ".include header.spice": f".include {header}",
         ".include cells.spice": f".include {netlist}",
+        ".include ../cells/pirbb.spice": f".include {header}\n.include {netlist}\n.include pirbb_top.spice",
         ".include ac_measure.inc": f".include {ROOT / 'benches' / 'ac_measure.inc'}",
         ".include hd3_measure.inc": f".include {ROOT / 'benches' / 'hd3_measure.inc'}",
     }
     for old, new in replacements.items():
         text = text.replace(old, new)
+    if re.search(r"(?m)^\.include \.\./", text):
+        raise BenchError(f"{name} still includes a file of the tree's cells")
     (folder / name).write_text(text)
 
 
@@ -207,8 +215,10 @@ def main():
         raise BenchError(f"no OSDI models in {pdk}")
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
     (folder / "pirbb_top.spice").write_text(top_subcircuit())
-    for deck in ("fbnet.sp", "openloop.sp", "clip.sp", "distortion.sp", "closedloop.sp"):
+    for deck in ("fbnet.sp", "openloop.sp", "clip.sp"):
         stage_deck(deck, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    for deck, bench in (("distortion.sp", "hd3.sp"), ("closedloop.sp", "ac.sp")):
+        stage_deck(deck, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "benches" / bench)
 
     # fit the model and write its parameters
     params = block_parameters(folder, source_ohms)
