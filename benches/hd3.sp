@@ -6,6 +6,7 @@
 vdd vdd 0 {vdd}
 iref vdd iref {iref}
 vcm vcm 0 {vcm_ref}
+.include gsel.inc
 
 * 0.16 Vppd at the sources gives 0.6 Vppd out through 50 Ohm, Rin and a gain of 3.92
 vsp sp 0 sin({vcm_ref} {input_peak} {tone} 0 0 0)
@@ -13,7 +14,7 @@ vsn sn 0 sin({vcm_ref} {input_peak} {tone} 0 0 180)
 rsp sp inp {rsrc}
 rsn sn inn {rsrc}
 
-xdut vdd 0 inp inn outp outn iref vcm pirbb
+xdut vdd 0 inp inn outp outn iref vcm gsel pirbb
 clp outp 0 {cload}
 cln outn 0 {cload}
 

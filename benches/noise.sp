@@ -5,6 +5,7 @@
 vdd vdd 0 {vdd}
 iref vdd iref {iref}
 vcm vcm 0 {vcm_ref}
+.include gsel.inc
 
 * the source resistors load the input but add no noise
 vsp sp 0 dc {vcm_ref} ac 0.5
@@ -12,7 +13,7 @@ vsn sn 0 dc {vcm_ref} ac 0.5 180
 rsp sp inp {rsrc} noisy=0
 rsn sn inn {rsrc} noisy=0
 
-xdut vdd 0 inp inn outp outn iref vcm pirbb
+xdut vdd 0 inp inn outp outn iref vcm gsel pirbb
 clp outp 0 {cload}
 cln outn 0 {cload}
 

@@ -6,6 +6,7 @@
 vdd vdd 0 {vdd}
 iref vdd iref {iref}
 vcm vcm 0 {vcm_ref}
+.include gsel.inc
 
 * quiet inputs, then a small differential step that gives this sample's gain
 vsp sp 0 pwl(0 {vcm_ref} {probe_at} {vcm_ref} {probe_at + tedge} {vcm_ref + probe_volts / 2})
@@ -13,7 +14,7 @@ vsn sn 0 pwl(0 {vcm_ref} {probe_at} {vcm_ref} {probe_at + tedge} {vcm_ref - prob
 rsp sp inp {rsrc}
 rsn sn inn {rsrc}
 
-xdut vdd 0 inp inn outp outn iref vcm pirbb
+xdut vdd 0 inp inn outp outn iref vcm gsel pirbb
 clp outp 0 {cload}
 cln outn 0 {cload}
 

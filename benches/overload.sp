@@ -6,6 +6,7 @@
 vdd vdd 0 {vdd}
 iref vdd iref {iref}
 vcm vcm 0 {vcm_ref}
+.include gsel.inc
 
 * eight times the full-scale input for 1 us
 vsp sp 0 pwl(0 {vcm_ref} {overload_at} {vcm_ref} {overload_at + tedge} {vcm_ref + overload_volts}
@@ -15,7 +16,7 @@ vsn sn 0 pwl(0 {vcm_ref} {overload_at} {vcm_ref} {overload_at + tedge} {vcm_ref 
 rsp sp inp {rsrc}
 rsn sn inn {rsrc}
 
-xdut vdd 0 inp inn outp outn iref vcm pirbb
+xdut vdd 0 inp inn outp outn iref vcm gsel pirbb
 clp outp 0 {cload}
 cln outn 0 {cload}
 

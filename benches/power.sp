@@ -5,13 +5,14 @@
 vdd vdd 0 {vdd}
 iref vdd iref {iref}
 vcm vcm 0 {vcm_ref}
+.include gsel.inc
 
 vsp sp 0 {vcm_ref}
 vsn sn 0 {vcm_ref}
 rsp sp inp {rsrc}
 rsn sn inn {rsrc}
 
-xdut vdd 0 inp inn outp outn iref vcm pirbb
+xdut vdd 0 inp inn outp outn iref vcm gsel pirbb
 clp outp 0 {cload}
 cln outn 0 {cload}
 

@@ -6,6 +6,7 @@
 vdd vdd 0 {vdd}
 iref vdd iref {iref}
 vcm vcm 0 {vcm_ref}
+.include gsel.inc
 
 * A step on inp alone moves the input common mode too, so a common-mode loop
 * of the wrong sign leaves its balanced point here.
@@ -14,7 +15,7 @@ vsn sn 0 {vcm_ref}
 rsp sp inp {rsrc}
 rsn sn inn {rsrc}
 
-xdut vdd 0 inp inn outp outn iref vcm pirbb
+xdut vdd 0 inp inn outp outn iref vcm gsel pirbb
 clp outp 0 {cload}
 cln outn 0 {cload}
 

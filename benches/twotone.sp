@@ -6,6 +6,7 @@
 vdd vdd 0 {vdd}
 iref vdd iref {iref}
 vcm vcm 0 {vcm_ref}
+.include gsel.inc
 
 * two equal tones on each side, 0.6 Vppd of composite at the output
 vlp lp 0 sin({vcm_ref} {input_peak} {tone_low} 0 0 0)
@@ -15,7 +16,7 @@ vsn sn ln sin(0 {input_peak} {tone_high} 0 0 180)
 rsp sp inp {rsrc}
 rsn sn inn {rsrc}
 
-xdut vdd 0 inp inn outp outn iref vcm pirbb
+xdut vdd 0 inp inn outp outn iref vcm gsel pirbb
 clp outp 0 {cload}
 cln outn 0 {cload}
 

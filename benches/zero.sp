@@ -13,6 +13,7 @@
 vdd vdd 0 {vdd}
 iref vdd iref {iref}
 vcm vcm 0 {vcm_ref}
+.include gsel.inc
 
 * source, 50 Ohm per side
 vsp sp 0 dc {vcm_ref} ac 0.5
@@ -26,7 +27,7 @@ xs1 vdd 0 sumn sump o1p o1n vcmfb ib_tail pirbb_stage1
 xs2 vdd 0 o1p o1n outp outn vgz ib_out vb ro sc pirbb_stage2
 xrz vdd 0 vgz ib_rep vb ro sc pirbb_rzbias
 xcmfb vdd 0 outp outn vcm vcmfb ib_cm pirbb_cmfb
-xfb inp inn sump sumn outp outn 0 pirbb_fbnet
+xfb inp inn sump sumn outp outn gsel vdd 0 pirbb_fbnet
 clp outp 0 {cload}
 cln outn 0 {cload}
 

@@ -5,11 +5,11 @@
 .include pirbb_cmfb.spice
 .include pirbb_fbnet.spice
 
-.subckt pirbb vdd vss inp inn outp outn iref vcm
+.subckt pirbb vdd vss inp inn outp outn iref vcm gsel
 
 xbias vdd vss iref ib_tail ib_out ib_rep ib_cm pirbb_bias
 xcore vdd vss sump sumn outp outn vcmfb ib_tail ib_out ib_rep pirbb_core
 xcmfb vdd vss outp outn vcm vcmfb ib_cm pirbb_cmfb
-xfb inp inn sump sumn outp outn vss pirbb_fbnet
+xfb inp inn sump sumn outp outn gsel vdd vss pirbb_fbnet
 
 .ends pirbb

@@ -3,8 +3,8 @@
 .subckt pirbb_cmfb vdd vss outp outn vcm vcmfb ib_cm
 
 * output sense
-xrsp outp sense vss rppd w=0.5u l=20u b=7 $ about 85 kOhm, light load beside the 5 kOhm feedback network
-xrsn outn sense vss rppd w=0.5u l=20u b=7 $ matches xrsp
+xrsp outp sense vss rppd w=0.5u l=40u b=7 $ about 170 kOhm, light load beside the 9 kOhm feedback network at 18 dB
+xrsn outn sense vss rppd w=0.5u l=40u b=7 $ matches xrsp
 xcsp outp sense cap_cmim w=7u l=7u $ 75 fF, holds the sense gain near 0.8 above the resistor corner
 xcsn outn sense cap_cmim w=7u l=7u $ matches xcsp
 

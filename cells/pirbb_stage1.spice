@@ -19,11 +19,11 @@ xm5 tail nbias vss vss sg13_lv_nmos w=250u l=1u ng=100 $ 250 uA, weak inversion 
 xm1r pbias inp nleg vss sg13_lv_nmos w=4u l=0.8u ng=1 $ one input finger on each input, CM only
 xm2r pbias inn nleg vss sg13_lv_nmos w=4u l=0.8u ng=1 $ matches xm1r
 xm4b nleg nbias vss vss sg13_lv_nmos w=12.5u l=1u ng=5 $ 12.5 uA, 5 fingers of the reference
-xm3d pbias pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ two load fingers at 6.25 uA each
+xm3d pbias pbias vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ two load fingers at 6.25 uA each
 
 * loads
-xm3p o1p pbias vdd vdd sg13_lv_pmos w=75u l=1u ng=15 $ fixed 3/4, 93.75 uA, long for gain and noise
-xm3n o1n pbias vdd vdd sg13_lv_pmos w=75u l=1u ng=15 $ matches xm3p
+xm3p o1p pbias vdd vdd sg13_lv_pmos w=75u l=2u ng=15 $ fixed 3/4, 93.75 uA, 2 um for stage-1 gain at 18 dB
+xm3n o1n pbias vdd vdd sg13_lv_pmos w=75u l=2u ng=15 $ matches xm3p
 xm4p o1p vcmfb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 $ CMFB 1/4, 1.25 times the CMFB diode, short for a fast vcmfb
 xm4n o1n vcmfb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 $ matches xm4p
 

@@ -7,9 +7,9 @@ xm6p outp o1p vdd vdd sg13_lv_pmos w=300u l=0.3u ng=60 $ 300 uA at gm/ID 17, gm6
 xm6n outn o1n vdd vdd sg13_lv_pmos w=300u l=0.3u ng=60 $ matches xm6p
 
 * sinks
-xm7d ib_out ib_out vss vss sg13_lv_nmos w=4u l=1u ng=1 $ 10 uA reference finger, long for output resistance
-xm7p outp ib_out vss vss sg13_lv_nmos w=120u l=1u ng=30 $ 300 uA, 30 reference fingers
-xm7n outn ib_out vss vss sg13_lv_nmos w=120u l=1u ng=30 $ matches xm7p
+xm7d ib_out ib_out vss vss sg13_lv_nmos w=4u l=3u ng=1 $ 10 uA reference finger, 3 um like the sinks
+xm7p outp ib_out vss vss sg13_lv_nmos w=120u l=3u ng=30 $ 300 uA, 3 um halves gds for the 18 dB loop gain, width kept for CL
+xm7n outn ib_out vss vss sg13_lv_nmos w=120u l=3u ng=30 $ matches xm7p
 
 * nulling resistors
 * Each well is fed from vgz through its own resistor, so M8 sees the forward
@@ -22,7 +22,7 @@ xrwn w8n vgz vss rppd w=0.5u l=20u b=7 $ matches xrwp
 * output-stage replica
 * ro balances at the output level only when vb equals the o1 level.
 xm6r ro vb vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16 $ 16 output fingers at the output density, sized for matching
-xm7r ro ib_out vss vss sg13_lv_nmos w=32u l=1u ng=8 $ 8 sink fingers, the 60:30 ratio of the output stage
+xm7r ro ib_out vss vss sg13_lv_nmos w=32u l=3u ng=8 $ 8 sink fingers, the 60:30 ratio of the output stage
 
 * output common-mode sense
 xrcmp outp sc vss rppd w=0.5u l=20u b=7 $ 85 kOhm, light beside the feedback network
