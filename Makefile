@@ -1,6 +1,11 @@
 # pirbb flow
 
-PYTHON ?= python3
+# The Python packages live in a virtual environment of the project's own, and its
+# python3 comes first on PATH, so the post scripts that signoff runs find them too.
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
+SYSTEM_PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -17,13 +22,16 @@ PARAMS ?=
 
 .PHONY: setup tables sizing typ corners crossings test gds layout rules picture model multitone twotone datasheet pending clean
 
-setup:
-	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+$(VENV)/bin/python3:
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+
+setup: $(VENV)/bin/python3
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	@for tool in iverilog vvp verilator; do command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; done
 
-$(TABLES)/rppd.csv:
+$(TABLES)/rppd.csv: | setup
 	$(PYTHON) sizing/tables.py --out $(TABLES)
 
 tables: $(TABLES)/rppd.csv

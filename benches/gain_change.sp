@@ -1,0 +1,35 @@
+* pirbb gain change under signal
+
+.include ../cells/pirbb.spice
+.param tone=2meg input_peak=20.1m fast=1n slow=100n
+
+vdd vdd 0 {vdd}
+iref vdd iref {iref}
+vcm vcm 0 {vcm_ref}
+
+* 0.6 Vppd out at 18 dB, 0.3 Vppd at 12 dB
+vsp sp 0 sin({vcm_ref} {input_peak} {tone} 0 0 0)
+vsn sn 0 sin({vcm_ref} {input_peak} {tone} 0 0 180)
+rsp sp inp {rsrc}
+rsn sn inn {rsrc}
+
+* Switch up and down with a fast edge, then with a slow one, each at a peak of
+* the tone and 3 us apart.
+vgsel gsel_source 0 pwl(0 0 2.125u 0 {2.125u + fast} {vdd} 5.125u {vdd} {5.125u + fast} 0
++ 8.125u 0 {8.125u + slow} {vdd} 11.125u {vdd} {11.125u + slow} 0)
+rgsel gsel_source gsel {rsrc}
+
+xdut vdd 0 inp inn outp outn iref vcm gsel pirbb
+clp outp 0 {cload}
+cln outn 0 {cload}
+
+.control
+save outp outn gsel xdut.xfb.g4 xdut.xfb.g8
+tran 0.25n 14u 0 0.25n
+linearize v(outp) v(outn) v(gsel) v(xdut.xfb.g4) v(xdut.xfb.g8)
+let vod = v(outp) - v(outn)
+let select = v(gsel)
+let gate4 = v(xdut.xfb.g4)
+let gate8 = v(xdut.xfb.g8)
+wrdata gain_change.txt vod select gate4 gate8
+.endc
