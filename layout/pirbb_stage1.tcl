@@ -4,7 +4,7 @@ proc draw_stage1 {} {
     puts "pirbb_stage1: drawing"
     cellname create pirbb_stage1
     load pirbb_stage1
-    set width 71.0
+    set width 105.0
     set height 34.2
     set x0 2.5
 
@@ -57,10 +57,10 @@ proc draw_stage1 {} {
     set y_load 28.07
     set fingers [list $pmos_dummy {*}[interleave $xm3p $xm3n 15 $xm3d] $pmos_dummy]
     set tracks {{vdd 1.8} {o1n 0.6} {vdd 0} {o1p -0.6} {pbias -1.8}}
-    set load [mos_row xload sg13_lv_pmos 5 1 [expr {$x0 + 0.5}] $y_load $fingers $tracks pbias]
+    set load [mos_row xload sg13_lv_pmos 5 2 [expr {$x0 + 0.5}] $y_load $fingers $tracks pbias]
     set fingers [list $pmos_dummy {*}[interleave $xm4p $xm4n 5] $pmos_dummy]
     set tracks {{o1n 0.6} {vdd 0} {o1p -0.6}}
-    set cmfb [mos_row xcmfb sg13_lv_pmos 2 0.5 [expr {$x0 + 50.5}] $y_load $fingers $tracks vcmfb]
+    set cmfb [mos_row xcmfb sg13_lv_pmos 2 0.5 [expr {[dict get $load x2] + 1.5}] $y_load $fingers $tracks vcmfb]
 
     # Place the cascode shift resistor under the tail rows
     set y_shift 3.7
@@ -94,7 +94,7 @@ proc draw_stage1 {} {
         via_stack $x $y_low_tap 1 4
         via_stack $x $y_high_tap 1 4
     }
-    foreach x {8.0 14.0 28.0 31.0 44.0 48.0 57.0 62.0} {
+    foreach x {8.0 14.0 28.0 31.0 44.0 48.0 57.0 62.0 70.0 78.0 91.0 96.0} {
         set heights [list [track $load vdd 1] $y_vdd_tap]
         if {$x < [dict get $load x2]} {
             lappend heights [track $load vdd 0]

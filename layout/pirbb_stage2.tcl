@@ -15,7 +15,7 @@ proc draw_stage2 {} {
 
     cellname create pirbb_stage2
     load pirbb_stage2
-    set width 76.0
+    set width 136.0
     set height [dict get $shared_rows height]
     set axis [expr {$width / 2.0}]
 
@@ -43,18 +43,18 @@ proc draw_stage2 {} {
 
     # Place the sink rows, the reference finger in the middle of the lower one
     # and the replica sink at the four row ends
-    set x_sink [expr {$axis - [row_length 1 [list 1 $m7r_end 15 1 15 $m7r_end 1]] / 2.0}]
+    set x_sink [expr {$axis - [row_length 3 [list 1 $m7r_end 15 1 15 $m7r_end 1]] / 2.0}]
     set ends [lrepeat $m7r_end $m7r]
     set fingers [interleave $m7p $m7n 15]
     set fingers [list $nmos_dummy | {*}$ends | {*}[lrange $fingers 0 14] | $m7d | \
         {*}[lrange $fingers 15 end] | {*}$ends | $nmos_dummy]
     set tracks {{outp 1.2} {ib_out 0.6 3} {vss 0} {ro -0.6 1} {ro -0.6 5} {outn -1.2}}
-    set sink1 [device_row xm7a sg13_lv_nmos 4 1 $x_sink 5.6 $fingers $tracks ib_out ib_out]
+    set sink1 [device_row xm7a sg13_lv_nmos 4 3 $x_sink 5.6 $fingers $tracks ib_out ib_out]
     set fingers [interleave $m7n $m7p 15]
     set fingers [list $nmos_dummy | {*}$ends | {*}[lrange $fingers 0 14] | $nmos_dummy | \
         {*}[lrange $fingers 15 end] | {*}$ends | $nmos_dummy]
     set tracks {{outp 1.2} {vss 0} {ro -0.6 1} {ro -0.6 5} {outn -1.2}}
-    set sink2 [device_row xm7b sg13_lv_nmos 4 1 $x_sink 12.2 $fingers $tracks ib_out ib_out]
+    set sink2 [device_row xm7b sg13_lv_nmos 4 3 $x_sink 12.2 $fingers $tracks ib_out ib_out]
 
     # Place the output rows in one well on vdd, common centroid over both rows
     set x_out [expr {$axis - [row_length 0.3 {1 60 1}] / 2.0}]
@@ -73,12 +73,12 @@ proc draw_stage2 {} {
     set fingers [list $pmos_dummy | {*}[palindrome $m6n $m6p 30] | $pmos_dummy]
     set out2 [device_row xm6b sg13_lv_pmos 5 0.3 $x_out $cy_out2 $fingers $tracks o1p o1n]
 
-    # Place the nulling resistors at the right end of their row, each in its own well
+    # Place the nulling resistors right of the axis, each in its own well
     set cy_null [dict get $shared_rows null]
     set y_null_tap [expr {$cy_null - $m8_width / 2.0 - 1.3}]
     set y_well_top [expr {$cy_null + $m8_width / 2.0 + 0.31}]
     set null_length [row_length $m8_length [part_counts $m8_dummies $m8_fingers]]
-    set x_null_n [expr {$width - 1.21 - $null_length}]
+    set x_null_n [expr {$axis + 36.79 - $null_length}]
     set x_null_p [expr {$x_null_n - 2.42 - $null_length}]
     set tracks {{o1p 0.9} {zp -0.9}}
     set fingers [with_dummies {o1p o1p o1p} $m8_dummies [lrepeat $m8_fingers $m8p]]
@@ -128,7 +128,7 @@ proc draw_stage2 {} {
     set x_ref [part_x $sink1 3 1]
     strap $x_ref [list 0.5 [dict get $sink1 bottom] [track $sink1 ib_out] [dict get $sink1 top] \
         [dict get $sink2 bottom] [dict get $sink2 top]]
-    foreach offset {7 18} {
+    foreach offset {7 18 30 42 54} {
         foreach x [list [expr {$axis - $offset}] [expr {$axis + $offset}]] {
             strap $x [list $y_rail_vss [track $sink1 vss] $y_sink_tap [track $sink2 vss] $y_well_tap]
             via_stack $x $y_rail_vss 2 4
