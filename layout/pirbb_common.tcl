@@ -69,6 +69,15 @@ proc port_rect {net layer x1 y1 x2 y2} {
     select clear
 }
 
+# Paint a shape and label it with the name of an inner net
+proc net_label {net layer x1 y1 x2 y2} {
+    paint_rect $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+    select area label
+    setlabel sticky true
+    select clear
+}
+
 # Draw a signal pad, 1 um square on Metal3, against the left or right cell edge
 proc edge_pad {net x_edge y side} {
     if {$side eq "left"} {

@@ -8,11 +8,11 @@ foreach part {pirbb_common pirbb_stage1 pirbb_stage2 pirbb_rzbias} {
 proc draw_core {} {
     puts "pirbb_core: drawing"
 
-    # Read the subcells' ports
+    # Read the subcells' ports and inner labels
     set ports {}
     foreach {cell nets} {
         pirbb_stage1 {inp inn ib_tail o1p o1n vcmfb}
-        pirbb_stage2 {o1p o1n outp outn ib_out vgz vb ro sc}
+        pirbb_stage2 {o1p o1n outp outn ib_out vgz vb ro sc zp zn}
         pirbb_rzbias {ib_rep vgz vb ro sc}
     } {
         foreach net $nets {
@@ -62,6 +62,16 @@ proc draw_core {} {
         wire3 [expr {$stage1_width - 0.5}] $x_jog $y_from
         jog4 $x_jog $y_from $y_to
         wire3 $x_jog [expr {$x2 + 0.5}] $y_to
+        net_label $net m3 [expr {$x_jog + 0.5}] [expr {$y_to - 0.25}] [expr {$x_jog + 1.5}] [expr {$y_to + 0.25}]
+    }
+
+    # Label the Miller nodes of stage 2 under their flattened names
+    # Extraction keeps only the top cell's labels, so a bench reaches zp and zn
+    # through these even where the layout no longer matches the schematic.
+    foreach net {zp zn} {
+        lassign [dict get $ports pirbb_stage2 $net] x y
+        set x [expr {$x2 + $x}]
+        net_label xs2_$net m4 [expr {$x - 0.15}] [expr {$y - 0.5}] [expr {$x + 0.15}] [expr {$y + 0.5}]
     }
 
     # Bring vcmfb up to the top edge

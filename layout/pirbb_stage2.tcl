@@ -211,6 +211,8 @@ proc draw_stage2 {} {
     }
     riser $x_zp [track $nullp zp] [expr {$y_cap - 0.7}]
     bottom_plate_tab $x_zp $y_cap
+    set y_label [expr {[track $nullp zp] + 1.0}]
+    net_label zp m4 [expr {$x_zp - 0.15}] $y_label [expr {$x_zp + 0.15}] [expr {$y_label + 1.0}]
     set x_end [expr {[dict get $out2 x2] - 0.3}]
     set x_o1p [free_x [expr {[dict get $nullp x1] + 0.3}] \
         [tcl::mathfunc::min [expr {[dict get $nullp x2] - 0.3}] $x_end] [concat $crossing $x_zp] 0.6]
@@ -224,6 +226,7 @@ proc draw_stage2 {} {
         [concat $crossing $x_o1n] 1.3]
     riser $x_zn [track $nulln zn] [expr {$y_cap - 0.7}]
     bottom_plate_tab $x_zn $y_cap
+    net_label zn m4 [expr {$x_zn - 0.15}] $y_label [expr {$x_zn + 0.15}] [expr {$y_label + 1.0}]
 
     # Join the outputs to the top plates and their pads
     set y_outn 41.6
