@@ -413,7 +413,6 @@ proc well_ties {x1 y1 x2 y2 y_tap} {
     tap_strip n [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] $y_tap
 }
 
-
 # Order the fingers of two matched devices, an even count each, as A BB AA .. BB A
 # The row reads the same from either end, so both devices share its centre.
 proc palindrome {first second count} {
@@ -583,27 +582,6 @@ proc part_x {row part j} {
     return [lindex [dict get $row parts] $part $j]
 }
 
-# Return the first position from start towards stop that lies at least
-# clearance away from every taken position
-proc free_x {start stop taken clearance} {
-    set step [expr {$stop > $start ? 0.05 : -0.05}]
-    set count [expr {int(abs($stop - $start) / 0.05)}]
-    for {set k 0} {$k <= $count} {incr k} {
-        set x [expr {$start + $k * $step}]
-        set free 1
-        foreach used $taken {
-            if {abs($x - $used) < $clearance} {
-                set free 0
-            }
-        }
-        if {$free} {
-            return [snap $x]
-        }
-    }
-    error "no free strap position between $start and $stop"
-}
-
-
 # Draw an n-well of its own with a tie strip along its bottom
 proc device_well {x1 y1 x2 y2 y_tap} {
     paint_rect nwell $x1 $y1 $x2 $y2
@@ -651,29 +629,6 @@ proc top_plate_tab {x y_plate} {
     sg13g2::via5_draw
     units {*}$saved
     paint_rect m6 [expr {$x - 0.82}] [expr {$y_via - 0.7}] [expr {$x + 0.82}] [expr {$y_plate + 1.5}]
-}
-
-# Return the centre of a port label of a cell, in the cell's own um
-proc port_centre {cell net} {
-    load $cell
-    select top cell
-    findlabel $net
-    lassign [box values] x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
-# Place a cell with its lower left corner at (x, y) and return that corner
-proc place_cell {cell name x y} {
-    set_box $x $y $x $y
-    getcell $cell
-    identify $name
-    select cell $name
-    lassign [box values] x1 y1
-    select clear
-    if {abs($x1 - $x) > 0.003 || abs($y1 - $y) > 0.003} {
-        error "$name landed at ($x1, $y1), not ($x, $y)"
-    }
-    return [list $x $y]
 }
 
 # Draw a horizontal Metal3 wire 0.5 um wide

@@ -5,6 +5,29 @@ foreach part {pirbb_common pirbb_stage1 pirbb_stage2 pirbb_rzbias} {
     source [file join $layout_dir $part.tcl]
 }
 
+# Return the centre of a label of a cell, in the cell's own um
+proc port_centre {cell net} {
+    load $cell
+    select top cell
+    findlabel $net
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Place a cell with its lower left corner at (x, y) and return that corner
+proc place_cell {cell name x y} {
+    set_box $x $y $x $y
+    getcell $cell
+    identify $name
+    select cell $name
+    lassign [box values] x1 y1
+    select clear
+    if {abs($x1 - $x) > 0.003 || abs($y1 - $y) > 0.003} {
+        error "$name landed at ($x1, $y1), not ($x, $y)"
+    }
+    return [list $x $y]
+}
+
 proc draw_core {} {
     puts "pirbb_core: drawing"
 

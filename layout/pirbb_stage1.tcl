@@ -133,5 +133,3 @@ proc draw_stage1 {} {
     track_rect [dict get $cmfb x2] $width $y_cmfb
     edge_pad vcmfb $width [expr {$y_cmfb + 0.35}] right
 }
-
-# Second stage
