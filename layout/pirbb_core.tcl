@@ -5,14 +5,37 @@ foreach part {pirbb_common pirbb_stage1 pirbb_stage2 pirbb_rzbias} {
     source [file join $layout_dir $part.tcl]
 }
 
+# Return the centre of a label of a cell, in the cell's own um
+proc port_centre {cell net} {
+    load $cell
+    select top cell
+    findlabel $net
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Place a cell with its lower left corner at (x, y) and return that corner
+proc place_cell {cell name x y} {
+    set_box $x $y $x $y
+    getcell $cell
+    identify $name
+    select cell $name
+    lassign [box values] x1 y1
+    select clear
+    if {abs($x1 - $x) > 0.003 || abs($y1 - $y) > 0.003} {
+        error "$name landed at ($x1, $y1), not ($x, $y)"
+    }
+    return [list $x $y]
+}
+
 proc draw_core {} {
     puts "pirbb_core: drawing"
 
-    # Read the subcells' ports
+    # Read the subcells' ports and inner labels
     set ports {}
     foreach {cell nets} {
         pirbb_stage1 {inp inn ib_tail o1p o1n vcmfb}
-        pirbb_stage2 {o1p o1n outp outn ib_out vgz vb ro sc}
+        pirbb_stage2 {o1p o1n outp outn ib_out vgz vb ro sc zp zn}
         pirbb_rzbias {ib_rep vgz vb ro sc}
     } {
         foreach net $nets {
@@ -62,6 +85,16 @@ proc draw_core {} {
         wire3 [expr {$stage1_width - 0.5}] $x_jog $y_from
         jog4 $x_jog $y_from $y_to
         wire3 $x_jog [expr {$x2 + 0.5}] $y_to
+        net_label $net m3 [expr {$x_jog + 0.5}] [expr {$y_to - 0.25}] [expr {$x_jog + 1.5}] [expr {$y_to + 0.25}]
+    }
+
+    # Label the Miller nodes of stage 2 under their flattened names
+    # Extraction keeps only the top cell's labels, so a bench reaches zp and zn
+    # through these even where the layout no longer matches the schematic.
+    foreach net {zp zn} {
+        lassign [dict get $ports pirbb_stage2 $net] x y
+        set x [expr {$x2 + $x}]
+        net_label xs2_$net m4 [expr {$x - 0.15}] [expr {$y - 0.5}] [expr {$x + 0.15}] [expr {$y + 0.5}]
     }
 
     # Bring vcmfb up to the top edge

@@ -1,5 +1,25 @@
 # pirbb second stage layout
 
+# Return the first position from start towards stop that lies at least
+# clearance away from every taken position
+proc free_x {start stop taken clearance} {
+    set step [expr {$stop > $start ? 0.05 : -0.05}]
+    set count [expr {int(abs($stop - $start) / 0.05)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set x [expr {$start + $k * $step}]
+        set free 1
+        foreach used $taken {
+            if {abs($x - $used) < $clearance} {
+                set free 0
+            }
+        }
+        if {$free} {
+            return [snap $x]
+        }
+    }
+    error "no free strap position between $start and $stop"
+}
+
 proc draw_stage2 {} {
     global shared_rows
 
@@ -15,7 +35,7 @@ proc draw_stage2 {} {
 
     cellname create pirbb_stage2
     load pirbb_stage2
-    set width 76.0
+    set width 136.0
     set height [dict get $shared_rows height]
     set axis [expr {$width / 2.0}]
 
@@ -43,18 +63,18 @@ proc draw_stage2 {} {
 
     # Place the sink rows, the reference finger in the middle of the lower one
     # and the replica sink at the four row ends
-    set x_sink [expr {$axis - [row_length 1 [list 1 $m7r_end 15 1 15 $m7r_end 1]] / 2.0}]
+    set x_sink [expr {$axis - [row_length 3 [list 1 $m7r_end 15 1 15 $m7r_end 1]] / 2.0}]
     set ends [lrepeat $m7r_end $m7r]
     set fingers [interleave $m7p $m7n 15]
     set fingers [list $nmos_dummy | {*}$ends | {*}[lrange $fingers 0 14] | $m7d | \
         {*}[lrange $fingers 15 end] | {*}$ends | $nmos_dummy]
     set tracks {{outp 1.2} {ib_out 0.6 3} {vss 0} {ro -0.6 1} {ro -0.6 5} {outn -1.2}}
-    set sink1 [device_row xm7a sg13_lv_nmos 4 1 $x_sink 5.6 $fingers $tracks ib_out ib_out]
+    set sink1 [device_row xm7a sg13_lv_nmos 4 3 $x_sink 5.6 $fingers $tracks ib_out ib_out]
     set fingers [interleave $m7n $m7p 15]
     set fingers [list $nmos_dummy | {*}$ends | {*}[lrange $fingers 0 14] | $nmos_dummy | \
         {*}[lrange $fingers 15 end] | {*}$ends | $nmos_dummy]
     set tracks {{outp 1.2} {vss 0} {ro -0.6 1} {ro -0.6 5} {outn -1.2}}
-    set sink2 [device_row xm7b sg13_lv_nmos 4 1 $x_sink 12.2 $fingers $tracks ib_out ib_out]
+    set sink2 [device_row xm7b sg13_lv_nmos 4 3 $x_sink 12.2 $fingers $tracks ib_out ib_out]
 
     # Place the output rows in one well on vdd, common centroid over both rows
     set x_out [expr {$axis - [row_length 0.3 {1 60 1}] / 2.0}]
@@ -73,12 +93,12 @@ proc draw_stage2 {} {
     set fingers [list $pmos_dummy | {*}[palindrome $m6n $m6p 30] | $pmos_dummy]
     set out2 [device_row xm6b sg13_lv_pmos 5 0.3 $x_out $cy_out2 $fingers $tracks o1p o1n]
 
-    # Place the nulling resistors at the right end of their row, each in its own well
+    # Place the nulling resistors right of the axis, each in its own well
     set cy_null [dict get $shared_rows null]
     set y_null_tap [expr {$cy_null - $m8_width / 2.0 - 1.3}]
     set y_well_top [expr {$cy_null + $m8_width / 2.0 + 0.31}]
     set null_length [row_length $m8_length [part_counts $m8_dummies $m8_fingers]]
-    set x_null_n [expr {$width - 1.21 - $null_length}]
+    set x_null_n [expr {$axis + 36.79 - $null_length}]
     set x_null_p [expr {$x_null_n - 2.42 - $null_length}]
     set tracks {{o1p 0.9} {zp -0.9}}
     set fingers [with_dummies {o1p o1p o1p} $m8_dummies [lrepeat $m8_fingers $m8p]]
@@ -128,7 +148,7 @@ proc draw_stage2 {} {
     set x_ref [part_x $sink1 3 1]
     strap $x_ref [list 0.5 [dict get $sink1 bottom] [track $sink1 ib_out] [dict get $sink1 top] \
         [dict get $sink2 bottom] [dict get $sink2 top]]
-    foreach offset {7 18} {
+    foreach offset {7 18 30 42 54} {
         foreach x [list [expr {$axis - $offset}] [expr {$axis + $offset}]] {
             strap $x [list $y_rail_vss [track $sink1 vss] $y_sink_tap [track $sink2 vss] $y_well_tap]
             via_stack $x $y_rail_vss 2 4
@@ -211,6 +231,8 @@ proc draw_stage2 {} {
     }
     riser $x_zp [track $nullp zp] [expr {$y_cap - 0.7}]
     bottom_plate_tab $x_zp $y_cap
+    set y_label [expr {[track $nullp zp] + 1.0}]
+    net_label zp m4 [expr {$x_zp - 0.15}] $y_label [expr {$x_zp + 0.15}] [expr {$y_label + 1.0}]
     set x_end [expr {[dict get $out2 x2] - 0.3}]
     set x_o1p [free_x [expr {[dict get $nullp x1] + 0.3}] \
         [tcl::mathfunc::min [expr {[dict get $nullp x2] - 0.3}] $x_end] [concat $crossing $x_zp] 0.6]
@@ -224,6 +246,7 @@ proc draw_stage2 {} {
         [concat $crossing $x_o1n] 1.3]
     riser $x_zn [track $nulln zn] [expr {$y_cap - 0.7}]
     bottom_plate_tab $x_zn $y_cap
+    net_label zn m4 [expr {$x_zn - 0.15}] $y_label [expr {$x_zn + 0.15}] [expr {$y_label + 1.0}]
 
     # Join the outputs to the top plates and their pads
     set y_outn 41.6
@@ -267,5 +290,3 @@ proc draw_stage2 {} {
     }
     port_rect ib_out m3 [expr {$x_ref - 0.5}] 0 [expr {$x_ref + 0.5}] 1.0
 }
-
-# Replica bias
