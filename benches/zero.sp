@@ -1,14 +1,6 @@
 * pirbb zero placement
 
-* The core's leaves are wired here from their own files rather than through
-* pirbb_core, so that the core stays schematic and its devices keep the names
-* that the operating-point probes read, also once pirbb_core is drawn.
-.include ../cells/pirbb_bias.spice
-.include ../cells/pirbb_stage1.spice
-.include ../cells/pirbb_stage2.spice
-.include ../cells/pirbb_rzbias.spice
-.include ../cells/pirbb_cmfb.spice
-.include ../cells/pirbb_fbnet.spice
+.include ../cells/pirbb.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref {iref}
@@ -21,28 +13,32 @@ vsn sn 0 dc {vcm_ref} ac 0.5 180
 rsp sp inp {rsrc}
 rsn sn inn {rsrc}
 
-* sump drives the side whose output is outn
-xbias vdd 0 iref ib_tail ib_out ib_rep ib_cm pirbb_bias
-xs1 vdd 0 sumn sump o1p o1n vcmfb ib_tail pirbb_stage1
-xs2 vdd 0 o1p o1n outp outn vgz ib_out vb ro sc pirbb_stage2
-xrz vdd 0 vgz ib_rep vb ro sc pirbb_rzbias
-xcmfb vdd 0 outp outn vcm vcmfb ib_cm pirbb_cmfb
-xfb inp inn sump sumn outp outn gsel vdd 0 pirbb_fbnet
+xdut vdd 0 inp inn outp outn iref vcm gsel pirbb
 clp outp 0 {cload}
 cln outn 0 {cload}
 
+* 1 A into the output node of each differential half, off in the first run
+iinjp 0 outp dc 0 ac 0
+iinjn 0 outn dc 0 ac 0 180
+
+* The Miller nodes are read through their labels in the drawn core's top cell,
+* so this bench needs the extracted core and has no schematic form.
 .control
-* take the differential half of the response
-ac dec 20 1meg 100meg
-let o1 = (v(o1p) - v(o1n)) / 2
-let zero_node = (v(xs2.zp) - v(xs2.zn)) / 2
+* drive the inputs
+ac lin 4 5meg 20meg
+let o1 = (v(xdut.xcore.o1p) - v(xdut.xcore.o1n)) / 2
+let zero_node = (v(xdut.xcore.xs2_zp) - v(xdut.xcore.xs2_zn)) / 2
 let out = (v(outp) - v(outn)) / 2
+wrdata zero_drive.txt o1 zero_node out
 
-* read the p side at the operating point of the ac run
-let gm6 = @n.xs2.xm6p.nsg13_lv_pmos[gm]
-let output_conductance = @n.xs2.xm6p.nsg13_lv_pmos[gds] + @n.xs2.xm7p.nsg13_lv_nmos[gds]
-let rz = 1 / @n.xs2.xm8p.nsg13_lv_pmos[gds]
-let cc = @c.xs2.xccp.c1[capacitance]
+* inject into the outputs with the inputs quiet
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = 1
+ac lin 4 5meg 20meg
+let o1 = (v(xdut.xcore.o1p) - v(xdut.xcore.o1n)) / 2
+let zero_node = (v(xdut.xcore.xs2_zp) - v(xdut.xcore.xs2_zn)) / 2
+let out = (v(outp) - v(outn)) / 2
+wrdata zero_inject.txt o1 zero_node out
 .endc
-
-.include zero_measure.inc

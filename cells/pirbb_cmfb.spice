@@ -3,8 +3,8 @@
 .subckt pirbb_cmfb vdd vss outp outn vcm vcmfb ib_cm
 
 * output sense
-xrsp outp sense vss rppd w=0.5u l=40u b=7 $ about 170 kOhm, light load beside the 9 kOhm feedback network at 18 dB
-xrsn outn sense vss rppd w=0.5u l=40u b=7 $ matches xrsp
+xrsp outp sense vss rppd w=0.5u l=41u b=7 $ about 170 kOhm, light load beside the 9 kOhm feedback network at 18 dB
+xrsn outn sense vss rppd w=0.5u l=41u b=7 $ matches xrsp
 xcsp outp sense cap_cmim w=7u l=7u $ 75 fF, holds the sense gain near 0.8 above the resistor corner
 xcsn outn sense cap_cmim w=7u l=7u $ matches xcsp
 
@@ -15,8 +15,8 @@ xcsn outn sense cap_cmim w=7u l=7u $ matches xcsp
 * several hundred uA. They recover within 100 ns of vcm arriving.
 xm6 ib_cm vcm nref vss sg13_lv_nmos w=4u l=0.5u ng=1 $ pair density, holds the diode drain at the pair source level
 xm5d nref ib_cm vss vss sg13_lv_nmos w=8u l=2u ng=2 $ 10 uA from the bias block, 4 um fingers
-xm5p srcp ib_cm vss vss sg13_lv_nmos w=20u l=2u ng=5 $ 25 uA, half of the split tail, long for a flat mirror
-xm5n srcn ib_cm vss vss sg13_lv_nmos w=20u l=2u ng=5 $ matches xm5p
+xm5p srcp ib_cm vss vss sg13_lv_nmos w=24u l=2u ng=6 $ 30 uA, half of the split tail, balances the error pair against the stage-1 tail
+xm5n srcn ib_cm vss vss sg13_lv_nmos w=24u l=2u ng=6 $ matches xm5p
 
 * error pair
 * The tail is split so that the degeneration resistor carries no DC current and costs no headroom.

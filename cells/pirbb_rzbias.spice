@@ -25,6 +25,6 @@ xmh gs h vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ 10 uA into the sink diode, low
 * after the supply ramp and the slow amplifier has little left to slew.
 xchl hz vss cap_cmim w=25.8u l=25.8u $ 1 pF, half the loop capacitor
 xchh hz vdd cap_cmim w=25.8u l=25.8u $ matches xchl
-xrz h hz vss rppd w=0.5u l=16u $ 8.3 kOhm, zero just above the crossover
+xrz h hz vss rppd w=0.5u l=11u $ 5.7 kOhm, zero just above the crossover
 
 .ends pirbb_rzbias

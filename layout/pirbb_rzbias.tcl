@@ -110,7 +110,8 @@ proc draw_rzbias {} {
     lassign [place_bent_rppd xrw10 $bent [expr {$x_vgz - 0.25}] [expr {$y_cap + 0.05}]] _ x_w10 y_end
     set x_h [part_x $pair 1 2]
     set y_zero 46.0
-    lassign [place_rppd xrz 0.5 16 [expr {$x_h - 16.67}] $y_zero] x_hz x_h_end
+    set zero_length 11
+    lassign [place_rppd xrz 0.5 $zero_length [expr {$x_h - $zero_length - 0.67}] $y_zero] x_hz x_h_end
     if {abs($x_h_end - $x_h) > 0.003} {
         error "the h end of xrz is at $x_h_end, not over the pair's drain at $x_h"
     }

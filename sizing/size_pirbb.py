@@ -23,6 +23,13 @@ I_REFERENCE = 10e-6
 FIXED_LOAD_SHARE = 0.75
 CMFB_DIODE_CURRENT = 25e-6
 CMFB_DIODE_FINGERS = 4
+# The stage-1 tail runs 5 to 12 percent above 250 uA at its drain level, so the
+# CMFB half tails carry 30 uA and the error pair balances with the output near vcm.
+CMFB_TAIL_CURRENT = 30e-6
+# lengths drawn for loop gain, with the fingers of the shorter device kept so that
+# the drain capacitances stay those of the zero placement budget
+LOAD_LENGTH = 2.0
+SINK_LENGTH = 3.0
 CC = 1e-12
 CLOAD = 1e-12
 # output load beyond cload (CMFB and replica sense, drains of M6 and M7, feedback resistor
@@ -33,6 +40,11 @@ C1_EXTRA = 0.12e-12
 FEEDBACK_FRACTION = 0.2
 FIT_RATIO = 4.0
 UNIT_OHMS = 1000.0
+# feedback switches: PMOS with the well on the summing node, gate at vss
+SWITCH_LENGTH = 0.13
+SWITCH_FINGER = 4.0
+SWITCH_VSG = 0.65
+SWITCH_OHMS = UNIT_OHMS / 10
 # replica bias
 OUTPUT_REPLICA_FINGERS = 16
 STACK_FINGERS = 8
@@ -110,8 +122,8 @@ def size_all(tables):
     # fixed loads
     fixed = I_TAIL / 2 * FIXED_LOAD_SHARE
     load_reference = fingers_for(tables, "pmos", 1.0, 5.0, fixed / 7.5, 10)
-    add("xm3d", "pirbb_stage1", "pmos", 1.0, 5.0, load_reference, fixed / 7.5, "load-bias diode")
-    add("xm3p", "pirbb_stage1", "pmos", 1.0, 5.0, round(load_reference * 7.5), fixed, "fixed load")
+    add("xm3d", "pirbb_stage1", "pmos", LOAD_LENGTH, 5.0, load_reference, fixed / 7.5, "load-bias diode")
+    add("xm3p", "pirbb_stage1", "pmos", LOAD_LENGTH, 5.0, round(load_reference * 7.5), fixed, "fixed load")
 
     # CMFB loads copy the CMFB diode
     cmfb = I_TAIL / 2 * (1 - FIXED_LOAD_SHARE)
@@ -126,13 +138,13 @@ def size_all(tables):
 
     # sinks
     sink = fingers_for(tables, "nmos", 1.0, 4.0, I_REFERENCE, 14)
-    add("xm7d", "pirbb_stage2", "nmos", 1.0, 4.0, sink, I_REFERENCE, "sink reference")
-    add("xm7p", "pirbb_stage2", "nmos", 1.0, 4.0, sink * ratio, I_OUT, "sink")
+    add("xm7d", "pirbb_stage2", "nmos", SINK_LENGTH, 4.0, sink, I_REFERENCE, "sink reference")
+    add("xm7p", "pirbb_stage2", "nmos", SINK_LENGTH, 4.0, sink * ratio, I_OUT, "sink")
 
     # output-stage replica, M6 and M7 fingers at their own densities
     replica = OUTPUT_REPLICA_FINGERS
     add("xm6r", "pirbb_stage2", "pmos", 0.3, 5.0, replica, finger_current * replica, "output-device replica")
-    add("xm7r", "pirbb_stage2", "nmos", 1.0, 4.0, replica * ratio // out, finger_current * replica, "sink replica")
+    add("xm7r", "pirbb_stage2", "nmos", SINK_LENGTH, 4.0, replica * ratio // out, finger_current * replica, "sink replica")
 
     # replica stack, M11 at the output devices' density
     stack_current = finger_current * STACK_FINGERS
@@ -177,7 +189,7 @@ def size_all(tables):
     # CMFB: tail mirror, error pair at the load's inversion, diode loads given by the stage-1 CMFB loads
     cm_reference = fingers_for(tables, "nmos", 2.0, 4.0, I_REFERENCE, 14)
     add("xm5d_cm", "pirbb_cmfb", "nmos", 2.0, 4.0, cm_reference, I_REFERENCE, "CMFB tail reference")
-    add("xm5p_cm", "pirbb_cmfb", "nmos", 2.0, 4.0, round(cm_reference * CMFB_DIODE_CURRENT / I_REFERENCE), CMFB_DIODE_CURRENT, "half tail")
+    add("xm5p_cm", "pirbb_cmfb", "nmos", 2.0, 4.0, round(cm_reference * CMFB_TAIL_CURRENT / I_REFERENCE), CMFB_TAIL_CURRENT, "half tail")
     error = fingers_for(tables, "nmos", 0.5, 5.0, CMFB_DIODE_CURRENT, 17)
     add("xm1_cm", "pirbb_cmfb", "nmos", 0.5, 5.0, error, CMFB_DIODE_CURRENT, "error pair")
     density = CMFB_DIODE_CURRENT / (error * 5.0)
@@ -187,7 +199,36 @@ def size_all(tables):
     if diode != CMFB_DIODE_FINGERS:
         raise SizingError(f"the CMFB diode came out at {diode} fingers, and the stage-1 CMFB loads assume {CMFB_DIODE_FINGERS}")
     add("xm3_cm", "pirbb_cmfb", "pmos", 0.5, 2.0, diode, CMFB_DIODE_CURRENT, "CMFB diode")
+
+    # feedback switches in the ratio 8:2:1, so that S4 and S8 have four and eight times Sin's resistance
+    switch = switch_fingers(tables)
+    add("xsinp", "pirbb_fbnet", "pmos", SWITCH_LENGTH, SWITCH_FINGER, switch, 0.0, "input switch")
+    add("xs4p", "pirbb_fbnet", "pmos", SWITCH_LENGTH, SWITCH_FINGER, switch // 4, 0.0, "12 dB switch")
+    add("xs8p", "pirbb_fbnet", "pmos", SWITCH_LENGTH, SWITCH_FINGER, switch // 8, 0.0, "18 dB switch")
+
+    # gsel buffer and skewed drivers, logic sizes
+    for name, kind, length, finger, reason in (
+            ("xi1p", "pmos", 0.5, 0.5, "pin inverter, long to limit its current at 0.3 and 0.7 vdd"),
+            ("xi1n", "nmos", 0.5, 0.5, "pin inverter"),
+            ("xi2p", "pmos", 0.13, 1.0, "second inverter"),
+            ("xi2n", "nmos", 0.13, 0.5, "second inverter"),
+            ("xd4p", "pmos", 2.0, 0.15, "weak pull-up, slow turn-off"),
+            ("xd4n", "nmos", 0.13, 1.0, "strong pull-down, fast turn-on")):
+        add(name, "pirbb_fbnet", kind, length, finger, 1, 0.0, reason)
     return devices
+
+
+def switch_fingers(tables, corner="ss_cold"):
+    """Fingers of Sin, the multiple of 8 nearest SWITCH_OHMS at ss_cold with its well on its source."""
+    triode = tables.curve("pmos", corner, SWITCH_LENGTH, "lin")
+    per_finger = triode.at_vgs(SWITCH_VSG, "id") / 0.005 * SWITCH_FINGER
+    return 8 * max(1, round(1 / (SWITCH_OHMS * per_finger) / 8))
+
+
+def switch_ohms(tables, corner, fingers):
+    """On-resistance of a switch of that many fingers with its terminals at the common mode."""
+    triode = tables.curve("pmos", corner, SWITCH_LENGTH, "lin")
+    return 1 / (triode.at_vgs(SWITCH_VSG, "id") / 0.005 * SWITCH_FINGER * fingers)
 
 
 # resistor targets: (cell, instance, ohms, width um, bends, rounding um, reason)
@@ -198,7 +239,7 @@ RESISTORS = (
     ("pirbb_fbnet", "xrinp", UNIT_OHMS, 2.0, 0, 0.1, "feedback unit"),
     ("pirbb_stage1", "xrshift", 25e3, 0.5, 0, 1.0, "0.25 V cascode shift at 10 uA"),
     ("pirbb_bias", "xrp", 18.5e3, 0.5, 0, 1.0, "0.185 V puts the PMOS reference just above its vdss"),
-    ("pirbb_cmfb", "xrsp", 85e3, 0.5, 7, 1.0, "CMFB sense, light beside the feedback network"),
+    ("pirbb_cmfb", "xrsp", 170e3, 0.5, 7, 1.0, "CMFB sense, light beside the 9 kOhm feedback network at 18 dB"),
     ("pirbb_cmfb", "xrdeg", 2.4e3, 1.0, 0, 1.0, "error-pair degeneration"),
 )
 # capacitor targets: (cell, instance, farads, reason)
@@ -362,6 +403,10 @@ def report(tables, out):
     replica = {corner: replica_margin(tables, devices, corner) for corner in (*CORNERS, CROSSING)}
     for corner, value in replica.items():
         print(f"{corner}: {value * 1e3:.0f} mV")
+
+    print("\ninput switch Sin against the 1 kOhm unit, terminals at 0.65 V")
+    fingers = devices["xsinp"]["ng"]
+    print(", ".join(f"{corner} {switch_ohms(tables, corner, fingers):.0f} Ohm" for corner in (*CORNERS, CROSSING)))
 
     print("\nstage-1 load saturation against VSG6")
     loads = {}

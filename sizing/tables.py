@@ -20,7 +20,7 @@ CORNERS = {
     "ff_cold": ("ff", 1.32, -40),
     "ff_hot_low": ("ff", 1.08, 85),
 }
-LENGTHS_UM = (0.13, 0.25, 0.3, 0.4, 0.5, 0.8, 1.0, 2.0)
+LENGTHS_UM = (0.13, 0.25, 0.3, 0.4, 0.5, 0.8, 1.0, 2.0, 3.0)
 # PMOS lengths that are also tabled with the n-well tied to the gate
 WELL_LENGTHS_UM = (0.25,)
 TABLE_WIDTH_UM = 10.0

@@ -19,9 +19,11 @@ INSTANCES = {
     "xmn1": ["xmn1", "xmn3"], "xmn2": ["xmn2", "xmn4"],
     "xmp1": ["xmp1", "xmp3", "xmp5", "xmp7", "xmp9"], "xmp2": ["xmp2", "xmp4", "xmp6", "xmp8", "xmp10"],
     "xm5d_cm": ["xm5d"], "xm5p_cm": ["xm5p", "xm5n"], "xm1_cm": ["xm1", "xm2"], "xm6_cm": ["xm6"], "xm3_cm": ["xm3", "xm4"],
+    "xsinp": ["xsinp", "xsinn"], "xs4p": ["xs4p", "xs4n"], "xs8p": ["xs8p", "xs8n"],
+    "xi1p": ["xi1p"], "xi1n": ["xi1n"], "xi2p": ["xi2p"], "xi2n": ["xi2n"], "xd4p": ["xd4p", "xd8p"], "xd4n": ["xd4n", "xd8n"],
 }
 PASSIVES = {
-    "xrinp": ["xrinp", "xrinn", "xrf1p", "xrf2p", "xrf3p", "xrf4p", "xrf1n", "xrf2n", "xrf3n", "xrf4n"],
+    "xrinp": ["xrinp", "xrinn"] + [f"xrf{unit}{side}" for side in "pn" for unit in range(1, 9)],
     "xrshift": ["xrshift"], "xrp": ["xrp"], "xrsp": ["xrsp", "xrsn"], "xrdeg": ["xrdeg"],
     "xrcmp": ["xrcmp", "xrcmn"], "xrwp": ["xrwp", "xrwn"], "xrw10": ["xrw10"], "xrz": ["xrz"],
     "xccp": ["xccp", "xccn"], "xcsp": ["xcsp", "xcsn"], "xchl": ["xchl", "xchh"],
