@@ -48,10 +48,4 @@ xd4n g4 a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ strong, turn-on of S4
 xd8p g8 b vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ weak, turn-off of S8
 xd8n g8 b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ strong, turn-on of S8
 
-* wire loads
-xcw1 sump vss cparasitic c=20f
-xcw2 sumn vss cparasitic c=20f
-xcw3 g4 vss cparasitic c=5f
-xcw4 g8 vss cparasitic c=5f
-
 .ends pirbb_fbnet
