@@ -121,3 +121,46 @@ def test_overload_recovery_follows_twice_the_time_constant(tmp_path):
 def test_overload_recovery_when_the_replica_is_slower(tmp_path):
     figures = run_case(tmp_path, "overload_known", replica_tau="500n")
     assert figures["recovery_ns"] == pytest.approx(500 * math.log(10 / 3), rel=0.01)
+
+
+def test_feedback_ratio_of_known_legs(tmp_path):
+    figures = run_case(tmp_path, "fbnet_ratio_known")
+    for side in ("p", "n"):
+        assert figures[f"ratio_{side}_12db"] == pytest.approx(4, rel=1e-4)
+        assert figures[f"ratio_{side}_18db"] == pytest.approx(8, rel=1e-4)
+    assert figures["ratio_12db"] == pytest.approx(4, rel=1e-4)
+    assert figures["ratio_18db"] == pytest.approx(8, rel=1e-4)
+
+
+def test_feedback_ratio_follows_half_the_tap(tmp_path):
+    figures = run_case(tmp_path, "fbnet_ratio_known", tap4_leg="2200")
+    assert figures["ratio_12db"] == pytest.approx(2, rel=1e-4)
+    assert figures["ratio_18db"] == pytest.approx(8, rel=1e-4)
+
+
+def test_feedback_ratio_reports_the_worse_side(tmp_path):
+    figures = run_case(tmp_path, "fbnet_ratio_known", n_scale="1.005")
+    assert figures["ratio_p_12db"] == pytest.approx(4, rel=1e-4)
+    assert figures["ratio_n_12db"] == pytest.approx(4.02, rel=1e-4)
+    assert figures["ratio_12db"] == pytest.approx(4.02, rel=1e-4)
+    assert figures["ratio_18db"] == pytest.approx(8.04, rel=1e-4)
+
+
+def test_feedback_ratio_with_an_open_switch_is_nan(tmp_path):
+    figures = run_case(tmp_path, "fbnet_ratio_known", tap8_leg="1e12")
+    assert figures["ratio_12db"] == pytest.approx(4, rel=1e-4)
+    assert math.isnan(figures["ratio_18db"])
+
+
+def test_feedback_ratio_without_the_network_fails(tmp_path):
+    text = (CASES / "fbnet_ratio_known.sp").read_text()
+    broken = re.sub(r"(?s)\.subckt pirbb_fbnet.*?\.ends pirbb_fbnet\n", "", text)
+    assert broken != text
+    (tmp_path / "broken.sp").write_text(broken.replace("../../benches/", f"{BENCHES}/"))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    print("running fbnet_ratio_known without its network")
+    done = subprocess.run(["ngspice", "-b", "broken.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env={"PATH": subprocess.os.environ["PATH"], "SPICE_USERINIT_DIR": str(tmp_path)})
+    assert re.search(r"(?m)^\s*error", done.stdout + done.stderr, re.I)
+    assert "ratio_12db =" not in done.stdout
+    assert "ratio_18db =" not in done.stdout
