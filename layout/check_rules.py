@@ -61,15 +61,10 @@ def load(path, cell_name):
     return layout, tops[0]
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing rules on a GDS file.")
-    parser.add_argument("gds", type=pathlib.Path)
-    parser.add_argument("--cell", help="top cell to check")
-    args = parser.parse_args()
-
+def measure(path, cell_name):
     # Read and pick the top cell
-    print(f"check_rules: reading {args.gds}")
-    layout, top = load(args.gds, args.cell)
+    print(f"check_rules: reading {path}")
+    layout, top = load(path, cell_name)
     um = 1 / layout.dbu
     print(f"check_rules: top cell {top.name}")
 
@@ -81,7 +76,7 @@ def main():
 
     activ = region(ACTIV)
     if activ.is_empty():
-        fail(f"{top.name} has no Activ ({ACTIV[0]}/{ACTIV[1]}), so there is nothing to judge")
+        fail(f"{top.name} in {path} has no Activ ({ACTIV[0]}/{ACTIV[1]}), so there is nothing to judge")
 
     # Derive N+ Activ, p-well and ties as the kit's deck does (LU.b, section 7.2)
     nwell = region(NWELL)
@@ -106,13 +101,12 @@ def main():
     # Count every part of N+ beyond reach
     # The deck flags only N+ areas that miss the grown ties entirely, so an
     # area that is partly out of reach passes there and fails here.
-    lu_b = (nact_fet - reach).merged().count()
+    counts = {"lu_b": (nact_fet - reach).merged().count()}
 
     # Check wide-line spacing
     # Measure unshielded, because the wide copy of a line shields the line's
     # own edge and two wide lines at a short space would pass, as they do in
     # the kit's deck. Mirrored edge pairs merge into one marker.
-    counts = {}
     for name, layer, wider, run, space in METAL_RULES:
         metal = region(layer)
         lines = metal - region(IND) if name == "tm2_br" else metal
@@ -122,12 +116,28 @@ def main():
                                        round(run * um) + 1, None, False)
         counts[name] = pairs.polygons().merged().count()
         print(f"check_rules: {name} on {metal.count()} shapes, {wide.count()} wide")
+    return counts
 
-    # Report figures
-    print(f"lu_b_violations = {lu_b}")
-    for name, count in counts.items():
+
+def main():
+    parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing rules on GDS files.")
+    parser.add_argument("gds", type=pathlib.Path, nargs="+")
+    parser.add_argument("--cell", help="top cell to check in every file")
+    args = parser.parse_args()
+
+    # Measure every file before printing any figure, so that a bad file leaves none
+    totals = {}
+    for path in args.gds:
+        counts = measure(path, args.cell)
+        metal = sum(count for name, count in counts.items() if name != "lu_b")
+        print(f"check_rules: {path.name} has {counts['lu_b']} LU.b and {metal} wide-metal violations")
+        for name, count in counts.items():
+            totals[name] = totals.get(name, 0) + count
+
+    # Report the sums over the files
+    for name, count in totals.items():
         print(f"{name}_violations = {count}")
-    print(f"metal_space_violations = {sum(counts.values())}")
+    print(f"metal_space_violations = {sum(count for name, count in totals.items() if name != 'lu_b')}")
 
 
 if __name__ == "__main__":

@@ -70,8 +70,12 @@ def cases(klayout_python, tmp_path_factory):
 
 
 def check(python, path, *options):
-    print(f"checking {path.name} {' '.join(options)}")
-    return subprocess.run([python, str(CHECK_RULES), str(path), *options], capture_output=True, text=True)
+    return check_files(python, [path], *options)
+
+
+def check_files(python, paths, *options):
+    print(f"checking {' '.join(path.name for path in paths)} {' '.join(options)}")
+    return subprocess.run([python, str(CHECK_RULES), *map(str, paths), *options], capture_output=True, text=True)
 
 
 def figures(stdout):
@@ -144,3 +148,26 @@ def test_several_top_cells(klayout_python, cases):
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["lu_b_violations"] == 0
     assert figures(done.stdout)["metal_space_violations"] == 0
+
+
+def test_violation_in_the_second_file_counts(klayout_python, cases):
+    done = check_files(klayout_python, [cases / "lu_tie_19p9.gds", cases / "lu_tie_20p2.gds"])
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["lu_b_violations"] == 1
+    assert figures(done.stdout)["metal_space_violations"] == 0
+
+
+def test_violations_add_up_over_files(klayout_python, cases):
+    paths = [cases / "lu_tie_20p2.gds", cases / "m1_space_0p21.gds", cases / "lu_ring_20p2.gds"]
+    done = check_files(klayout_python, paths)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["lu_b_violations"] == 2
+    assert figures(done.stdout)["m1_e_violations"] == 1
+    assert figures(done.stdout)["metal_space_violations"] == 1
+
+
+def test_bad_second_file_fails(klayout_python, cases, tmp_path):
+    done = check_files(klayout_python, [cases / "lu_tie_19p9.gds", tmp_path / "absent.gds"])
+    assert_fails(done, "does not exist")
+    done = check_files(klayout_python, [cases / "lu_tie_19p9.gds", cases / "metal_only.gds"])
+    assert_fails(done, "no Activ")
