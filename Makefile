@@ -7,7 +7,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/pirbb.toml
 CORE_CONFIG := signoff/pirbb_core.toml
+FBNET_CONFIG := signoff/pirbb_fbnet.toml
 CORE_GDS := build/layout/pirbb_core.gds
+FBNET_GDS := build/layout/pirbb_fbnet.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TABLES := build/sizing/tables
 TOP_BENCHES := ac loop cmloop step hd3 noise power startup headroom latch zero rzloop overload
@@ -38,6 +40,7 @@ typ: setup
 
 corners: setup gds
 	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(FBNET_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 # Both crossings run even when the first misses a row, and the target fails if either did
@@ -50,6 +53,7 @@ crossings: setup gds
 test: setup tables gds
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(FBNET_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -59,19 +63,23 @@ pending:
 gds:
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "PYTHON_EXE=$(PYTHON_EXE) has no klayout module"; exit 1; }
 	mkdir -p build/layout
-	rm -f $(CORE_GDS)
+	rm -f $(CORE_GDS) $(FBNET_GDS)
 	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pirbb_core.tcl
+	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pirbb_fbnet.tcl
 	test -s $(CORE_GDS)
+	test -s $(FBNET_GDS)
 
 layout: gds
 	$(SIGNOFF) run $(CORE_CONFIG) --only drc,lvs,pex
-	$(PYTHON_EXE) layout/check_rules.py $(CORE_GDS)
+	$(SIGNOFF) run $(FBNET_CONFIG) --only drc,lvs,pex
+	$(PYTHON_EXE) layout/check_rules.py $(CORE_GDS) $(FBNET_GDS)
 
 rules: gds
-	$(PYTHON_EXE) layout/check_rules.py $(CORE_GDS)
+	$(PYTHON_EXE) layout/check_rules.py $(CORE_GDS) $(FBNET_GDS)
 
 picture: gds
 	$(PYTHON_EXE) layout/plot_layout.py $(CORE_GDS) doc/pirbb_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(FBNET_GDS) doc/pirbb_fbnet_layout.png
 
 # The model bench fits the model to the blocks at tt and runs it in Icarus and Verilator
 model: setup gds

@@ -1,6 +1,6 @@
-# Core layout picture
-# This script writes doc/pirbb_core_layout.png from the GDS that make gds
-# builds. The PNG is committed and is made anew only by this script.
+# Layout pictures
+# This script writes the layout pictures in doc/ from the GDS files that make
+# gds builds. The PNGs are committed and are made anew only by this script.
 import argparse
 import os
 import pathlib
