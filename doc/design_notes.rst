@@ -180,6 +180,21 @@ pirbb_core is drawn by layout/pirbb_core.tcl from the kit's Magic generators: st
 
 The project's own rule script (layout/check_rules.py) measures LU.b and the wide-metal spacing on the same GDS and finds no violation. On its test cases it is stricter than the kit's deck in two places: the deck passes an N+ area that reaches a tie's 20 um range only in part, and it passes two wide Metal1 lines 0.21 um apart, because KLayout's shielding hides a line's own edge from its wide copy.
 
+Drawn feedback network
+----------------------
+
+pirbb_fbnet is drawn by layout/pirbb_fbnet.tcl, 67.2 um by 36.8 um (2469 um2 in signoff's figure), and signoff/pirbb_fbnet.toml passes DRC, LVS and its two rows. The ratio bench holds the summing nodes at vcm_ref and steps every pin by 10 mV. On the extracted cell the feedback leg is 4.00000 and 8.00000 times the input leg at tt, ss_hot and ff_cold (7.99999 for 18 dB at ss_hot), and the input leg, Rin with Sin, is 1058, 1184 and 940 Ohm there. The extraction holds no wire resistance (parasitics "c"), so the ratio shows how well the devices match, and not the wiring.
+
+The extraction puts 311 fF of wiring capacitance on the cell, 76 fF of it on each summing node. Only 8.5 fF of that goes to vss, and most of the rest goes to ip, f4 and f8, which follow the summing node through Sin, S4 and S8. A one-off .ac run at 1 MHz and tt with every other pin held (not kept as a bench) gave 224 fF at sump with gsel low and 201 fF with gsel high on the extracted cell, against 239 fF and 221 fF on the schematic without wire loads. The kit's MOS models add an estimate of the overlap capacitance of the layout when pre_layout is 1, as in a schematic, and leave it out for extracted devices. Magic's SG13G2 extraction gives an n-well no capacitance to the substrate, so the junction of each switch well (190 um2 and 74.5 um of edge, on sump or sumn) is missing from these figures.
+
+These failures were met on the way.
+
+- The cparasitic wire loads of the schematic failed LVS as ideal elements. They were removed from cells/pirbb_fbnet.spice once the cell was drawn.
+- At L = 0.13 um the generator leaves 0.08 um between the Metal1 gate contacts of neighbouring fingers, where M1.b asks for 0.18 um. Each part of a switch row now has one gate net, with S4 and S8 in separate parts, and the contacts of a part are joined into one bar.
+- device_row lengthens the Metal2 gate pads of short fingers 0.6 um beyond the gate tracks. A via stack of the well tie just below them broke M2.a, and one on the logic tie above joined g4 and g8 to vss in LVS. Both ties now sit 1.18 um from the gate tracks.
+- On the 0.5/0.13 um NMOS the generator's Metal2 strips on source and drain come within 0.12 um of the gate pad, corner to corner, and on the 0.15 um PMOS the wide contact ends come within 0.16 um of the Metal1 gate contact. The buffer and driver devices get no source or drain vias from the generator and are wired by Metal1 ears, and a channel narrower than 0.3 um has its gate contact moved out to 0.35 um from the channel.
+- Magic gives the end dummies of the switch rows a junction of 40 um2 on the summing node. It does no harm, because all four terminals of such a dummy are on that node.
+
 Tracking of the nulling resistor
 --------------------------------
 

@@ -36,7 +36,7 @@ Every block is transistors, and the whole amplifier is simulated in ngspice at e
 | pirbb_stage2 | cells/pirbb_stage2.spice | PMOS common-source M6, NMOS sinks M7, Cc in series with the triode M8 (well fed from vgz), output-stage replica M6r over M7r, output common-mode sense |
 | pirbb_rzbias | cells/pirbb_rzbias.spice | replica stack M11 (copy of M6), M10 (copy of M8, well fed from vgz), sink M9, and the error amplifier that holds the replica at the output level, sets vgz |
 | pirbb_cmfb | cells/pirbb_cmfb.spice | rppd sense with bypass caps, degenerated NMOS error pair, vcmfb diode |
-| pirbb_fbnet | cells/pirbb_fbnet.spice | Rin of one 1 kOhm rppd unit and Rf of four units per side |
+| pirbb_fbnet | cells/pirbb_fbnet.spice | per side Rin of one 1 kOhm rppd unit with the always-on PMOS Sin, a string of eight units tapped after four, the PMOS switches S4 and S8 to the summing node, and the gsel buffer with its skewed drivers, drawn by layout/pirbb_fbnet.tcl |
 | pirbb_core | cells/pirbb_core.spice | stage1, stage2 and rzbias, drawn by layout/pirbb_core.tcl |
 | pirbb | cells/pirbb.spice | top level |
 
@@ -50,6 +50,10 @@ Every size comes from `make sizing`: sizing/size_pirbb.py picks fingers from gm/
 
 The core is 212 um by 74.5 um: stage 1 on the left, stage 2 in the middle with the two Miller capacitors side by side, and the replica with its two loop capacitors on the right. The input pair and the stage-1 loads are interdigitated rows with dummies, M6p and M6n share two palindromic rows, M6r sits in the row above them in their well and M11 level with the upper row in the replica cell, all in the same orientation, M8p, M8n and M10 sit in one row, each in its own n-well, the sinks M7r are split over the four ends of the M7 rows, and every port is labelled on metal at the cell's edge. doc/pirbb_core_layout.png is written by layout/plot_layout.py (`make picture`).
 
+![drawn feedback network](doc/pirbb_fbnet_layout.png)
+
+The feedback network is 67.2 um by 36.8 um. Its 18 resistor units lie in one row with a dummy at each end. The p and n units alternate, and Rin takes the middle pair with the first four Rf units of each side around it and the last four outside them, which keeps both sides and both settings on Rin's centroid under a gradient. Above the row, each side's Sin, S4 and S8 sit in one n-well on that side's summing node, cut from the same 4 um finger (32, 8 and 4 fingers), with Sin on the outside and S4 and S8 next to the axis. The gsel buffer and the drivers sit above the switches, the PMOS in an n-well on vdd and the NMOS next to a substrate tie. The inputs, sump and gsel have their ports on the left edge, and sumn and the outputs on the right. doc/pirbb_fbnet_layout.png is written by the same script.
+
 ## Getting started
 
 You need ngspice, Magic, Icarus Verilog, Verilator 5, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pip, a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and `signoff`, the project's sign-off command, which the project needs and does not provide. The commands below install the Python packages of requirements.txt when they are missing and build the device tables.
@@ -57,12 +61,12 @@ You need ngspice, Magic, Icarus Verilog, Verilator 5, the IHP SG13G2 PDK under $
 | Command | What it does |
 |---|---|
 | `make typ` | runs the whole amplifier on the schematic at the typical corner, one bench after another |
-| `make test` | builds the core's GDS, runs the tests (pytest), then `signoff run signoff/pirbb_core.toml` and `signoff run signoff/pirbb.toml` |
-| `make layout` | builds the core's GDS into build/layout, runs signoff's drc, lvs and pex on it, and the project's own rule script |
+| `make test` | builds the GDS files, runs the tests (pytest), then `signoff run` on signoff/pirbb_core.toml, signoff/pirbb_fbnet.toml and signoff/pirbb.toml |
+| `make layout` | builds the GDS files of the core and the feedback network into build/layout, runs signoff's drc, lvs and pex on each, and the project's own rule script on both |
 | `make model` | fits the model to the blocks at tt and runs it in Icarus and Verilator, through the model bench |
 | `make datasheet` | writes doc/datasheet.rst and its plots from the last runs of both configurations |
 
-Other targets: `make gds` builds the GDS alone, `make rules` runs the own rule script, `make picture` redraws the layout picture, `make sizing` prints the device sizes and the budget tables, `make corners` runs both sign-off configurations, `make crossings` runs the benches at fast process, 85 C and 1.08 V and with the passives at the corner opposite the transistors, and `make pending` lists what is open. `make multitone` runs the model under 16 tones and writes model/multitone_record.txt, and `make twotone` compares the model's two-tone intermodulation with the transistors at tt, outside CI. Both run `make model` first, unless you name a parameter file with PARAMS=FILE.
+Other targets: `make gds` builds the GDS files alone, `make rules` runs the own rule script, `make picture` redraws the layout pictures, `make sizing` prints the device sizes and the budget tables, `make corners` runs the three sign-off configurations, `make crossings` runs the benches at fast process, 85 C and 1.08 V and with the passives at the corner opposite the transistors, and `make pending` lists what is open. `make multitone` runs the model under 16 tones and writes model/multitone_record.txt, and `make twotone` compares the model's two-tone intermodulation with the transistors at tt, outside CI. Both run `make model` first, unless you name a parameter file with PARAMS=FILE.
 
 ## Sign-off
 
@@ -72,8 +76,9 @@ Other targets: `make gds` builds the GDS alone, `make rules` runs the own rule s
 |---|---|---|
 | signoff/pirbb.toml | models | every row of the locked limits (an unchanged copy, signoff/pirbb.limits.toml) and of the project, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with pirbb_core extracted from its layout, the model's agreement with the transistors, and the planted faults short_feedback, short_feedback_model, cmfb_sign, cmfb_sign_cmloop and lost_tie |
 | signoff/pirbb_core.toml | analog | DRC (the kit's KLayout deck), LVS (Magic and netgen) and extraction of the drawn core, and the loop gain of the extracted core into its real load at tt, ss_hot and ff_cold |
+| signoff/pirbb_fbnet.toml | analog | DRC, LVS and extraction of the drawn feedback network, and the ratio of the feedback leg to the input leg, each through its switches, at both settings of the extracted network at tt, ss_hot and ff_cold (benches/fbnet_ratio.sp) |
 
-The last runs gave SIGNOFF PASS for both configurations. signoff's own table (build/signoff/pirbb/spec/table.md) marks every row of signoff/pirbb.toml "on the schematic", because the bias, the CMFB and the feedback network stay schematics. The run folders show that every bench that instantiates pirbb_core (ac, loop, cmloop, step, hd3, noise, offset, power, startup, overload) simulates Magic's extraction of it, and so do the model bench's block simulations.
+The last runs of signoff/pirbb.toml and signoff/pirbb_core.toml gave SIGNOFF PASS, and so did the last run of signoff/pirbb_fbnet.toml. signoff's own table (build/signoff/pirbb/spec/table.md) marks every row of signoff/pirbb.toml "on the schematic", because the bias, the CMFB and the feedback network stay schematics. The run folders show that every bench that instantiates pirbb_core (ac, loop, cmloop, step, hd3, noise, offset, power, startup, overload) simulates Magic's extraction of it, and so do the model bench's block simulations.
 
 ## Results
 
@@ -163,7 +168,7 @@ signoff/pending is empty: every row is met, and every part of the specification 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block |
-| layout | the Magic script of the core, the EXTBlock fix of its GDS, the own rule script and the layout picture script |
+| layout | the Magic scripts of the core and the feedback network, their shared procedures, the EXTBlock fix of the GDS, the own rule script and the layout picture script |
 | benches | ngspice testbenches, their measurement blocks, loopgain.py, which reads the Tian probe, and intermod.py, which measures intermodulation |
 | benches/block | block testbenches of the bias and CMFB cells, run by hand |
 | benches/model | the model bench, its block decks and fits, and the multitone script |
@@ -174,4 +179,4 @@ signoff/pending is empty: every row is met, and every part of the specification 
 | tests | pytest tests, known cases in tests/cases and planted faults in tests/faults |
 | datasheet | the datasheet generator, its HD3 amplitude sweep and its plot script |
 | model | the real-number model, its step and multitone testbenches, and the multitone record |
-| doc | datasheet, design review table, design notes, the layout picture and the datasheet's plots |
+| doc | datasheet, design review table, design notes, the layout pictures and the datasheet's plots |
