@@ -7,6 +7,7 @@
 vdd vdd 0 {vdd}
 iref vdd iref {iref}
 vcm vcm 0 {vcm_ref}
+.include ../gsel.inc
 
 * differential source, 50 Ohm per side
 vdiff diff 0 0
@@ -15,7 +16,7 @@ bsn sn 0 v = {vcm_ref} - v(diff) / 2
 rsp sp inp {rsrc}
 rsn sn inn {rsrc}
 
-xdut vdd 0 inp inn outp outn iref vcm pirbb
+xdut vdd 0 inp inn outp outn iref vcm gsel pirbb
 clp outp 0 {cload}
 cln outn 0 {cload}
 

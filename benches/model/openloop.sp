@@ -6,6 +6,7 @@
 vdd vdd 0 {vdd}
 iref vdd iref {iref}
 vcm vcm 0 {vcm_ref}
+.include ../gsel.inc
 
 * quiet source, 50 Ohm per side
 vsp sp 0 {vcm_ref}
@@ -17,7 +18,7 @@ rsn sn inn {rsrc}
 xbias vdd 0 iref ib_tail ib_out ib_rep ib_cm pirbb_bias
 xcore vdd 0 corep coren outp outn vcmfb ib_tail ib_out ib_rep pirbb_core
 xcmfb vdd 0 outp outn vcm vcmfb ib_cm pirbb_cmfb
-xfb inp inn sump sumn outp outn 0 pirbb_fbnet
+xfb inp inn sump sumn outp outn gsel vdd 0 pirbb_fbnet
 clp outp 0 {cload}
 cln outn 0 {cload}
 
