@@ -12,12 +12,27 @@ module pirbb_step_tb #(
 );
 
   real src_p, src_n, vcm, inp, inn, outp, outn;
+  logic gsel;
   int fd;
 
   pirbb #(.STEP_PS(STEP_PS), .SOURCE_OHMS(SOURCE_OHMS)) dut (
-    .src_p(src_p), .src_n(src_n), .vcm(vcm),
+    .src_p(src_p), .src_n(src_n), .vcm(vcm), .gsel(gsel),
     .inp(inp), .inn(inn), .outp(outp), .outn(outn)
   );
+
+  // gain setting, and an optional change of it during the record
+  initial begin
+    int level;
+    real flip_ns;
+
+    if (!$value$plusargs("gsel=%d", level) || (level != 0 && level != 1))
+      $fatal(1, "pirbb_step_tb: give +gsel=0 (12 dB) or +gsel=1 (18 dB)");
+    gsel = level[0];
+    if ($value$plusargs("flip_ns=%f", flip_ns)) begin
+      #(flip_ns * 1000.0 + 1.0);
+      gsel = ~gsel;
+    end
+  end
 
   // drive 1 ps after the model's updates, so that no simulator sees a race
   initial begin
@@ -40,7 +55,8 @@ module pirbb_step_tb #(
       #(STEP_PS);
     end
     $fclose(fd);
-    $display("pirbb_step_tb: wrote step.txt, step %.3g ps, edge %.3g ps, source %.3g Ohm", STEP_PS, EDGE_PS, SOURCE_OHMS);
+    $display("pirbb_step_tb: wrote step.txt, step %.3g ps, edge %.3g ps, source %.3g Ohm, gsel %b at the end",
+             STEP_PS, EDGE_PS, SOURCE_OHMS, gsel);
     $finish;
   end
 

@@ -10,11 +10,20 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import rowfile  # noqa: E402
 
+# Gain settings, gsel low and high, as the parameter file names them
+SETTINGS = ("12db", "18db")
+
+# Figures that the parameter file gives once for each setting
+SETTING_FIGURES = (
+    "feedback_ohms", "sum_farads",
+    "core_gain", "dominant_pole_hz", "output_pole_hz", "zero_hz", "third_pole_hz", "feedthrough_zero_hz",
+)
+
 # Names of the model's parameter file, in the order that it is written
 PARAMETERS = (
-    "input_ohms", "feedback_ohms", "sum_farads",
-    "core_gain", "dominant_pole_hz", "output_pole_hz", "zero_hz", "third_pole_hz", "feedthrough_zero_hz",
-    "cubic_per_v2", "clip_high_v", "clip_low_v",
+    ("input_ohms",)
+    + tuple(f"{name}_{setting}" for setting in SETTINGS for name in SETTING_FIGURES)
+    + ("cubic_per_v2", "clip_high_v", "clip_low_v")
 )
 
 # Fit band of the core's open-loop response
@@ -31,6 +40,19 @@ START_FEEDTHROUGH_ZERO_HZ = 2e9
 
 class ModelError(Exception):
     """A block simulation gave data that the model cannot be built from."""
+
+
+def at_setting(params, setting):
+    """The figures of one gain setting under their plain names, as the formulas below take them."""
+    if setting not in SETTINGS:
+        raise ModelError(f"unknown gain setting {setting!r}")
+    flat = {name: value for name, value in params.items() if not name.endswith(tuple(f"_{s}" for s in SETTINGS))}
+    for name in SETTING_FIGURES:
+        key = f"{name}_{setting}"
+        if key not in params:
+            raise ModelError(f"parameters not found: {key}")
+        flat[name] = params[key]
+    return flat
 
 
 def read_table(path, columns, complex_values=True):
