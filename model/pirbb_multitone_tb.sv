@@ -13,8 +13,9 @@ module pirbb_multitone_tb #(
 
   real src_p, src_n, vcm, inp, inn, outp, outn;
 
+  // 12 dB setting
   pirbb #(.STEP_PS(STEP_PS), .SOURCE_OHMS(SOURCE_OHMS)) dut (
-    .src_p(src_p), .src_n(src_n), .vcm(vcm),
+    .src_p(src_p), .src_n(src_n), .vcm(vcm), .gsel(1'b0),
     .inp(inp), .inn(inn), .outp(outp), .outn(outn)
   );
 

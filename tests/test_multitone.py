@@ -18,9 +18,14 @@ import multitone  # noqa: E402
 
 # A plausible closed loop for the smoke run, which checks the plumbing and not the amplifier
 SMOKE_PARAMETERS = {
-    "input_ohms": 1000, "feedback_ohms": 4000, "sum_farads": 0.55e-12, "core_gain": 267.9,
-    "dominant_pole_hz": 1.037e6, "output_pole_hz": 2.881e8, "zero_hz": 1.866e8, "third_pole_hz": 2.881e8,
-    "feedthrough_zero_hz": 1.14e9, "cubic_per_v2": -0.04, "clip_high_v": 1.0, "clip_low_v": -1.0,
+    "input_ohms": 1000,
+    "feedback_ohms_12db": 4000, "sum_farads_12db": 0.55e-12, "core_gain_12db": 267.9,
+    "dominant_pole_hz_12db": 1.037e6, "output_pole_hz_12db": 2.881e8, "zero_hz_12db": 1.866e8,
+    "third_pole_hz_12db": 2.881e8, "feedthrough_zero_hz_12db": 1.14e9,
+    "feedback_ohms_18db": 8000, "sum_farads_18db": 0.55e-12, "core_gain_18db": 350.0,
+    "dominant_pole_hz_18db": 0.8e6, "output_pole_hz_18db": 2.8e8, "zero_hz_18db": 1.8e8,
+    "third_pole_hz_18db": 2.8e8, "feedthrough_zero_hz_18db": 1.1e9,
+    "cubic_per_v2": -0.04, "clip_high_v": 1.0, "clip_low_v": -1.0,
 }
 RECORD_KEYS = ("command", "seed_name", "seed", "tones", "low_mhz", "high_mhz", "record_us", "step_ps", "output_vppd",
                "im3_dbc", "worst_product_mhz", "worst_product_dbc", "simulator")
@@ -220,6 +225,14 @@ def test_missing_parameter_file_fails(tmp_path):
     assert "parameter file" in text and "is missing" in text
 
 
+def test_parameter_file_of_one_setting_fails(tmp_path):
+    (tmp_path / "pirbb_params.txt").write_text("input_ohms 1000\nfeedback_ohms 4000\n")
+    print("running the model on a parameter file with plain feedback names")
+    code, text = run_script(["--params", "pirbb_params.txt", "--folder", "run"], tmp_path)
+    assert code != 0
+    assert "lacks feedback_ohms_12db" in text
+
+
 def test_garbled_parameter_file_fails(tmp_path):
     (tmp_path / "pirbb_params.txt").write_text("input_ohms 1000\nfeedback_ohms four\n")
     print("running the model on a garbled parameter file")
@@ -296,6 +309,15 @@ def test_smoke_run_writes_a_record(smoke):
     assert float(record["output_vppd"]) == pytest.approx(0.6, rel=multitone.LEVEL_TOLERANCE)
     assert -120 < float(record["im3_dbc"]) < -40
     assert record["simulator"].startswith("Verilator ")
+
+
+def test_smoke_run_is_at_12db(smoke):
+    # The first run starts from the 12 dB resistor ratio, so it lands near the
+    # target only when the testbench ties gsel low; at 18 dB it would be twice as large.
+    folder, code, text = smoke
+    assert code == 0, text
+    first = float(text.split("multitone: output ", 1)[1].split()[0])
+    assert first == pytest.approx(0.6, rel=0.1)
 
 
 def test_testbench_refuses_garbled_tone_file(smoke):

@@ -12,8 +12,10 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "model"))
 
 import intermod  # noqa: E402
+from modelfit import PARAMETERS  # noqa: E402
 
 MULTITONE_PHASE_SEED = 20261225
 TONE_COUNT = 16
@@ -27,8 +29,6 @@ OUTPUT_VPPD = 0.6
 LEVEL_TOLERANCE = 0.005
 MAX_LEVEL_PASSES = 4
 SOURCE_OHMS = 50.0
-PARAMETERS = ("input_ohms", "feedback_ohms", "sum_farads", "core_gain", "dominant_pole_hz", "output_pole_hz",
-              "zero_hz", "third_pole_hz", "feedthrough_zero_hz", "cubic_per_v2", "clip_high_v", "clip_low_v")
 SOURCES = [ROOT / "model" / "pirbb.sv", ROOT / "model" / "pirbb_multitone_tb.sv"]
 TOP = "pirbb_multitone_tb"
 
@@ -177,8 +177,9 @@ def main(argv=None):
         binary = build(folder, simulator)
 
         # Level the source until the composite's peak-to-peak differential output
-        # is on target, starting from the resistor ratio's gain.
-        gain = parameters["feedback_ohms"] / (SOURCE_OHMS + parameters["input_ohms"])
+        # is on target, starting from the resistor ratio's gain at 12 dB, where
+        # the testbench ties gsel.
+        gain = parameters["feedback_ohms_12db"] / (SOURCE_OHMS + parameters["input_ohms"])
         shape = composite(tones, phases, samples)
         scale = arguments.output_vppd / gain / np.ptp(shape)
         for attempt in range(1, MAX_LEVEL_PASSES + 1):
