@@ -87,7 +87,7 @@ def verilator_version():
 def build(folder, simulator):
     """Verilate the model and its multitone testbench into folder/obj."""
     log = folder / "build.log"
-    command = ["verilator", "--binary", "--timing", "-O2", "-Mdir", str(folder / "obj"),
+    command = ["verilator", "--binary", "--timing", "-O2", "--build-jobs", "1", "-Mdir", str(folder / "obj"),
                "--top-module", TOP, f"-GSTEP_PS={STEP_PS}.0"] + [str(source) for source in SOURCES]
     print(f"multitone: building the testbench in {simulator}", flush=True)
     with open(log, "w") as stream:
