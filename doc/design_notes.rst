@@ -241,15 +241,35 @@ Real-number model
 
 model/pirbb.sv models the closed loop from its parts. The open-loop core is a gain with a dominant pole, an output pole with the compensation zero, and a third pole with a right-half-plane feedthrough zero, each section stepped with its exact exponential. The feedback network is Rin and Rf with the 50 Ohm source in series with Rin, and each summing node carries a capacitance. The loop is closed inside the model, one step of 5 ps at a time, so the model's bandwidth is a prediction from the blocks and not a fit of the closed-loop curve. A cubic term and hard clipping act at the core's output, inside the loop.
 
+The gsel input (a logic bit) selects one of two sets of feedback and core figures. The core's figures differ between the settings because the 9 kOhm string loads the outputs less than the 5 kOhm one, which raises the core's gain by about 2.4 dB and lowers its dominant pole. A change of gsel switches both sets at the next 5 ps step and keeps the state of the summing nodes and the core, so the model shows the loop settling to the new gain but not the make-before-break overlap of the switches. An unknown gsel (an open input in Icarus) stops the model.
+
+.. list-table:: Parameter file
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+   * - input_ohms
+     - Rin with Sin, shared by both settings
+   * - feedback_ohms_12db, feedback_ohms_18db
+     - Rf with the conducting switch, from the output to the summing node
+   * - sum_farads_12db, sum_farads_18db
+     - summing-node capacitance of the network and of the core's input at the loop crossing
+   * - core_gain, dominant_pole_hz, output_pole_hz, zero_hz, third_pole_hz, feedthrough_zero_hz, each with _12db and _18db
+     - the core's open loop into the load of that setting
+   * - cubic_per_v2, clip_high_v, clip_low_v
+     - the output stage, fitted at 12 dB and used at both settings
+
 The model bench (benches/model/run_model.py, bench ``model``) simulates the blocks at each corner through signoff's netlist, with the extracted core:
 
-- the core's open-loop response into its real load, with the loop opened at the core's inputs by 1 GH chokes and the feedback network and 1 pF on the outputs, fitted from 1 kHz to 2 GHz,
-- the feedback network alone, for Rin, Rf and its own capacitance at the summing node,
-- a DC sweep of the whole amplifier for the clipping levels,
-- the third harmonic at 2 MHz and 0.6 Vppd with its phase, which gives the cubic once the model's own loop gain at 6 MHz is divided out,
-- and a transistor .ac run of the whole amplifier, the reference for the bandwidth.
+- the core's open-loop response into its real load at each setting, with the loop opened at the core's inputs by 1 GH chokes and the feedback network and 1 pF on the outputs, fitted from 1 kHz to 2 GHz,
+- the feedback network alone at each setting, for Rin, Rf and its own capacitance at the summing node,
+- a DC sweep of the whole amplifier for the clipping levels, at 12 dB,
+- the third harmonic at 2 MHz and 0.6 Vppd with its phase, which gives the cubic once the model's own loop gain at 6 MHz is divided out, at 12 dB,
+- and a transistor .ac run of the whole amplifier at each setting, the reference for the bandwidth.
 
-It then runs a differential step with 100 ps edges through the 50 Ohm sources in Icarus and in Verilator, and takes the gain at 1 MHz and the -3 dB bandwidth from the transforms of the step's input and output derivatives. The two simulators give identical records, and the bench fails if they differ by more than 0.01 dB or 0.1 percent.
+The 18 dB copy of each deck ends with ``.param gsel_level=1``, as signoff writes it for a row at 18 dB, and each setting runs in its own subfolder (12db, 18db) of the run folder. The bench fails if the input leg differs between the settings by more than 0.1 percent. Note that the cubic is not checked against the transistors at 18 dB, so the model's distortion at 18 dB is an estimate.
+
+It then runs a differential step with 100 ps edges through the 50 Ohm sources in Icarus and in Verilator at each setting, and takes the gain at 1 MHz and the -3 dB bandwidth from the transforms of the step's input and output derivatives. The two simulators give identical records, and the bench fails if they differ by more than 0.01 dB or 0.1 percent. The 12 dB figures keep their plain names (gain_db, bw_mhz, bw_error_pct), and the 18 dB figures carry 18 before the unit (gain18_db, bw18_mhz, bw_error18_pct).
 
 The core's input capacitance must be in the model. The core presents about 0.55 pF per side at the loop crossing (1.56 pF at 1 kHz, where the first stage's gain multiplies its gate-drain capacitance), and with the summing nodes' 0.8 kOhm it adds a pole near 360 MHz to the feedback. The closed-loop formula on the measured open-loop response at tt gave 67.6 MHz without that capacitance and 83.7 MHz with it, against 83.5 MHz from the transistors (a Python calculation run once, not kept). The model therefore takes the core's input capacitance at the loop crossing from the open-loop run and adds the feedback network's own.
 
@@ -285,6 +305,39 @@ The last ``signoff run signoff/pirbb.toml`` gave these figures in its model fold
      - 134.12 MHz
      - 128.74 MHz
      - 4.18 %
+
+The switched network was first run through the bench with the core and the feedback network on their schematics (``signoff sim signoff/pirbb.toml model --corner tt,ss_cold,ss_hot,ff_cold --schematic -j 2``), because the core's layout did not yet follow the new stage-1 and stage-2 sizes. Both the model and the transistors are on the schematic here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model gain, 12 / 18 dB
+     - Model bandwidth, 12 / 18 dB
+     - Transistor bandwidth, 12 / 18 dB
+     - Error, 12 / 18 dB
+   * - tt
+     - 11.911 / 17.884 dB
+     - 91.65 / 42.97 MHz
+     - 90.47 / 43.78 MHz
+     - 1.30 / 1.84 %
+   * - ss_cold
+     - 11.924 / 17.893 dB
+     - 97.71 / 45.92 MHz
+     - 96.88 / 46.97 MHz
+     - 0.86 / 2.24 %
+   * - ss_hot
+     - 11.865 / 17.817 dB
+     - 63.56 / 30.77 MHz
+     - 63.73 / 31.42 MHz
+     - 0.26 / 2.09 %
+   * - ff_cold
+     - 11.948 / 17.935 dB
+     - 140.44 / 65.69 MHz
+     - 136.05 / 66.67 MHz
+     - 3.23 / 1.47 %
+
+The transistors' own gain at ss_hot was 11.835 and 17.799 dB in the same runs. A copy with the 12 dB tap moved from four units to three, run the same way at tt and ss_hot, gave a model gain of 9.568 and 9.559 dB at 12 dB (transistors 9.533 and 9.511 dB) and left the 18 dB figures unchanged.
 
 The cubic came out between -0.030 (ff_cold) and -0.065 (ss_hot) per square volt, compressive at every corner, with a phase of -39 to -42 deg in the ratio of the harmonics (see the section on intermodulation), and the differential clipping levels between 1.00 V (ss_hot) and 1.26 V (ff_cold). The short_feedback patch, run once on a copy through the same bench at tt and ss_hot, moved the model's gain to 9.40 and 9.35 dB, and the fault entry short_feedback_model, which plants it at every corner, fails the row model_gain in the same run.
 Intermodulation

@@ -137,9 +137,9 @@ The loop benches also print the crossover and abs(T) at 6 MHz. The differential 
 
 ## Model
 
-model/pirbb.sv is a real-number SystemVerilog model of the closed loop. The core is a gain with its poles and the compensation zero, the feedback network is Rin and Rf behind the 50 Ohm source with the summing node's capacitance, and the loop is closed inside the model at a fixed step of 5 ps. The output has a cubic term and clipping. The model reads its parameters from pirbb_params.txt in its working folder and stops with an error when that file is missing, garbled or incomplete. It runs unchanged in Icarus and Verilator.
+model/pirbb.sv is a real-number SystemVerilog model of the closed loop. The core is a gain with its poles and the compensation zero, the feedback network is Rin and Rf behind the 50 Ohm source with the summing node's capacitance, and the loop is closed inside the model at a fixed step of 5 ps. The output has a cubic term and clipping. Its gsel input selects the feedback network and the core's open-loop figures of the 12 dB setting (low) or the 18 dB setting (high), and a change of gsel takes effect at the next step. The model reads its parameters from pirbb_params.txt in its working folder and stops with an error when that file is missing, garbled or incomplete, names a parameter twice or not at all, or when gsel is unknown. It runs unchanged in Icarus and Verilator.
 
-The model bench (benches/model/run_model.py, bench `model` of signoff/pirbb.toml) fits the parameters at each corner from block simulations on signoff's netlist, with the extracted core: the core's open-loop response into its real load, the feedback network, a DC sweep for the clipping levels and the third harmonic at 2 MHz. It writes them into its run folder, runs a step with 100 ps edges through 50 Ohm sources in both simulators, and compares the model's bandwidth with an .ac run of the transistors at the same corner.
+The model bench (benches/model/run_model.py, bench `model` of signoff/pirbb.toml) fits the parameters at each corner from block simulations on signoff's netlist, with the extracted core: the core's open-loop response into its real load and the feedback network at both settings, a DC sweep for the clipping levels and the third harmonic at 2 MHz. It writes them into its run folder, runs a step with 100 ps edges through 50 Ohm sources in both simulators at both settings, and compares the model's bandwidth with an .ac run of the transistors at the same corner and setting. It prints the 12 dB figures under their plain names (gain_db, bw_error_pct) and the 18 dB figures with 18 before the unit (gain18_db, bw_error18_pct). A row of the model bench must not set gsel_level, because the bench runs both settings itself.
 
 | Corner | Model gain | Model bandwidth | Transistor bandwidth | Error |
 |---|---|---|---|---|
@@ -150,7 +150,7 @@ The model bench (benches/model/run_model.py, bench `model` of signoff/pirbb.toml
 
 These are the model's figures from the model folders of the same run. Icarus and Verilator gave the same gain and bandwidth at every corner. The fault short_feedback_model plants the short feedback resistor of short_feedback, and the model fitted to that copy leaves the row model_gain.
 
-`make multitone` runs the model at tt under 16 tones from 1 to 25 MHz at 0.6 Vppd out, 200 us long in Verilator, and writes model/multitone_record.txt. Its last run gave -86.1 dBc for the strongest in-band third-order product and -82.7 dBc for the worst product (29.8 MHz, above the band), on the model. A two-tone check against the transistors (`make twotone`, schematic, outside CI) agrees within 0.9 dB in band, while the model's products above 25 MHz are 7 to 9 dB high. doc/design_notes.rst records that miss.
+`make multitone` runs the model at tt and 12 dB under 16 tones from 1 to 25 MHz at 0.6 Vppd out, 200 us long in Verilator, and writes model/multitone_record.txt. Its last run gave -86.1 dBc for the strongest in-band third-order product and -82.7 dBc for the worst product (29.8 MHz, above the band), on the model. A two-tone check against the transistors (`make twotone`, schematic, outside CI) agrees within 0.9 dB in band, while the model's products above 25 MHz are 7 to 9 dB high. doc/design_notes.rst records that miss.
 
 pirbb has no logic, so it has no reset test and does not go through the OpenROAD flow.
 
