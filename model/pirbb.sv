@@ -143,12 +143,12 @@ module pirbb #(
 
   // one fixed step of the closed loop
   always #(STEP_PS) if (ready) begin
-    int s;
+    bit s;
     real with_zero, linear, vod;
 
     // Stop on an open or unknown gsel, which Icarus would otherwise read as 12 dB
     if ($isunknown(gsel)) $fatal(1, "pirbb: gsel is %b at %0t", gsel, $time);
-    s = gsel ? 1 : 0;
+    s = gsel;
 
     // summing nodes: input leg, feedback resistor and their capacitance
     sum_p = sum_p + (alpha[s] * src_p + beta[s] * outp - sum_p) * sum_weight[s];

@@ -29,6 +29,7 @@ module pirbb_step_tb #(
       $fatal(1, "pirbb_step_tb: give +gsel=0 (12 dB) or +gsel=1 (18 dB)");
     gsel = level[0];
     if ($value$plusargs("flip_ns=%f", flip_ns)) begin
+      if (flip_ns < 0.0) $fatal(1, "pirbb_step_tb: +flip_ns=%g is negative", flip_ns);
       #(flip_ns * 1000.0 + 1.0);
       gsel = ~gsel;
     end
