@@ -14,9 +14,9 @@ rsp sp inp {rsrc}
 rsn sn inn {rsrc}
 
 * Switch up and down with a fast edge, then with a slow one, each at a peak of
-* the tone and 3 us apart.
-vgsel gsel_source 0 pwl(0 0 2.125u 0 {2.125u + fast} {vdd} 5.125u {vdd} {5.125u + fast} 0
-+ 8.125u 0 {8.125u + slow} {vdd} 11.125u {vdd} {11.125u + slow} 0)
+* the tone and 2 us apart.
+vgsel gsel_source 0 pwl(0 0 1.125u 0 {1.125u + fast} {vdd} 3.125u {vdd} {3.125u + fast} 0
++ 5.125u 0 {5.125u + slow} {vdd} 7.125u {vdd} {7.125u + slow} 0)
 rgsel gsel_source gsel {rsrc}
 
 xdut vdd 0 inp inn outp outn iref vcm gsel pirbb
@@ -25,7 +25,7 @@ cln outn 0 {cload}
 
 .control
 save outp outn gsel xdut.xfb.g4 xdut.xfb.g8
-tran 0.25n 14u 0 0.25n
+tran 0.25n 9.125u
 linearize v(outp) v(outn) v(gsel) v(xdut.xfb.g4) v(xdut.xfb.g8)
 let vod = v(outp) - v(outn)
 let select = v(gsel)

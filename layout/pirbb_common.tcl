@@ -631,6 +631,26 @@ proc top_plate_tab {x y_plate} {
     paint_rect m6 [expr {$x - 0.82}] [expr {$y_via - 0.7}] [expr {$x + 0.82}] [expr {$y_plate + 1.5}]
 }
 
+# Return the first position from start towards stop that lies at least
+# clearance away from every taken position
+proc free_x {start stop taken clearance} {
+    set step [expr {$stop > $start ? 0.05 : -0.05}]
+    set count [expr {int(abs($stop - $start) / 0.05)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set x [expr {$start + $k * $step}]
+        set free 1
+        foreach used $taken {
+            if {abs($x - $used) < $clearance} {
+                set free 0
+            }
+        }
+        if {$free} {
+            return [snap $x]
+        }
+    }
+    error "no free strap position between $start and $stop"
+}
+
 # Draw a horizontal Metal3 wire 0.5 um wide
 proc wire3 {x1 x2 y} {
     paint_rect m3 [expr {min($x1, $x2)}] [expr {$y - 0.25}] [expr {max($x1, $x2)}] [expr {$y + 0.25}]

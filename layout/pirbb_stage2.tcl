@@ -1,25 +1,5 @@
 # pirbb second stage layout
 
-# Return the first position from start towards stop that lies at least
-# clearance away from every taken position
-proc free_x {start stop taken clearance} {
-    set step [expr {$stop > $start ? 0.05 : -0.05}]
-    set count [expr {int(abs($stop - $start) / 0.05)}]
-    for {set k 0} {$k <= $count} {incr k} {
-        set x [expr {$start + $k * $step}]
-        set free 1
-        foreach used $taken {
-            if {abs($x - $used) < $clearance} {
-                set free 0
-            }
-        }
-        if {$free} {
-            return [snap $x]
-        }
-    }
-    error "no free strap position between $start and $stop"
-}
-
 proc draw_stage2 {} {
     global shared_rows
 
