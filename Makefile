@@ -17,7 +17,7 @@ CORE_GDS := build/layout/pirbb_core.gds
 FBNET_GDS := build/layout/pirbb_fbnet.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TABLES := build/sizing/tables
-TOP_BENCHES := ac loop cmloop step hd3 noise power startup headroom latch zero rzloop overload
+TOP_BENCHES := ac loop cmloop step hd3 noise power startup headroom latch zero_schematic rzloop overload output_cm gain_change
 CROSSING := --corner ff_cold --at temp=85 --at vdd=1.08
 MODEL_PARAMS := build/signoff/pirbb.sim.model/spec/model/tt/pirbb_params.txt
 PARAMS ?=
@@ -54,8 +54,8 @@ corners: setup gds
 # Both crossings run even when the first misses a row, and the target fails if either did
 crossings: setup gds
 	status=0; \
-	$(SIGNOFF) sim $(CONFIG) ac loop cmloop step hd3 noise latch headroom zero rzloop startup overload $(CROSSING) || status=1; \
-	$(SIGNOFF) sim crossings/pirbb_passives.toml ac loop cmloop step headroom zero rzloop startup --corner ss_bcs,ff_wcs || status=1; \
+	$(SIGNOFF) sim $(CONFIG) ac loop cmloop step hd3 noise latch headroom zero zero_schematic rzloop startup overload $(CROSSING) || status=1; \
+	$(SIGNOFF) sim crossings/pirbb_passives.toml ac loop cmloop step headroom zero zero_schematic rzloop startup --corner ss_bcs,ff_wcs || status=1; \
 	exit $$status
 
 test: setup tables gds
