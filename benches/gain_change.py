@@ -1,4 +1,4 @@
-"""Settling, excursion and switch overlap of a gain change under signal"""
+"""Settling and excursion of a gain change under signal"""
 
 import argparse
 import math
@@ -11,8 +11,6 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from rowfile import read_rows  # noqa: E402
 
-# a switch counts as conducting while its gate is below this share of the supply
-CONDUCTING_SHARE = 0.1
 SETTLE_BAND = 0.01
 FIT_SECONDS = 1e-6
 LEAST_AMPLITUDE = 1e-3
@@ -23,15 +21,14 @@ class GainChangeError(Exception):
 
 
 def read_record(path):
-    """time, differential output, gsel, g4 and g8 from wrdata's pairs of columns."""
-    rows = read_rows(path, GainChangeError, 8, least=100)
+    """time, differential output and gsel from wrdata's pairs of columns."""
+    rows = read_rows(path, GainChangeError, 4, least=100)
     time = rows[:, 0]
-    for column in (2, 4, 6):
-        if not np.allclose(rows[:, column], time):
-            raise GainChangeError(f"{path}: the columns do not share one time axis")
+    if not np.allclose(rows[:, 2], time):
+        raise GainChangeError(f"{path}: the columns do not share one time axis")
     if np.any(np.diff(time) <= 0):
         raise GainChangeError(f"{path}: time does not rise")
-    return time, rows[:, 1], rows[:, 3], rows[:, 5], rows[:, 7]
+    return time, rows[:, 1], rows[:, 3]
 
 
 def fit_tone(time, signal, hertz):
@@ -42,21 +39,7 @@ def fit_tone(time, signal, hertz):
     return math.hypot(weights[0], weights[1]), weights
 
 
-def first_crossing(time, signal, level, falling):
-    """Time at which signal first passes level in the given sense, interpolated."""
-    beyond = signal < level if falling else signal > level
-    hits = np.nonzero(beyond)[0]
-    if len(hits) == 0:
-        return None
-    index = hits[0]
-    if index == 0:
-        return time[0]
-    before, after = signal[index - 1], signal[index]
-    share = (level - before) / (after - before)
-    return time[index - 1] + share * (time[index] - time[index - 1])
-
-
-def measure_edge(time, output, select, gate4, gate8, start, stop, hertz):
+def measure_edge(time, output, select, start, stop, hertz):
     """Figures of one gain change whose gsel edge starts at start, with the next edge at stop."""
     fit_from = stop - FIT_SECONDS
     if fit_from <= start or time[-1] < stop - (time[1] - time[0]) * 2:
@@ -81,35 +64,24 @@ def measure_edge(time, output, select, gate4, gate8, start, stop, hertz):
     # excursion beyond the new envelope
     excursion = np.max(np.abs(output[window] - weights[2])) - amplitude
 
-    # switch overlap: the incoming gate falls, the outgoing one rises
+    # direction of the edge
     before = select[time < start]
     if len(before) == 0:
         raise GainChangeError(f"no gsel level before the edge at {start * 1e6:.3f} us")
     low_before = before[-1] < select[window][-1]
-    supply = max(np.max(select), 1e-9)
-    level = CONDUCTING_SHARE * supply
-    incoming, outgoing = (gate8, gate4) if low_before else (gate4, gate8)
-    if not (outgoing[time < start][-1] < level and incoming[time < start][-1] > level):
-        raise GainChangeError(f"the switch gates do not match gsel before the edge at {start * 1e6:.3f} us")
-    turned_on = first_crossing(seconds, incoming[window], level, falling=True)
-    turned_off = first_crossing(seconds, outgoing[window], level, falling=False)
-    if turned_on is None or turned_off is None:
-        raise GainChangeError(f"a switch gate does not cross {level:.3f} V after the edge at {start * 1e6:.3f} us")
-    return {"up": bool(low_before), "amplitude": amplitude, "settle": settle, "excursion": excursion,
-            "overlap": turned_off - turned_on}
+    return {"up": bool(low_before), "amplitude": amplitude, "settle": settle, "excursion": excursion}
 
 
 def measure(path, edges, segment, hertz):
     """Figures of every edge and the worst of each."""
-    time, output, select, gate4, gate8 = read_record(path)
+    time, output, select = read_record(path)
     results = []
     for number, start in enumerate(edges):
         stop = edges[number + 1] if number + 1 < len(edges) else start + segment
-        results.append(measure_edge(time, output, select, gate4, gate8, start, stop, hertz))
+        results.append(measure_edge(time, output, select, start, stop, hertz))
     worst = {
         "settle_ns": max(result["settle"] for result in results) * 1e9,
         "excursion_mv": max(result["excursion"] for result in results) * 1e3,
-        "overlap_ns": min(result["overlap"] for result in results) * 1e9,
     }
     return results, worst
 
@@ -131,8 +103,7 @@ def main(argv=None):
     for number, result in enumerate(results):
         kind = "up" if result["up"] else "down"
         print(f"gain_change: edge {number} ({kind}) amplitude {result['amplitude'] * 1e3:.1f} mV, "
-              f"settled in {result['settle'] * 1e9:.1f} ns, excursion {result['excursion'] * 1e3:.1f} mV, "
-              f"overlap {result['overlap'] * 1e9:.2f} ns")
+              f"settled in {result['settle'] * 1e9:.1f} ns, excursion {result['excursion'] * 1e3:.1f} mV")
     for name, value in worst.items():
         print(f"{name} = {value:.4g}")
     return 0

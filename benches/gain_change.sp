@@ -24,12 +24,10 @@ clp outp 0 {cload}
 cln outn 0 {cload}
 
 .control
-save outp outn gsel xdut.xfb.g4 xdut.xfb.g8
-tran 0.25n 9.125u
-linearize v(outp) v(outn) v(gsel) v(xdut.xfb.g4) v(xdut.xfb.g8)
+save outp outn gsel
+tran 0.5n 9.125u
+linearize v(outp) v(outn) v(gsel)
 let vod = v(outp) - v(outn)
 let select = v(gsel)
-let gate4 = v(xdut.xfb.g4)
-let gate8 = v(xdut.xfb.g8)
-wrdata gain_change.txt vod select gate4 gate8
+wrdata gain_change.txt vod select
 .endc

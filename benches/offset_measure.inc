@@ -1,7 +1,7 @@
 * input-referred offset
 
 .control
-tran 1n 2u
+tran 10n 2u
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 meas tran vod_quiet avg vod from=0.7u to=0.95u

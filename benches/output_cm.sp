@@ -19,7 +19,7 @@ cln outn 0 {cload}
 .control
 * take the common mode from a settled transient
 save outp outn vcm
-tran 5n 3u
+tran 10n 3u
 let common = (v(outp) + v(outn)) / 2 - v(vcm)
 meas tran cm_volts avg common from=2u to=3u
 let cm_error_mv = cm_volts * 1000

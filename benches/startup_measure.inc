@@ -1,7 +1,7 @@
 * settling after the supply ramp
 
 .control
-tran 2n 20u uic
+tran 10n 20u uic
 let vgz = v(xdut.xcore.vgz)
 meas tran vgz_final avg vgz from=19u to=20u
 meas tran outp_final avg v(outp) from=19u to=20u

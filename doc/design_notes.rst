@@ -180,6 +180,88 @@ pirbb_core is drawn by layout/pirbb_core.tcl from the kit's Magic generators: st
 
 The project's own rule script (layout/check_rules.py) measures LU.b and the wide-metal spacing on the same GDS and finds no violation. On its test cases it is stricter than the kit's deck in two places: the deck passes an N+ area that reaches a tie's 20 um range only in part, and it passes two wide Metal1 lines 0.21 um apart, because KLayout's shielding hides a line's own edge from its wide copy.
 
+Second gain setting
+-------------------
+
+The 18 dB setting switches the feedback string of pirbb_fbnet. Each side has Rin, one 1 kOhm rppd unit, in series with the always-on PMOS Sin, and a string of eight units from the output whose tap f4 (after four units) reaches the summing node through S4 and whose end f8 reaches it through S8. Sin, S4 and S8 are 32, 8 and 4 fingers of one 4 um by 0.13 um finger, so S4 and S8 have four and eight times Sin's resistance and the gain is 4 or 8 whatever that resistance is. gsel drives two inverters and then the two skewed drivers of g4 and g8. Figures below are from the last ``signoff run`` of signoff/pirbb.toml, on the extracted core and feedback network, unless a run is named.
+
+Note that with both switches on the gain is that of four units, not of 4 kOhm in parallel with 8 kOhm. S4 and S8 then hold both ends of the four units between f4 and f8 at the summing node, so those units carry no current. A one-off ``signoff sim`` of ac and loop with both gates tied to vss (schematic, scratch copy) gave 11.92 dB and 63.4 deg at ff_cold.
+
+Switch wells
+~~~~~~~~~~~~
+
+With the n-well on vdd, a switch whose terminals sit at 0.65 V has 0.43 V of reverse source-well bias at 1.08 V, and its threshold at ss_cold rises to about 0.60 V against 0.54 V with the well on the source. One-off .op runs of single devices at ss_cold gave 2.55 kOhm for 10 um with the well on vdd and 1.28 kOhm with the well on the source. For 100 Ohm, Sin then needs 250 um or 128 um. An .ac run of Sin and S4 conducting and S8 off at 100 MHz put 783 fF or 373 fF on the summing node at ff_cold. The switches of each side therefore share one n-well tied to that side's summing node. ``make sizing`` takes the nearest multiple of 8 fingers to 100 Ohm (R/10) at ss_cold from its tables, and its table gives 104 Ohm there and 40 Ohm at ff_cold.
+
+Loop gain at 18 dB
+~~~~~~~~~~~~~~~~~~
+
+A trial with Rf of eight units and no switches gave 17.734 dB at ss_hot with T0 = 29.1 dB (``signoff sim`` ac and loop, schematic). The plan expected the 4 dB that it lacked to come from the first stage, but the input pair sets that stage. At the pair's VDS of 0.32 V the .op of the whole circuit at ss_hot gave gds1 = 105 uS against 8.8 uS for each fixed load and 5.1 uS for each CMFB load, and single NMOS at the pair's bias gave gm/gds of 18.6 at L = 0.8 um, 20.1 at 1 um and 22.8 at 1.5 um. A longer pair would have added its gate capacitance to the summing node as well. The output stage had room: gds7 = 107 uS at L = 1 um fell to 66 uS at 2 um and 50 uS at 3 um with the width kept.
+
+These attempts were run at ss_hot on the schematic with the eight-unit string, before the switches were added:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - T0
+     - Gain at 18 dB
+   * - none
+     - 29.14 dB
+     - 17.734 dB
+   * - M7, M7d and M7r at L = 2 um
+     - 30.31 dB
+     - 17.772 dB
+   * - M7, M7d and M7r at L = 3 um
+     - 30.82 dB
+     - 17.787 dB
+   * - and the fixed loads at L = 2 um
+     - 31.01 dB
+     - 17.793 dB
+   * - and the CMFB sense at 170 kOhm
+     - 31.38 dB
+     - 17.803 dB
+   * - cascoded sinks instead, L = 1 um
+     - 32.37 dB
+     - 17.829 dB
+
+The cascoded sinks gave most but change the core's topology and were not built. The design keeps the sizing changes of the fifth line, which cost no current. With the switches and the drawn network the gain at 18 dB is 17.814 dB at ss_hot, 0.054 dB inside its window, and 17.775 dB at fast process, 85 C and 1.08 V (``signoff sim`` ac at that crossing, extracted). Note that the plan rules out centring Rf above eight units, so this margin stands as it is. The power at tt is 1.401 mW, below the 1.50 mW of the one-setting design. The longer sinks mirror their 10 uA reference more closely (316 uA per side against 343 uA at L = 1 um, .op of the schematic at tt), which more than pays for the 10 uA that the CMFB half tails below add.
+
+The longer M7r raised the gain of the replica's output stage, and the replica loop's phase margin fell from 84 deg to 59.3 deg at ff_cold (rzloop, schematic). The loop's zero resistor was shortened from 16 um to 11 um (8.3 to 5.7 kOhm), as ``make sizing`` now gives it from the new crossover, and the margin is 65.1 deg there.
+
+Phase margin with the switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 12 dB loop at ff_cold is the tightest, because its crossover is highest. It gave 63.5 deg on the schematic with the switches and their wire loads, and the last sign-off run gives 60.35 deg with the drawn core and network, against the design target of 60 deg and the limit of 55 deg. At 18 dB the least margin is 70.7 deg (ff_cold).
+
+Gain change
+~~~~~~~~~~~
+
+The limits of the gain-change rows were set before their first run: settling to 1 percent of the new tone within 200 ns, and no output beyond the new envelope by more than 250 mV. The model's clip level, from the DC sweep of the model bench, is 0.99 V differential at ss_hot, so 250 mV beyond the 0.3 V envelope of 18 dB keeps the output well inside its linear range. The tone gives 0.6 Vppd at 18 dB and 0.3 Vppd at 12 dB, so that neither setting clips. A step down starts from the old, larger envelope, so its excursion is the difference of the two envelopes, about 150 mV.
+
+The review expected plain complementary gates to leave both switches off for about 2 ns at a 5 ns gsel edge. The two inverters of the buffer sharpen every edge, however, and a copy with balanced drivers (2/0.13 um PMOS) settled as fast as the skewed one on the schematic: 14, 7, 55 and 70 ns against 24, 9, 66 and 69 ns at tt for the four edges, with no excursion. Its gates, however, were both above a tenth of vdd for 0.25 to 1.25 ns at each edge, where the skewed drivers keep both below it for 1.25 to 5.5 ns. The gain_change bench therefore also prints the overlap of the two gates, and the row gain_change_overlap (at least 0.5 ns) is what the planted fault plain_drivers fails: -1.38 ns at ss_cold (``signoff sim`` gain_change on a patched copy). The last run gives an overlap of 1.09 ns (ff_cold) to 3.22 ns (ss_hot), settling of 71 to 78 ns and an excursion of at most 150.9 mV.
+
+gsel between its levels
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A DC sweep of gsel from 0.2 to 0.8 V in 1 mV steps through the whole amplifier (gsel_sweep bench) shows no level that opens the loop. The gain steps from 3.92 to 7.88 within 1 mV, at 0.469 V (ss_cold), 0.483 V (tt) and 0.521 V (ff_cold), with one intermediate point each (7.56, 4.87 and 7.63), and the supply current moves by less than 40 uA over the sweep. With gsel at mid-rail (0.5 vdd) the amplifier sits at 18 dB at tt, ss_cold and ff_cold (17.88, 17.91 and 17.93 dB, ``signoff sim`` ac at gsel_level 0.5) and draws 1.406 mW at tt. The rows gsel_sweep_gain_max and gsel_sweep_gain_min keep this at every corner.
+
+Output common mode
+~~~~~~~~~~~~~~~~~~
+
+The output common mode sat 27 to 31 mV above vcm at tt, ss_hot and ff_cold. The stage-1 tail runs 5 to 12 percent above 250 uA there, because its drain sits about 0.1 V above the drain of its cascoded reference (0.316 V against 0.215 V at tt), while at ss_cold both sit at 0.238 V. The CMFB loads then had to carry 36 uA instead of 31 uA, and the degenerated error pair took 30 mV of error to unbalance by the 7.4 uA that this needed (.op of the schematic at tt). The CMFB half tails now carry 30 uA instead of 25 uA, and the output common mode is -3.8 to -22.6 mV from vcm over the four corners, and -39.1 to +16.7 mV over 20 mismatch samples at tt. The spread comes mostly from the small references of the tail and the fixed loads. The CMFB phase margin is 61.2 deg or more.
+
+Zero placement on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The zero bench now reads the drawn core through labels on o1p, o1n, zp and zn in its top cell, and needs no device value. One .ac run drives the inputs and a second injects 1 A into each output. The zero node's current balance gives Rz Cc with the node's own capacitance, and the output node's balance over both runs gives gm6 and CL + Cc by least squares, so Rz gm6/(1 + CL/Cc) = Rz Cc gm6/(CL + Cc). On a known stage the measurement returns the exact ratio, also with 100 fF on the zero node (tests/test_zero_nodes.py). The earlier bench stays as zero_schematic. The last run gives 0.932 (ss_hot) to 1.032 (ss_cold) on the extracted core and 0.941 to 1.039 on the schematic, 0.945 to 1.035 at 18 dB, and 1.6 percent sigma over mean over 20 mismatch samples.
+
+At fast process, 85 C and 1.08 V the extracted core gives 0.846, outside 0.9 to 1.1. Over that crossing and ss_cold the ratio spans a factor of 1.22, and the window allows 1.222 only if it is centred exactly, so no choice of M8 or M10 fingers fits both. Three attempts on the schematic zero bench confirmed it: M8 of 26 fingers gave 0.915 at the crossing but 1.125 at ss_cold, M10 of 12 fingers 0.909 and 1.112, and M8 of 27 fingers 0.881 and 1.083. The design keeps M8 at 28 fingers, the row stands on signoff/pending with its best figure, and the main loop keeps 66.7 deg of phase margin at that crossing.
+
+Faults of the feedback network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the network was drawn, a schematic patch alone no longer reached the simulation, so each fault patches both cells/pirbb_fbnet.spice and layout/pirbb_fbnet.tcl and is built with ``make gds``. The earlier short_feedback fault drew Rf as three units. The drawn row routes every net on one side of the resistors, and a tap after three units would put f4 on both sides, which the row cannot draw. A patched copy that tried it failed LVS and left the loop open. The fault became wrong_12db_tap, S4 on f8 instead of f4, which gives 17.66 dB at 12 dB (``signoff sim`` ac at tt on a patched copy) and passes LVS. swapped_taps swaps S4 and S8 and gives 12.33 dB at 18 dB.
+
 Drawn feedback network
 ----------------------
 

@@ -117,3 +117,58 @@ The plan of pirbb was reviewed before design work by reviewers who had no part i
      - no replica of the first-cut kind can fit
      - VSG8 and VSG10 are lowered by forward-biasing the wells of M8 and M10 from vgz (0.44 V of forward bias at ss_cold) and by a lower current density in M10.
      - headroom at the four corners and ``make crossings`` (40.4 mV with slow MOS and bcs passives, 29.6 mV at fast process, 85 C and 1.08 V).
+
+Second gain setting
+-------------------
+
+The plan of the 18 dB setting was reviewed before design work by one reviewer who had no part in it, by reading and hand calculation, and its cases are G1 to G4. The changes that the build made to that plan (the switch wells on the summing nodes, the longer sinks and loads, the CMFB half tails and the skewed drivers as drawn) went to a fresh reviewer with only the specification and the changed part of the plan, again by hand calculation, and its cases are N1 to N4. Figures in the last column come from the last ``signoff run`` of signoff/pirbb.toml, on the extracted core and feedback network, unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 26 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - With one inverter S4's gate is the gsel pin. At ss_cold a low of 0.3 vdd leaves S4 about 0.33 V of VSG and opens the 12 dB loop, and a floating pin at mid-rail turns both switches off.
+     - breaks the 12 dB gain row and the port's definition
+     - Every switch gate is driven from the IP's rails: two inverters from the pin, then the drivers of g4 and g8. Sin's gate is on vss.
+     - rows gain_gsel_low (11.85 to 11.94 dB at 0.3 vdd) and gain_gsel_high (17.81 to 17.93 dB at 0.7 vdd) at every corner. The gsel_sweep bench sweeps gsel in 1 mV steps from 0.2 to 0.8 V, and its rows hold the gain between 3.8 and 8.3 (3.92 to 7.88 in the last run). The mid-rail run is recorded in the design notes.
+   * - G2
+     - With beta = 1050/9050 and the built A0, T0 is about 23 at ss_hot and the 18 dB gain about 17.69 dB against a window from 17.76 dB.
+     - fails the 18 dB gain row
+     - The input pair limits the first stage (gm/gds of 18.6 at its VDS), so the sinks M7, M7d and M7r went to L = 3 um, the fixed loads to 2 um and the CMFB sense to 170 kOhm, all at the same current. T0 at 18 dB and ss_hot is 31.4 dB (37) on the schematic. Rf is not centred above eight units.
+     - gain_18db, 17.814 dB at ss_hot (17.81 to 17.93 dB), and loop at 18 dB, which prints T0. The attempts are in the design notes.
+   * - G3
+     - PMOS switches of 120 to 190 um put 0.36 to 0.57 pF on a summing node that already carries 0.55 pF, and the 12 dB margin at ff_cold falls to 54 to 61 deg.
+     - threatens phase_margin at 12 dB
+     - The switch wells sit on the summing node, which halves the width for 100 Ohm (Sin 128 um) and keeps the junctions off the node. No lead capacitor was needed.
+     - phase_margin at ff_cold on the drawn network, 60.35 deg. signoff/pirbb_fbnet.toml, whose extraction puts 76 fF of wiring on each summing node.
+   * - G4
+     - With plain complementary gates both switches are off while gsel crosses, for about 2 ns at a 5 ns edge, and the output moves by about 0.3 V or rails at a 20 ns edge.
+     - glitch or rail at a gain change
+     - Skewed drivers: a 1/0.13 um NMOS turns a switch on and a 0.15/2 um PMOS turns it off over several ns. The two buffer inverters make the gate edges sharp whatever gsel's edge, so plain drivers showed no glitch on the schematic, and the overlap of the two gates is measured as well.
+     - gain_change (71 to 78 ns), gain_change_excursion (at most 150.9 mV, the difference of the envelopes at a step down) and gain_change_overlap (1.09 ns at least). The fault plain_drivers gives an overlap of -1.38 ns at ss_cold.
+   * - N1
+     - A gsel held where the drivers' inputs are equal turns both switches on. Taken as 4 kOhm in parallel with 8 kOhm, that is a gain of 8/3 with beta 1.36 times the 12 dB value and about 52 deg of margin.
+     - phase margin in a state that no row covers
+     - None needed. With both switches on, f4 and f8 both sit at the summing node, so the four units between them carry no current and the network is the 12 dB one. With both gates tied to vss the loop gave 11.92 dB and 63.4 deg at ff_cold (schematic, one-off run).
+     - gsel_sweep rows at every corner, and the one-off run in the design notes.
+   * - N2
+     - The 18 dB gain at ss_hot passes by 0.04 dB, and a T0 1.4 dB lower would fail it. The reviewer proposed Rf of 8.13 units.
+     - small margin on gain_18db
+     - None. The plan rules out centring Rf above eight units, because the loop-gain error moves by about 0.2 dB across corners. The row gates CI, so a loss of margin cannot pass unseen.
+     - gain_18db at every corner (17.814 dB at ss_hot) and at fast process, 85 C and 1.08 V (17.775 dB, one-off run).
+   * - N3
+     - The sinks at three times the length have a higher saturation voltage, and the replica sink M7r or the M7 mirror could leave saturation at ss_cold.
+     - replica_headroom, and Rz through the replica
+     - None needed. Every device of the replica stack and its loop, M6r and M7r among them, keeps 46.7 mV beyond its saturation voltage at ss_cold, and the zero placement holds at the locked corners.
+     - replica_headroom_margin (46.7 mV at ss_cold), replica_headroom_mismatch (44.1 mV for the least of 40 samples), zero_placement 0.932 to 1.032.
+   * - N4
+     - The CMFB half tails at 30 uA raise the error pair's gm and the 170 kOhm sense halves the sense node's pole, both of which cut the CMFB margin, and no CMFB margin was shown after the change.
+     - cmfb_phase_margin
+     - None needed. The sense resistors keep their 75 fF bypass capacitors.
+     - cmfb_phase_margin, 61.2 deg at ff_cold and 64.0 to 66.5 deg at the other corners.

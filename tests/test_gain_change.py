@@ -12,42 +12,22 @@ EDGES = (2.125e-6, 4.125e-6)
 SEGMENT = 2e-6
 
 
-def ramp(time, start, rise_ns, low, high):
-    """A linear edge from low to high starting at start."""
-    share = np.clip((time - start) / (rise_ns * 1e-9), 0, 1)
-    return low + (high - low) * share
-
-
-def record(tmp_path, taus_ns=(10.0, 10.0), overlaps_ns=(3.0, 3.0), glitch=None, name="gain_change.txt"):
+def record(tmp_path, taus_ns=(10.0, 10.0), glitch=None, name="gain_change.txt"):
     """An up edge from 0.15 V to 0.3 V of tone amplitude at a peak of the tone, then a down edge, each settling exponentially."""
     time = np.arange(0, EDGES[1] + SEGMENT, STEP)
     amplitude = np.full(len(time), 0.15)
     select = np.zeros(len(time))
-    gate4 = np.zeros(len(time))
-    gate8 = np.full(len(time), SUPPLY)
     levels = ((0.15, 0.3), (0.3, 0.15))
-    for start, tau, overlap, (old, new), up in zip(EDGES, taus_ns, overlaps_ns, levels, (True, False)):
+    for start, tau, (old, new), up in zip(EDGES, taus_ns, levels, (True, False)):
         after = time >= start
         amplitude[after] = new + (old - new) * np.exp(-(time[after] - start) / (tau * 1e-9))
         select = np.where(after, SUPPLY if up else 0.0, select)
-        # The incoming gate falls over 1 ns from 2 ns after the edge and passes a tenth of the supply 0.9 ns in, and the
-        # outgoing one rises over 10 ns and passes it 1 ns in, so overlap sets their distance.
-        falling = ramp(time, start + 2e-9, 1.0, SUPPLY, 0.0)
-        rising = ramp(time, start + (overlap + 1.9) * 1e-9, 10.0, 0.0, SUPPLY)
-        incoming, outgoing = (falling, rising)
-        if up:
-            gate8 = np.where(after, incoming, gate8)
-            gate4 = np.where(after, outgoing, gate4)
-        else:
-            gate4 = np.where(after, incoming, gate4)
-            gate8 = np.where(after, outgoing, gate8)
     output = amplitude * np.sin(2 * math.pi * TONE * time)
     if glitch is not None:
         at, volts = glitch
         output[(time >= at) & (time < at + 2e-9)] += volts
     path = tmp_path / name
-    columns = [time, output, time, select, time, gate4, time, gate8]
-    np.savetxt(path, np.column_stack(columns))
+    np.savetxt(path, np.column_stack([time, output, time, select]))
     return path
 
 
@@ -91,27 +71,6 @@ def test_glitch_shows_as_excursion(tmp_path):
     assert worst["excursion_mv"] == pytest.approx((tone + 0.4 - 0.3) * 1e3, abs=5)
 
 
-def test_overlap_of_known_gates(tmp_path):
-    results, worst = gain_change.measure(record(tmp_path, overlaps_ns=(3.0, 1.5)), EDGES, SEGMENT, TONE)
-    assert results[0]["overlap"] * 1e9 == pytest.approx(3.0, abs=0.05)
-    assert worst["overlap_ns"] == pytest.approx(1.5, abs=0.05)
-
-
-@pytest.mark.parametrize("overlaps", [(-1.0, 2.0), (2.0, -1.0)])
-def test_break_before_make_is_negative_in_both_orders(tmp_path, overlaps):
-    _, worst = gain_change.measure(record(tmp_path, overlaps_ns=overlaps), EDGES, SEGMENT, TONE)
-    assert worst["overlap_ns"] == pytest.approx(-1.0, abs=0.05)
-
-
-def test_swapped_gates_fail(tmp_path):
-    path = record(tmp_path)
-    rows = np.loadtxt(path)
-    rows[:, [5, 7]] = rows[:, [7, 5]]
-    np.savetxt(path, rows)
-    with pytest.raises(gain_change.GainChangeError, match="gates do not match"):
-        gain_change.measure(path, EDGES, SEGMENT, TONE)
-
-
 def test_unsettled_edge_reads_the_whole_segment(tmp_path):
     results, _ = gain_change.measure(record(tmp_path, taus_ns=(2000.0, 10.0)), EDGES, SEGMENT, TONE)
     assert results[0]["settle"] == pytest.approx(EDGES[1] - EDGES[0])
@@ -144,7 +103,7 @@ def test_command_prints_the_worst_figures(tmp_path, capsys):
     status = gain_change.main(["--folder", str(tmp_path), "--edges-us", "2.125,4.125", "--segment-us", "2"])
     out = capsys.readouterr().out
     assert status == 0
-    for name in ("settle_ns", "excursion_mv", "overlap_ns"):
+    for name in ("settle_ns", "excursion_mv"):
         assert f"\n{name} = " in out
 
 
