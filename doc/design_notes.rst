@@ -168,7 +168,7 @@ The mismatch rows gave 2.60 percent for zero_placement_mismatch (20 samples at t
 Drawn core
 ----------
 
-pirbb_core is drawn by layout/pirbb_core.tcl from the kit's Magic generators: stage 1 on the left, stage 2 in the middle and the replica abutting it on the right, 212 um by 74.5 um (15794 um2 in signoff's figure). Its extraction adds 1314 fF of wiring capacitance, and every closed-loop bench simulates it. Against the schematic of the core, which has no wire loads since it was drawn, the extracted core gives 58.8 MHz instead of 56.8 MHz at ss_hot and 67.8 deg instead of 70.1 deg at ff_cold (``signoff sim`` ac and loop, with and without ``--schematic``). These failures were met on the way.
+pirbb_core is drawn by layout/pirbb_core.tcl from the kit's Magic generators: stage 1 on the left, stage 2 in the middle and the replica abutting it on the right, 212 um by 74.5 um (15794 um2 in signoff's figure) when first drawn, and 306 um by 74.5 um (22797 um2) since the longer loads and sinks of the second gain setting. Its extraction adds 1314 fF of wiring capacitance, and every closed-loop bench simulates it. Against the schematic of the core, which has no wire loads since it was drawn, the extracted core gives 58.8 MHz instead of 56.8 MHz at ss_hot and 67.8 deg instead of 70.1 deg at ff_cold (``signoff sim`` ac and loop, with and without ``--schematic``). These failures were met on the way.
 
 - A Tcl error in a Magic batch script still ends Magic with status 0, so a broken layout looked built. The build runs inside ``catch`` and exits with status 1, and ``make gds`` deletes the old GDS first, so that a failed build leaves nothing that a later check could judge.
 - The kit's via procedures read the box in internal units while the script works in microns, and every via was refused as too small. ``via_at`` switches units around the call.
@@ -238,7 +238,7 @@ Gain change
 
 The limits of the gain-change rows were set before their first run: settling to 1 percent of the new tone within 200 ns, and no output beyond the new envelope by more than 250 mV. The model's clip level, from the DC sweep of the model bench, is 0.99 V differential at ss_hot, so 250 mV beyond the 0.3 V envelope of 18 dB keeps the output well inside its linear range. The tone gives 0.6 Vppd at 18 dB and 0.3 Vppd at 12 dB, so that neither setting clips. A step down starts from the old, larger envelope, so its excursion is the difference of the two envelopes, about 150 mV.
 
-The review expected plain complementary gates to leave both switches off for about 2 ns at a 5 ns gsel edge. The two inverters of the buffer sharpen every edge, however, and a copy with balanced drivers (2/0.13 um PMOS) settled as fast as the skewed one on the schematic: 14, 7, 55 and 70 ns against 24, 9, 66 and 69 ns at tt for the four edges, with no excursion. Its gates, however, were both above a tenth of vdd for 0.25 to 1.25 ns at each edge, where the skewed drivers keep both below it for 1.25 to 5.5 ns. The gain_change bench therefore also prints the overlap of the two gates, and the row gain_change_overlap (at least 0.5 ns) is what the planted fault plain_drivers fails: -1.38 ns at ss_cold (``signoff sim`` gain_change on a patched copy). The last run gives an overlap of 1.09 ns (ff_cold) to 3.22 ns (ss_hot), settling of 71 to 78 ns and an excursion of at most 150.9 mV.
+The review expected plain complementary gates to leave both switches off for about 2 ns at a 5 ns gsel edge. The two inverters of the buffer sharpen every edge, however, and a copy with balanced drivers (2/0.13 um PMOS) settled as fast as the skewed one on the schematic: 14, 7, 55 and 70 ns against 24, 9, 66 and 69 ns at tt for the four edges, with no excursion. Its gates, however, were both above a tenth of vdd for 0.25 to 1.25 ns at each edge, where the skewed drivers keep both below it for 1.25 to 5.5 ns. The overlap of the two gates is therefore a row of its own, gain_change_overlap (at least 0.5 ns), and that is what the planted fault plain_drivers fails. A first version read the gates in the whole-amplifier transient, which took 5.6 min a corner on the extracted netlists. The switch_overlap bench now drives the same four gsel edges into the extracted feedback network alone, with every other pin at vcm_ref, in 30 s for the four corners, and gives 1.09 to 3.22 ns in the whole amplifier against 1.20 to 3.33 ns alone. With the plain drivers it gives -0.84 to -1.43 ns (``signoff sim`` on a patched copy). The last run gives an overlap of 1.20 ns (ff_cold) to 3.33 ns (ss_hot), settling of 71 to 77.5 ns and an excursion of at most 150.9 mV.
 
 gsel between its levels
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -436,7 +436,7 @@ The switched network was first run through the bench with the core and the feedb
 
 The transistors' own gain at ss_hot was 11.835 and 17.799 dB in the same runs. A copy with the 12 dB tap moved from four units to three, run the same way at tt and ss_hot, gave a model gain of 9.568 and 9.559 dB at 12 dB (transistors 9.533 and 9.511 dB) and left the 18 dB figures unchanged.
 
-The cubic came out between -0.030 (ff_cold) and -0.065 (ss_hot) per square volt, compressive at every corner, with a phase of -39 to -42 deg in the ratio of the harmonics (see the section on intermodulation), and the differential clipping levels between 1.00 V (ss_hot) and 1.26 V (ff_cold). The short_feedback patch, run once on a copy through the same bench at tt and ss_hot, moved the model's gain to 9.40 and 9.35 dB, and the fault entry short_feedback_model, which plants it at every corner, fails the row model_gain in the same run.
+The cubic came out between -0.030 (ff_cold) and -0.065 (ss_hot) per square volt, compressive at every corner, with a phase of -39 to -42 deg in the ratio of the harmonics (see the section on intermodulation), and the differential clipping levels between 1.00 V (ss_hot) and 1.26 V (ff_cold). The short_feedback patch, run once on a copy through the same bench at tt and ss_hot, moved the model's gain to 9.40 and 9.35 dB, and the fault entry short_feedback_model, which planted it at every corner, failed the row model_gain in the same run. Its successor since the network was drawn is wrong_12db_tap_model (section Second gain setting).
 Intermodulation
 ---------------
 

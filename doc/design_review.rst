@@ -56,7 +56,7 @@ The plan of pirbb was reviewed before design work by reviewers who had no part i
      - short_feedback fails no model item, because the model is fitted again to the faulty circuit.
      - model half of the faults requirement
      - short_feedback fails spec:gain, and a second entry runs the model bench on the copy.
-     - short_feedback in signoff/pirbb.toml fails spec:gain (9.3 dB), and short_feedback_model fails the project's row model_gain, because the model fitted to the patched copy gives 9.40 dB at tt and 9.35 dB at ss_hot (model bench on a patched copy, one-off run).
+     - Once the feedback network was drawn, short_feedback became wrong_12db_tap (S4 on f8, patched in the schematic and the layout), because the drawn resistor row cannot hold a tap after three units. wrong_12db_tap fails spec:gain, and wrong_12db_tap_model fails the project's row model_gain in the last sign-off run.
    * - S1
      - Breaking only the pirbb_cmfb input leaves the positive common-mode path through fbnet and the tail closed, so a correct CMFB reads a negative return ratio and the swapped one passes.
      - sign test inverted
@@ -151,7 +151,7 @@ The plan of the 18 dB setting was reviewed before design work by one reviewer wh
      - With plain complementary gates both switches are off while gsel crosses, for about 2 ns at a 5 ns edge, and the output moves by about 0.3 V or rails at a 20 ns edge.
      - glitch or rail at a gain change
      - Skewed drivers: a 1/0.13 um NMOS turns a switch on and a 0.15/2 um PMOS turns it off over several ns. The two buffer inverters make the gate edges sharp whatever gsel's edge, so plain drivers showed no glitch on the schematic, and the overlap of the two gates is measured as well.
-     - gain_change (71 to 78 ns), gain_change_excursion (at most 150.9 mV, the difference of the envelopes at a step down) and gain_change_overlap (1.09 ns at least). The fault plain_drivers gives an overlap of -1.38 ns at ss_cold.
+     - gain_change (71 to 77.5 ns), gain_change_excursion (at most 150.9 mV, the difference of the envelopes at a step down) and gain_change_overlap (1.20 ns at least, switch_overlap bench). The fault plain_drivers gives an overlap of -0.84 to -1.43 ns and fails that row.
    * - N1
      - A gsel held where the drivers' inputs are equal turns both switches on. Taken as 4 kOhm in parallel with 8 kOhm, that is a gain of 8/3 with beta 1.36 times the 12 dB value and about 52 deg of margin.
      - phase margin in a state that no row covers

@@ -1,9 +1,9 @@
 # pirbb
 
-pirbb is the I-channel baseband amplifier of a direct-conversion receiver on IHP SG13G2. It is a fully differential inverting amplifier with a gain of 4 (12.04 dB) and at least 25 MHz of bandwidth, and it drives the channel ADC. Its core is a two-stage Miller OTA. The nulling resistor of each Miller branch is a triode PMOS (M8) whose gate is set by a replica of the output device and of M8 itself, so that Rz tracks (1 + CL/Cc)/gm6 and the left-half-plane zero stays on the output pole. Every device is a kit device: sg13_lv MOS, rppd resistors and cap_cmim capacitors.
+pirbb is the I-channel baseband amplifier of a direct-conversion receiver on IHP SG13G2. It is a fully differential inverting amplifier with two gain settings, 4 (12.04 dB) and 8 (18.06 dB), selected by the CMOS input gsel, and at least 25 MHz of bandwidth at either. It drives the channel ADC. Its core is a two-stage Miller OTA. The nulling resistor of each Miller branch is a triode PMOS (M8) whose gate is set by a replica of the output device and of M8 itself, so that Rz tracks (1 + CL/Cc)/gm6 and the left-half-plane zero stays on the output pole. Every device is a kit device: sg13_lv MOS, rppd resistors and cap_cmim capacitors.
 
 ```
-            Rf = 4 rppd units                       vdd   iref  vcm
+          Rf, switched string                       vdd   iref  vcm
         +-----/\/\/\------+                          |     |     |
  inp --Rin--+  +--------+ |                     +----------+     |
             +--|- core  +-+--- outp --+-- 1 pF  |   bias   |     |
@@ -13,9 +13,17 @@ pirbb is the I-channel baseband amplifier of a direct-conversion receiver on IHP
                    ^ vcmfb      |    cmfb    |<---+<---------------+
                    +------------+ (R sense)  |
                                 +------------+
+
+ outp --[4 units]-- f4 --[4 units]-- f8          each side alike
+                    |                |
+                    S4 (12 dB)       S8 (18 dB)
+                    |                |
+ inp --[Rin]--[Sin]-+---- sump ------+
+
+ gsel --> two inverters --> skewed drivers --> gates of S4 and S8
 ```
 
-Every block is transistors, and the whole amplifier is simulated in ngspice at every locked corner. The OTA core (pirbb_core) is drawn, and every bench that instantiates it simulates its extracted netlist. The bias, the CMFB and the feedback network stay schematics with the kit's cparasitic wire loads.
+Every block is transistors, and the whole amplifier is simulated in ngspice at every locked corner. The OTA core (pirbb_core) and the switched feedback network (pirbb_fbnet) are drawn, and every bench that instantiates them simulates their extracted netlists. The bias and the CMFB stay schematics with the kit's cparasitic wire loads.
 
 ## Ports
 
@@ -23,7 +31,8 @@ Every block is transistors, and the whole amplifier is simulated in ngspice at e
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, vss is ground |
 | inp, inn | input | differential input, DC-coupled at vcm, driven from 50 Ohm |
-| outp, outn | output | differential output at vcm, 1 pF each; outp - outn = -4 (inp - inn) |
+| outp, outn | output | differential output at vcm, 1 pF each; outp - outn = -4 (inp - inn) with gsel low, -8 (inp - inn) with gsel high |
+| gsel | input | gain select, a gate load only: low (below 0.3 vdd) gives 12 dB, high (above 0.7 vdd) gives 18 dB; it may change at any time, with a signal present |
 | iref | input | 10 uA pushed into the pin by the bench, sunk by the IP |
 | vcm | input | 0.65 V common-mode reference, gate load only |
 
@@ -35,7 +44,7 @@ Every block is transistors, and the whole amplifier is simulated in ngspice at e
 | pirbb_stage1 | cells/pirbb_stage1.spice | NMOS input pair, 250 uA tail, PMOS loads split 3/4 fixed and 1/4 on vcmfb |
 | pirbb_stage2 | cells/pirbb_stage2.spice | PMOS common-source M6, NMOS sinks M7, Cc in series with the triode M8 (well fed from vgz), output-stage replica M6r over M7r, output common-mode sense |
 | pirbb_rzbias | cells/pirbb_rzbias.spice | replica stack M11 (copy of M6), M10 (copy of M8, well fed from vgz), sink M9, and the error amplifier that holds the replica at the output level, sets vgz |
-| pirbb_cmfb | cells/pirbb_cmfb.spice | rppd sense with bypass caps, degenerated NMOS error pair, vcmfb diode |
+| pirbb_cmfb | cells/pirbb_cmfb.spice | 170 kOhm rppd sense with bypass caps, degenerated NMOS error pair with 30 uA half tails, vcmfb diode |
 | pirbb_fbnet | cells/pirbb_fbnet.spice | per side Rin of one 1 kOhm rppd unit with the always-on PMOS Sin, a string of eight units tapped after four, the PMOS switches S4 and S8 to the summing node, and the gsel buffer with its skewed drivers, drawn by layout/pirbb_fbnet.tcl |
 | pirbb_core | cells/pirbb_core.spice | stage1, stage2 and rzbias, drawn by layout/pirbb_core.tcl |
 | pirbb | cells/pirbb.spice | top level |
@@ -48,7 +57,7 @@ Every size comes from `make sizing`: sizing/size_pirbb.py picks fingers from gm/
 
 ![drawn core](doc/pirbb_core_layout.png)
 
-The core is 212 um by 74.5 um: stage 1 on the left, stage 2 in the middle with the two Miller capacitors side by side, and the replica with its two loop capacitors on the right. The input pair and the stage-1 loads are interdigitated rows with dummies, M6p and M6n share two palindromic rows, M6r sits in the row above them in their well and M11 level with the upper row in the replica cell, all in the same orientation, M8p, M8n and M10 sit in one row, each in its own n-well, the sinks M7r are split over the four ends of the M7 rows, and every port is labelled on metal at the cell's edge. doc/pirbb_core_layout.png is written by layout/plot_layout.py (`make picture`).
+The core is 306 um by 74.5 um: stage 1 on the left, stage 2 in the middle with the two Miller capacitors side by side, and the replica with its two loop capacitors on the right. The input pair and the stage-1 loads are interdigitated rows with dummies, M6p and M6n share two palindromic rows, M6r sits in the row above them in their well and M11 level with the upper row in the replica cell, all in the same orientation, M8p, M8n and M10 sit in one row, each in its own n-well, the sinks M7 are drawn at L = 3 um and the fixed stage-1 loads at 2 um, the replica sinks M7r are split over the four ends of the M7 rows, and every port is labelled on metal at the cell's edge. doc/pirbb_core_layout.png is written by layout/plot_layout.py (`make picture`).
 
 ![drawn feedback network](doc/pirbb_fbnet_layout.png)
 
@@ -56,7 +65,9 @@ The feedback network is 67.2 um by 36.8 um. Its 18 resistor units lie in one row
 
 ## Getting started
 
-You need ngspice, Magic, Icarus Verilog, Verilator 5, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pip, a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and `signoff`, the project's sign-off command, which the project needs and does not provide. The commands below install the Python packages of requirements.txt when they are missing and build the device tables.
+You need ngspice, Magic, Icarus Verilog, Verilator 5, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with its venv module (the Debian and Ubuntu package python3-venv), a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and `signoff`, the project's sign-off command, which the project needs and does not provide.
+
+`make setup`, which every target below runs first, makes a virtual environment of the project's own in build/venv and installs the packages of requirements.txt into it, so that a system Python that refuses pip installs (PEP 668) does no harm. The Makefile puts build/venv/bin first on PATH, so the post scripts that signoff runs use that Python too. If you run `signoff` by hand, put build/venv/bin first on your PATH as well.
 
 | Command | What it does |
 |---|---|
@@ -64,7 +75,7 @@ You need ngspice, Magic, Icarus Verilog, Verilator 5, the IHP SG13G2 PDK under $
 | `make test` | builds the GDS files, runs the tests (pytest), then `signoff run` on signoff/pirbb_core.toml, signoff/pirbb_fbnet.toml and signoff/pirbb.toml |
 | `make layout` | builds the GDS files of the core and the feedback network into build/layout, runs signoff's drc, lvs and pex on each, and the project's own rule script on both |
 | `make model` | fits the model to the blocks at tt and runs it in Icarus and Verilator, through the model bench |
-| `make datasheet` | writes doc/datasheet.rst and its plots from the last runs of both configurations |
+| `make datasheet` | writes doc/datasheet.rst and its plots from the last runs of the three configurations |
 
 Other targets: `make gds` builds the GDS files alone, `make rules` runs the own rule script, `make picture` redraws the layout pictures, `make sizing` prints the device sizes and the budget tables, `make corners` runs the three sign-off configurations, `make crossings` runs the benches at fast process, 85 C and 1.08 V and with the passives at the corner opposite the transistors, and `make pending` lists what is open. `make multitone` runs the model under 16 tones and writes model/multitone_record.txt, and `make twotone` compares the model's two-tone intermodulation with the transistors at tt, outside CI. Both run `make model` first, unless you name a parameter file with PARAMS=FILE.
 
@@ -74,71 +85,74 @@ Other targets: `make gds` builds the GDS files alone, `make rules` runs the own 
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/pirbb.toml | models | every row of the locked limits (an unchanged copy, signoff/pirbb.limits.toml) and of the project, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with pirbb_core extracted from its layout, the model's agreement with the transistors, and the planted faults short_feedback, short_feedback_model, cmfb_sign, cmfb_sign_cmloop and lost_tie |
+| signoff/pirbb.toml | models | every row of the locked limits (an unchanged copy, signoff/pirbb.limits.toml) and of the project, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), at both gain settings, with pirbb_core and pirbb_fbnet extracted from their layouts, the model's agreement with the transistors, and the planted faults wrong_12db_tap, wrong_12db_tap_model, swapped_taps, plain_drivers, cmfb_sign, cmfb_sign_cmloop and lost_tie |
 | signoff/pirbb_core.toml | analog | DRC (the kit's KLayout deck), LVS (Magic and netgen) and extraction of the drawn core, and the loop gain of the extracted core into its real load at tt, ss_hot and ff_cold |
 | signoff/pirbb_fbnet.toml | analog | DRC, LVS and extraction of the drawn feedback network, and the ratio of the feedback leg to the input leg, each through its switches, at both settings of the extracted network at tt, ss_hot and ff_cold (benches/fbnet_ratio.sp) |
 
-The last runs of signoff/pirbb.toml and signoff/pirbb_core.toml gave SIGNOFF PASS, and so did the last run of signoff/pirbb_fbnet.toml. signoff's own table (build/signoff/pirbb/spec/table.md) marks every row of signoff/pirbb.toml "on the schematic", because the bias, the CMFB and the feedback network stay schematics. The run folders show that every bench that instantiates pirbb_core (ac, loop, cmloop, step, hd3, noise, offset, power, startup, overload) simulates Magic's extraction of it, and so do the model bench's block simulations.
+The last runs of signoff/pirbb_core.toml and signoff/pirbb_fbnet.toml gave SIGNOFF PASS. The last run of signoff/pirbb.toml gave SIGNOFF OPEN: every row but one is met and every fault is caught, and the one row, zero_placement_fast_hot_low, stands on signoff/pending as out of reach (see Open items). signoff's own table (build/signoff/pirbb/spec/table.md) marks every row of signoff/pirbb.toml "on the schematic", because the bias and the CMFB stay schematics. The run folders show that every bench that instantiates pirbb or pirbb_core simulates Magic's extraction of the core and of the feedback network, and so do the model bench's block simulations.
 
 ## Results
 
-Every figure below comes from the last `signoff run signoff/pirbb.toml` (the run that `make test` makes), and is the worst over the four corners unless a corner is named. The run column names the run folder under build/signoff/pirbb/spec that holds the worst figure. "Extracted core" means the bench simulates the extracted pirbb_core with the other blocks on their schematics. "Schematic" means the bench wires the core's leaf cells itself, from their schematics, so that it can probe their devices by name. "Model" means the real-number model, fitted at that corner to block simulations on the extracted core. doc/datasheet.rst gives the least, typical and greatest figure of every row as well.
+Every figure below comes from the last `signoff run signoff/pirbb.toml` (the run that `make test` makes), and is the worst over the four corners unless a corner is named. The run column names the run folder under build/signoff/pirbb/spec that holds the worst figure, and a folder of the 18 dB setting ends in gsel_level_1.0. "Extracted" means the bench simulates the extracted pirbb_core and pirbb_fbnet with the bias and the CMFB on their schematics. "Schematic" means the bench wires the core's leaf cells itself, from their schematics, so that it can probe their devices by name. "Model" means the real-number model, fitted at that corner to block simulations on the extracted core and network. doc/datasheet.rst gives the least, typical and greatest figure of every row as well.
+
+The rows of the specification, at both settings. Every 18 dB row has the limit of its 12 dB row, except the gain window, which is 18.06 dB within 0.3 dB.
+
+| Row | Limit | 12 dB (gsel low) | Run | 18 dB (gsel high) | Run | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| gain, gain_18db | 11.7 to 12.3 dB, 17.76 to 18.36 dB | 11.847 dB | ac/ss_hot | 17.814 dB | ac/ss_hot_gsel_level_1.0 | extracted | met |
+| bandwidth, bandwidth_18db | at least 25 MHz | 66.9 MHz | ac/ss_hot | 32.5 MHz | ac/ss_hot_gsel_level_1.0 | extracted | met |
+| phase_margin, phase_margin_18db | at least 55 deg | 60.3 deg | loop/ff_cold | 70.7 deg | loop/ff_cold_gsel_level_1.0 | extracted | met |
+| hd3, hd3_18db | at most -45 dBc | -75.4 dBc | hd3/ss_cold | -76.0 dBc | hd3/ss_hot_gsel_level_1.0 | extracted | met |
+| noise, noise_18db | at most 14 nV/rtHz | 11.23 nV/rtHz | noise/ss_hot | 10.31 nV/rtHz | noise/ss_hot_gsel_level_1.0 | extracted | met |
+| offset, offset_18db | sigma at most 3 mV | 0.87 mV | offset/tt_sample_1 to 50 | 0.78 mV | offset/tt_gsel_level_1.0_sample_1 to 50 | extracted, tt, 50 samples | met |
+| power, power_18db | at most 3.2 mW | 1.401 mW | power/tt | 1.403 mW | power/tt_gsel_level_1.0 | extracted, tt | met |
+| function_typical | 11.7 to 12.3 dB | 11.892 dB | step/tt | | | extracted, tt | met |
+| function, function_18db | 11.7 to 12.3 dB, 17.76 to 18.36 dB | 11.845 dB | step/ss_hot | 17.811 dB | step/ss_hot_gsel_level_1.0 | extracted | met |
+| cmfb_phase_margin | at least 45 deg | 61.2 deg | cmloop/ff_cold | | | extracted | met |
+| startup | at most 10 us | 2.48 us | startup/tt | | | extracted | met |
+| replica_headroom | at least 0 mV | 46.7 mV | headroom/ss_cold | | | schematic | met |
+| model_bandwidth, model_bandwidth_18db | at most 10 % | 3.12 % | model/ff_cold | 4.21 % | model/ss_cold | model | met |
+| bandwidth_stretch | at least 40 MHz | 66.9 MHz | ac/ss_hot | | | extracted | met (stretch) |
+| hd3_stretch | at most -55 dBc | -75.4 dBc | hd3/ss_cold | | | extracted | met (stretch) |
+
+The 18 dB figures of the rows without an 18 dB column are not rows: the CMFB, the start-up and the replica do not see gsel. The offset rows take mismatch on the extracted core and network, whose fingers are separate devices that draw their own mismatch. The figure of merit (bandwidth times load capacitance over power) is 47.7 MHz pF/mW at 12 dB and 23.2 MHz pF/mW at 18 dB, from the worst bandwidth at ss_hot and the power at tt. The power is lower than the 1.500 mW of the one-setting design, because the longer sinks mirror their reference more closely (design notes, Second gain setting).
+
+The project adds rows of its own, from the reviews of the plan, of the replica and of the second gain setting:
 
 | Row | Limit | Worst figure | Netlist, corner | Run | Status |
 |---|---|---|---|---|---|
-| gain | 11.7 to 12.3 dB | 11.799 dB | extracted core, ss_hot | ac/ss_hot | met |
-| bandwidth | at least 25 MHz | 58.8 MHz | extracted core, ss_hot | ac/ss_hot | met |
-| phase_margin | at least 55 deg | 67.8 deg | extracted core, ff_cold | loop/ff_cold | met |
-| hd3 | at most -45 dBc | -74.0 dBc | extracted core, ss_hot | hd3/ss_hot | met |
-| noise | at most 14 nV/rtHz | 11.30 nV/rtHz | extracted core, ss_hot | noise/ss_hot | met |
-| offset | sigma at most 3 mV | 0.81 mV | extracted core, tt, 50 samples | offset/tt_sample_1 to 50 | met |
-| power | at most 3.2 mW | 1.500 mW | extracted core, tt | power/tt | met |
-| function_typical | 11.7 to 12.3 dB | 11.857 dB | extracted core, tt | step/tt | met |
-| function | 11.7 to 12.3 dB | 11.794 dB | extracted core, ss_hot | step/ss_hot | met |
-| cmfb_phase_margin | at least 45 deg | 65.3 deg | extracted core, ff_cold | cmloop/ff_cold | met |
-| startup | at most 10 us | 2.60 us | extracted core, tt | startup/tt | met |
-| replica_headroom | at least 0 mV | 40.5 mV | schematic, ss_cold | headroom/ss_cold | met |
-| model_bandwidth | at most 10 % | 4.18 % | model, ff_cold | model/ff_cold | met |
-| bandwidth_stretch | at least 40 MHz | 58.8 MHz | extracted core, ss_hot | ac/ss_hot | met (stretch) |
-| hd3_stretch | at most -55 dBc | -74.0 dBc | extracted core, ss_hot | hd3/ss_hot | met (stretch) |
+| gain_gsel_low | 11.7 to 12.3 dB | 11.847 dB | extracted, gsel at 0.3 vdd, ss_hot | ac/ss_hot_gsel_level_0.3 | met |
+| gain_gsel_high | 17.76 to 18.36 dB | 17.814 dB | extracted, gsel at 0.7 vdd, ss_hot | ac/ss_hot_gsel_level_0.7 | met |
+| gsel_sweep_gain_max | at most 8.3 | 7.880 | extracted, gsel from 0.2 to 0.8 V, ff_cold | gsel_sweep/ff_cold | met |
+| gsel_sweep_gain_min | at least 3.8 | 3.900 | extracted, the same sweep, ss_hot | gsel_sweep/ss_hot | met |
+| gain_change | at most 200 ns | 77.5 ns | extracted, ss_hot | gain_change/ss_hot | met |
+| gain_change_excursion | at most 250 mV | 150.9 mV | extracted, ss_cold | gain_change/ss_cold | met |
+| gain_change_overlap | at least 0.5 ns | 1.20 ns | extracted feedback network alone, ff_cold | switch_overlap/ff_cold | met |
+| output_cm_error | -50 to 50 mV | -22.6 mV | extracted, ss_cold | output_cm/ss_cold | met |
+| output_cm_error_mismatch | every one of 20 samples within -50 to 50 mV | -39.1 mV | extracted, tt, 20 samples | output_cm/tt_sample_1 to 20 | met |
+| zero_placement | 0.9 to 1.1 | 0.932 to 1.032 | extracted, ss_hot and ss_cold | zero/ss_hot, zero/ss_cold | met |
+| zero_placement_18db | 0.9 to 1.1 | 0.945 to 1.035 | extracted, ss_hot and ss_cold | zero/ss_hot_gsel_level_1.0 | met |
+| zero_placement_fast_hot_low | 0.9 to 1.1 | 0.846 | extracted, ff process, 85 C, 1.08 V | zero/ff_cold_temp_85_vdd_1.08 | out of reach, pending |
+| zero_placement_schematic | 0.9 to 1.1 | 0.941 to 1.039 | schematic, ss_hot and ss_cold | zero_schematic/ss_hot | met |
+| zero_placement_mismatch | sigma/mean at most 3 % | 1.58 % | extracted, tt, 20 samples | zero/tt_sample_1 to 20 | met |
+| startup_tail_margin | at least 1.2 | 1.379 | schematic, ff_cold | latch/ff_cold | met |
+| gain_fast_hot_low | 11.7 to 12.3 dB | 11.813 dB | extracted, ff process, 85 C, 1.08 V | ac/ff_cold_temp_85_vdd_1.08 | met |
+| bandwidth_fast_hot_low | at least 25 MHz | 91.1 MHz | extracted, ff process, 85 C, 1.08 V | ac/ff_cold_temp_85_vdd_1.08 | met |
+| phase_margin_fast_hot_low | at least 55 deg | 66.7 deg | extracted, ff process, 85 C, 1.08 V | loop/ff_cold_temp_85_vdd_1.08 | met |
+| replica_headroom_margin | at least 20 mV | 46.7 mV | schematic, ss_cold | headroom/ss_cold | met |
+| replica_headroom_fast_hot_low | at least 20 mV | 25.0 mV | schematic, ff process, 85 C, 1.08 V | headroom/ff_cold_temp_85_vdd_1.08 | met |
+| replica_headroom_mismatch | every one of 20 samples at least 0 mV | 44.1 mV | schematic, ss_cold and ss_hot | headroom | met |
+| replica_loop_phase_margin | at least 60 deg | 65.1 deg | schematic, ff_cold | rzloop/ff_cold | met |
+| overload_recovery | at most 1000 ns | 212.8 ns | extracted, ss_hot | overload/ss_hot | met |
+| own_lu_b | 0 violations | 0 | drawn core and network (GDS) | rules/tt | met |
+| own_metal_space | 0 violations | 0 | drawn core and network (GDS) | rules/tt | met |
+| model_gain, model_gain_18db | 11.7 to 12.3 dB, 17.76 to 18.36 dB | 11.869 dB, 17.823 dB | model, ss_hot | model/ss_hot | met |
+| core_loop_gain (signoff/pirbb_core.toml) | at least 30 dB | 34.3 dB | extracted core, ss_hot | build/signoff/pirbb_core/spec/loop/ss_hot | met |
+| ratio_12db, ratio_18db (signoff/pirbb_fbnet.toml) | 3.98 to 4.02, 7.96 to 8.04 | 4.00000, 7.99999 | extracted network, ss_hot | build/signoff/pirbb_fbnet/spec/fbnet_ratio/ss_hot | met |
 
-The offset row takes mismatch on the extracted core, whose fingers are separate devices that draw their own mismatch.
+The loop bench at 18 dB gives T0 = 31.6 dB (38) at ss_hot, against 34 that the plan asked for. The loop benches also print the crossover and abs(T) at 6 MHz. The differential crossover runs from 43 MHz (ss_hot) to 79 MHz (ff_cold) at 12 dB and from 25 to 47 MHz at 18 dB. The gain_change bench switches gsel up and down with 1 ns and 100 ns edges under a 2 MHz tone of 0.6 Vppd at 18 dB (0.3 Vppd at 12 dB), and its excursion at a step down is the difference of the two envelopes. The switch_overlap bench drives the same edges into the extracted feedback network alone and reads the time for which both switch gates are below a tenth of vdd.
 
-The project adds rows of its own from the reviews of the plan and of the replica:
-
-| Row | Limit | Worst figure | Netlist, corner | Run | Status |
-|---|---|---|---|---|---|
-| startup_tail_margin | at least 1.2 | 1.385 | schematic, ff_cold | latch/ff_cold | met |
-| gain_fast_hot_low | 11.7 to 12.3 dB | 11.779 dB | extracted core, ff process, 85 C, 1.08 V | ac/ff_cold_temp_85_vdd_1.08 | met |
-| bandwidth_fast_hot_low | at least 25 MHz | 81.4 MHz | extracted core, ff process, 85 C, 1.08 V | ac/ff_cold_temp_85_vdd_1.08 | met |
-| phase_margin_fast_hot_low | at least 55 deg | 72.7 deg | extracted core, ff process, 85 C, 1.08 V | loop/ff_cold_temp_85_vdd_1.08 | met |
-| replica_headroom_margin | at least 20 mV | 40.5 mV | schematic, ss_cold | headroom/ss_cold | met |
-| replica_headroom_fast_hot_low | at least 20 mV | 29.6 mV | schematic, ff process, 85 C, 1.08 V | headroom/ff_cold_temp_85_vdd_1.08 | met |
-| replica_headroom_mismatch | every one of 20 samples at least 0 mV | 35.4 mV | schematic, ss_cold and ss_hot | headroom/ss_cold_sample_18 | met |
-| replica_loop_phase_margin | at least 60 deg | 84.0 deg | schematic, ff_cold | rzloop/ff_cold | met |
-| zero_placement | 0.9 to 1.1 | 0.963 to 1.053 | schematic, ss_hot and ss_cold | zero/ss_hot, zero/ss_cold | met |
-| zero_placement_mismatch | sigma/mean at most 3 % | 2.60 % | schematic, tt, 20 samples | zero/tt_sample_1 to 20 | met |
-| overload_recovery | at most 1000 ns | 200 ns | extracted core, ss_cold | overload/ss_cold | met |
-| own_lu_b | 0 violations | 0 | drawn core (GDS) | rules/tt | met |
-| own_metal_space | 0 violations | 0 | drawn core (GDS) | rules/tt | met |
-| model_gain | 11.7 to 12.3 dB | 11.824 dB | model, ss_hot | model/ss_hot | met |
-| core_loop_gain (signoff/pirbb_core.toml) | at least 30 dB | 32.3 dB | extracted core, ss_hot | build/signoff/pirbb_core/spec/loop/ss_hot | met |
-
-The replica headroom (least VDS - vdss over every device of the replica stack and its loop) and the zero placement, Rz gm6/(1 + CL/Cc), at every corner, from the headroom and zero folders of the same run (schematic):
-
-| Corner | Replica headroom | Zero placement |
-|---|---|---|
-| tt | 140.6 mV | 0.979 |
-| ss_cold | 40.5 mV | 1.053 |
-| ss_hot | 124.3 mV | 0.963 |
-| ff_cold | 164.4 mV | 1.019 |
-| ff process, 85 C, 1.08 V | 29.6 mV | not a row, see below |
-
-The zero bench runs the core's leaves on their schematics, so the zero placement above does not see the drawn core's wiring (132 fF on each output). A one-off run with the extracted wiring added as lumped capacitors gave 0.916 (ss_hot) to 1.001 (ss_cold), still inside the window. doc/design_notes.rst records it.
-
-The crossings run outside CI (`make crossings`) and doc/design_notes.rst records their figures. The zero placement misses its window there, at fast process, 85 C and 1.08 V and with fast MOS and wcs passives, because the temperature drift of Rz gm6 and the capacitor corner push the same way. No row covers those cases, and the main loop keeps its phase margin there.
-
-The loop benches also print the crossover and abs(T) at 6 MHz. The differential crossover runs from 43 MHz (ss_hot) to 80 MHz (ff_cold), on the extracted core.
+The crossings run outside CI (`make crossings`), and doc/design_notes.rst records their figures. At fast process, 85 C and 1.08 V the 18 dB gain is 17.775 dB (``signoff sim`` ac at that crossing, extracted).
 
 ## Model
 
@@ -146,14 +160,14 @@ model/pirbb.sv is a real-number SystemVerilog model of the closed loop. The core
 
 The model bench (benches/model/run_model.py, bench `model` of signoff/pirbb.toml) fits the parameters at each corner from block simulations on signoff's netlist, with the extracted core: the core's open-loop response into its real load and the feedback network at both settings, a DC sweep for the clipping levels and the third harmonic at 2 MHz. It writes them into its run folder, runs a step with 100 ps edges through 50 Ohm sources in both simulators at both settings, and compares the model's bandwidth with an .ac run of the transistors at the same corner and setting. It prints the 12 dB figures under their plain names (gain_db, bw_error_pct) and the 18 dB figures with 18 before the unit (gain18_db, bw_error18_pct). A row of the model bench must not set gsel_level, because the bench runs both settings itself.
 
-| Corner | Model gain | Model bandwidth | Transistor bandwidth | Error |
+| Corner | Model gain, 12 / 18 dB | Model bandwidth, 12 / 18 dB | Transistor bandwidth, 12 / 18 dB | Error, 12 / 18 dB |
 |---|---|---|---|---|
-| tt | 11.880 dB | 84.80 MHz | 83.47 MHz | 1.59 % |
-| ss_cold | 11.893 dB | 90.68 MHz | 89.25 MHz | 1.60 % |
-| ss_hot | 11.824 dB | 58.85 MHz | 58.75 MHz | 0.17 % |
-| ff_cold | 11.926 dB | 134.12 MHz | 128.74 MHz | 4.18 % |
+| tt | 11.912 / 17.885 dB | 95.38 / 44.12 MHz | 94.34 / 45.71 MHz | 1.11 / 3.47 % |
+| ss_cold | 11.927 / 17.897 dB | 101.37 / 47.10 MHz | 100.81 / 49.17 MHz | 0.55 / 4.21 % |
+| ss_hot | 11.869 / 17.823 dB | 66.39 / 31.41 MHz | 66.88 / 32.51 MHz | 0.73 / 3.36 % |
+| ff_cold | 11.949 / 17.936 dB | 143.30 / 67.94 MHz | 138.97 / 70.28 MHz | 3.12 / 3.33 % |
 
-These are the model's figures from the model folders of the same run. Icarus and Verilator gave the same gain and bandwidth at every corner. The fault short_feedback_model plants the short feedback resistor of short_feedback, and the model fitted to that copy leaves the row model_gain.
+These are the model's figures from the model folders of the same run (model). Icarus and Verilator gave the same gain and bandwidth at every corner. The fault wrong_12db_tap_model plants the 12 dB switch on the wrong tap, and the model fitted to that copy leaves the row model_gain.
 
 `make multitone` runs the model at tt and 12 dB under 16 tones from 1 to 25 MHz at 0.6 Vppd out, 200 us long in Verilator, and writes model/multitone_record.txt. Its last run gave -86.1 dBc for the strongest in-band third-order product and -82.7 dBc for the worst product (29.8 MHz, above the band), on the model. A two-tone check against the transistors (`make twotone`, schematic, outside CI) agrees within 0.9 dB in band, while the model's products above 25 MHz are 7 to 9 dB high. doc/design_notes.rst records that miss.
 
@@ -161,7 +175,7 @@ pirbb has no logic, so it has no reset test and does not go through the OpenROAD
 
 ## Open items
 
-signoff/pending is empty: every row is met, and every part of the specification is built. The known misses that no row covers (the zero placement at two crossings, and the model's intermodulation above the band) are listed above and in doc/design_notes.rst.
+signoff/pending holds one row. zero_placement_fast_hot_low reads 0.846 on the extracted core at fast process, 85 C and 1.08 V, against a window of 0.9 to 1.1. Over that crossing and ss_cold, Rz gm6/(1 + CL/Cc) spans a factor of 1.22, and the window allows that span only if it is centred exactly. Three recorded attempts (M8 of 26 and 27 fingers, M10 of 12) each moved the ratio at the crossing inside the window only by pushing ss_cold out of it, so the row stands as out of reach with its best figure, and the main loop keeps 66.7 deg of phase margin at that crossing. The known misses that no row covers (the zero placement with fast MOS and wcs passives, and the model's intermodulation above the band) are in doc/design_notes.rst.
 
 ## Repository
 
