@@ -1,27 +1,15 @@
 import re
-import subprocess
 
 import numpy as np
 import pytest
 
 import zero_nodes
-from test_measures import CASES
+from test_measures import run_case
 
 
-def run_known(tmp_path, swap=False, **parameters):
-    """Run the known stage in ngspice and measure its record."""
-    text = (CASES / "zero_nodes_known.sp").read_text()
-    for key, value in parameters.items():
-        text, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", text, count=1)
-        assert count == 1, key
-    if swap:
-        text = text.replace("o1 zero_node out", "zero_node o1 out")
-    (tmp_path / "case.sp").write_text(text)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    print(f"running the known stage with {parameters or 'its defaults'}")
-    done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env={"PATH": subprocess.os.environ["PATH"], "SPICE_USERINIT_DIR": str(tmp_path)})
-    assert done.returncode == 0, done.stdout[-2000:]
+def run_known(tmp_path, **parameters):
+    """Run the known stage in ngspice and measure its records."""
+    run_case(tmp_path, "zero_nodes_known", **parameters)
     return zero_nodes.placement(zero_nodes.read_nodes(tmp_path / "zero_drive.txt"),
                                 zero_nodes.read_nodes(tmp_path / "zero_inject.txt"))
 
@@ -49,8 +37,11 @@ def test_twice_the_load(tmp_path):
 
 
 def test_swapped_nodes_fail(tmp_path):
+    run_case(tmp_path, "zero_nodes_known")
+    drive, inject = (zero_nodes.read_nodes(tmp_path / name) for name in ("zero_drive.txt", "zero_inject.txt"))
+    swapped = [(frequency, zero_node, o1, out) for frequency, o1, zero_node, out in (drive, inject)]
     with pytest.raises(zero_nodes.ZeroError):
-        run_known(tmp_path, swap=True)
+        zero_nodes.placement(*swapped)
 
 
 def test_command_prints_the_ratio(tmp_path, capsys):
