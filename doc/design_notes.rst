@@ -287,7 +287,7 @@ The zero bench wires the core's leaves from their schematics, which carry no wir
 Crossings
 ---------
 
-``make crossings`` runs the benches outside CI at the crossings that the ranges allow beyond the locked corners. Slow and cold is the ss_cold corner itself. The last run, after the core was drawn, gave these figures, on the extracted core for the benches that instantiate pirbb_core and on the schematic for headroom, zero and rzloop:
+``make crossings`` runs the benches outside CI at the crossings that the ranges allow beyond the locked corners. Slow and cold is the ss_cold corner itself. The last run, after the second gain setting was built, ran the same commands with ``-j 4`` and gave these figures at 12 dB, on the extracted core and feedback network for the benches that instantiate pirbb, and on the schematic for headroom, zero_schematic and rzloop:
 
 .. list-table::
    :header-rows: 1
@@ -297,41 +297,41 @@ Crossings
      - ss, -40 C, 1.08 V, bcs passives
      - ff, -40 C, 1.32 V, wcs passives
    * - gain (dB)
-     - 11.779
-     - 11.860
-     - 11.925
+     - 11.813
+     - 11.912
+     - 11.947
    * - bandwidth (MHz)
-     - 81.4
-     - 113.5
-     - 101.4
+     - 91.1
+     - 125.7
+     - 112.1
    * - phase margin (deg)
-     - 72.7
-     - 69.4
-     - 70.8
+     - 66.7
+     - 61.6
+     - 63.8
    * - common-mode phase margin (deg)
-     - 68.4
-     - 66.3
-     - 68.4
-   * - replica headroom (mV)
-     - 29.6
-     - 40.4
-     - 164.4
+     - 62.9
+     - 62.2
+     - 65.5
    * - replica loop phase margin (deg)
-     - 90.2
-     - 90.0
-     - 83.6
+     - 74.3
+     - 83.5
+     - 69.3
    * - startup (us)
      - 1.72
-     - 1.99
-     - 2.68
-   * - zero_ratio
-     - 0.867
-     - 0.944
-     - 1.135
+     - 2.02
+     - 2.56
+   * - zero_ratio, extracted
+     - 0.846
+     - 0.935
+     - 1.110
+   * - zero_ratio, schematic
+     - 0.846
+     - 0.928
+     - 1.119
 
-At fast process, 85 C and 1.08 V it also gave T0 = 31.7 dB, -73.0 dBc of HD3, 10.46 nV/rtHz, a tail ratio of 1.377, 26.5 mV for the least of 20 headroom samples, 2.57 percent of zero_ratio spread and 28 ns of overload recovery. The gain, bandwidth, phase margin and replica headroom there are also rows of signoff/pirbb.toml. ``make crossings`` ends with an error because the zero placement misses its window there.
+At fast process, 85 C and 1.08 V it also gave T0 = 33.1 dB, -76.7 dBc of HD3, 10.24 nV/rtHz, a tail ratio of 1.383, a replica headroom of 25.0 mV (the bias diode M9d is the tightest device), 1.24 percent sigma of zero_ratio over 20 samples, 117.6 ns of overload recovery, an output common mode 4.5 mV from vcm (-24.5 to 28.4 mV over 20 samples), 74.5 ns of gain-change settling and 2.40 ns of switch overlap. The 18 dB gain there is 17.775 dB. The gain, bandwidth, phase margin, replica headroom and zero placement there are also rows of signoff/pirbb.toml.
 
-The zero placement misses its window at two crossings, 0.867 at fast process, 85 C and 1.08 V and 1.135 with fast MOS and wcs passives. Both add the temperature drift of Rz gm6 to a capacitor corner that pushes the same way, and together they span 31 percent against the 22 percent that 0.9 to 1.1 allows, so no M8 size can centre both. No row covers these cases. The main loop keeps 72.7 and 70.8 deg there.
+The zero placement misses its window at two crossings, 0.846 at fast process, 85 C and 1.08 V and 1.110 with fast MOS and wcs passives. Both add the temperature drift of Rz gm6 to a capacitor corner that pushes the same way, and no M8 size can centre both (section Second gain setting). The first is the row zero_placement_fast_hot_low, which stands on signoff/pending as out of reach. No row covers the second. The main loop keeps 66.7 and 63.8 deg there.
 
 Real-number model
 -----------------
@@ -497,6 +497,40 @@ The first fitted cubic took the real part of the ratio of the harmonics, and the
      - -88.09
      - -79.03
      - +9.06
+
+That table is from the core before the second gain setting. After it, ``make twotone PARAMS=`` with the tt parameters of ``make model`` (model fitted to the extracted core and network) gave the following, with the transistors at 0.6055 Vppd and the model at 0.6 Vppd. The model now sits 3.2 dB below the transistors at 13 MHz and 5.2 dB below at 7 MHz, and is still 7 to 8 dB high above the band, so the in-band agreement is worse than before. The cubic is fitted at 2 MHz from a single tone and cannot follow the distortion's frequency dependence.
+
+.. list-table:: Two tones at 9 and 11 MHz, tt, after the second gain setting
+   :header-rows: 1
+
+   * - Product
+     - Transistors (dBc)
+     - Model (dBc)
+     - Model minus transistors (dB)
+   * - 7 MHz (2f1 - f2)
+     - -80.69
+     - -85.84
+     - -5.15
+   * - 13 MHz (2f2 - f1), im3_dbc
+     - -77.32
+     - -80.54
+     - -3.22
+   * - 27 MHz (3f1)
+     - -89.89
+     - -83.79
+     - +6.10
+   * - 29 MHz (2f1 + f2)
+     - -80.63
+     - -73.68
+     - +6.95
+   * - 31 MHz (f1 + 2f2)
+     - -80.85
+     - -73.13
+     - +7.72
+   * - 33 MHz (3f2)
+     - -90.47
+     - -82.13
+     - +8.34
 
 In band the model's im3_dbc is 0.9 dB below the transistors', and its weaker product at 7 MHz is 3.1 dB low. The transistors ran on the schematic and the model on parameters from the extracted core, whose HD3 at 2 MHz is 0.3 dB worse than the schematic's. Above the band the model is 7 to 9 dB high at every product. Its only nonlinearity is one memoryless cubic at the output, fitted at 2 MHz, and the loop holds that cubic down only by its gain at the product's frequency, which falls above the band. A difference there is therefore expected. The transistors' products above 25 MHz, however, stay 2 to 12 dB below their in-band product, and this check does not explain a difference of that size, so it is recorded as a miss of the model above the band. The multitone record's worst product (29.795 MHz) lies in that range and overstates the transistors for the same reason.
 
