@@ -29,16 +29,17 @@ def save(figure, path):
     print(f"plots: wrote {path} ({size // 1000} kB)", flush=True)
 
 
-def closed_loop(curves, path, least_bandwidth_mhz):
+def closed_loop(curves, path, bandwidths):
     figure, axes = plt.subplots(figsize=SIZE_INCHES)
-    for label, frequency, gain in curves:
-        axes.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=label)
-    axes.axvline(least_bandwidth_mhz * 1e6, color="grey", linestyle=":", label=f"least bandwidth {least_bandwidth_mhz:.1f} MHz")
+    for label, frequency, gain, style in curves:
+        axes.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=label, **style)
+    for label, megahertz, style in bandwidths:
+        axes.axvline(megahertz * 1e6, color="grey", linewidth=0.9, label=f"least bandwidth at {label}, {megahertz:.1f} MHz", **style)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("(outp - outn) / (inp - inn) (dB)")
-    axes.set_ylim(-30, 20)
+    axes.set_ylim(-30, 25)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
     save(figure, path)
 
 
@@ -65,8 +66,8 @@ def loop_gain(loops, path):
 
 def noise(curves, path, limit_nv, spot_hz):
     figure, axes = plt.subplots(figsize=SIZE_INCHES)
-    for label, frequency, density in curves:
-        axes.loglog(frequency, density * 1e9, label=label)
+    for label, frequency, density, style in curves:
+        axes.loglog(frequency, density * 1e9, label=label, **style)
     axes.plot([spot_hz], [limit_nv], "kv", label=f"limit {limit_nv:g} nV/rtHz at {spot_hz / 1e6:g} MHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (nV/rtHz)")
@@ -74,27 +75,26 @@ def noise(curves, path, limit_nv, spot_hz):
     axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
     save(figure, path)
 
 
 def step(curves, path, start_us, stop_us):
     figure, axes = plt.subplots(figsize=SIZE_INCHES)
-    for label, time, output in curves:
+    for label, time, output, style in curves:
         inside = (time >= start_us * 1e-6) & (time <= stop_us * 1e-6)
-        axes.plot(time[inside] * 1e6, output[inside] * 1e3, label=label)
+        axes.plot(time[inside] * 1e6, output[inside] * 1e3, label=label, **style)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("outp - outn (mV)")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
     save(figure, path)
 
 
-def hd3(points, path, limit_dbc, row_vppd):
-    output = [vppd for _, vppd, _ in points]
-    third = [dbc for _, _, dbc in points]
+def hd3(sweeps, path, limit_dbc, row_vppd):
     figure, axes = plt.subplots(figsize=SIZE_INCHES)
-    axes.plot(output, third, "o-", label="tt")
+    for label, points in sweeps:
+        axes.plot([vppd for _, vppd, _ in points], [dbc for _, _, dbc in points], "o-", label=label)
     axes.axhline(limit_dbc, color="grey", linestyle="--", label=f"limit {limit_dbc:g} dBc")
     axes.axvline(row_vppd, color="grey", linestyle=":", label=f"row amplitude {row_vppd:g} Vppd")
     axes.set_xlabel("output amplitude (Vppd)")
@@ -117,11 +117,16 @@ def headroom(bars, path, limits):
     save(figure, path)
 
 
-def offset(values, path, sigma_mv):
+def offset(sets, path):
     figure, axes = plt.subplots(figsize=SIZE_INCHES)
-    axes.hist(values, bins=12, color="tab:blue", edgecolor="white")
+    low = min(min(values) for _, values, _ in sets)
+    high = max(max(values) for _, values, _ in sets)
+    bins = np.linspace(low, high, 13)
+    for label, values, sigma_mv in sets:
+        axes.hist(values, bins=bins, histtype="step", linewidth=1.5,
+                  label=f"{label}, {len(values)} samples, sigma {sigma_mv:.3g} mV")
     axes.set_xlabel("input-referred offset (mV)")
     axes.set_ylabel("samples")
-    axes.set_title(f"{len(values)} samples at tt, sigma {sigma_mv:.3g} mV", fontsize=9)
     axes.grid(True, axis="y", alpha=0.3)
+    axes.legend(fontsize=8)
     save(figure, path)
