@@ -13,14 +13,31 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loopgain  # noqa: E402
-from records import (MODEL_FIGURES, MODEL_ROWS, MULTITONE_NUMBERS, MULTITONE_TEXT, DatasheetError,  # noqa: E402
-                     classify, figure, folder_figures, number, pick_greatest, pick_least, pick_worst,
-                     read_columns, read_config, read_pending, read_record, read_report, read_text,
-                     read_values, run_folders)
+from records import (DRAWN_CELLS, MODEL_FIGURES, MODEL_ROWS, MULTITONE_NUMBERS, MULTITONE_TEXT,  # noqa: E402
+                     DatasheetError, classify, figure, folder_figures, is_typical, number, parse_where,
+                     pick_greatest, pick_least, pick_worst, read_columns, read_config, read_pending, read_record,
+                     read_report, read_text, read_values, run_folders)
 
 WRITER = "datasheet/build_datasheet.py"
+SETTINGS = ("12 dB", "18 dB")
+SETTING_TITLES = {"12 dB": "12 dB, gsel low", "18 dB": "18 dB, gsel high"}
+SPEC_FIGURES = (
+    ("closed-loop gain at 1 MHz", "gain", "gain_18db"),
+    ("-3 dB bandwidth", "bandwidth", "bandwidth_18db"),
+    ("loop phase margin", "phase_margin", "phase_margin_18db"),
+    ("HD3 at 0.6 Vppd out and 2 MHz", "hd3", "hd3_18db"),
+    ("input-referred noise at 1 MHz", "noise", "noise_18db"),
+    ("input-referred offset", "offset", "offset_18db"),
+    ("supply power at 1.2 V and 27 C", "power", "power_18db"),
+    ("settled step gain", "function", "function_18db"),
+)
+GSEL_ROWS = ("gain_gsel_low", "gain_gsel_high")
+GAIN_CHANGE_ROWS = ("gain_change", "gain_change_excursion", "gain_change_overlap")
+OUTPUT_CM_ROWS = ("output_cm_error", "output_cm_error_mismatch")
 REPLICA_ROWS = ("replica_headroom", "replica_headroom_margin", "replica_headroom_fast_hot_low",
-                "replica_headroom_mismatch", "zero_placement", "zero_placement_mismatch")
+                "replica_headroom_mismatch", "zero_placement", "zero_placement_18db", "zero_placement_fast_hot_low",
+                "zero_placement_schematic", "zero_placement_mismatch")
+PLOT_ROWS = ("gain_fast_hot_low", "cmfb_phase_margin")
 PORTS = {
     "vdd": ("supply", "positive supply, {supply}"),
     "vss": ("supply", "ground"),
@@ -30,10 +47,11 @@ PORTS = {
     "outn": ("output", "negative output at vcm, drives {cload}"),
     "iref": ("input", "reference current of {iref}, pushed into the pin from outside and sunk by pirbb"),
     "vcm": ("input", "common-mode reference of {vcm_ref} from outside, gate load only"),
+    "gsel": ("input", "gain select, 12 dB below {gsel_low} and 18 dB above {gsel_high}, gate load only"),
 }
 CORNER_PARAMETERS = ("vcm_ref", "iref", "rsrc", "tedge", "cload")
 BLOCK_DIAGRAM = r"""
-                         Rf, 4 kOhm rppd per side
+              Rf, 4 or 8 kOhm rppd per side through S4 or S8
             +------------------/\/\/\/\-------------------+
             |                                             |
             |     +-------------+  o1p  +--------------+  |
@@ -55,6 +73,7 @@ BLOCK_DIAGRAM = r"""
                   +-------------+
 
  iref ----------->[ bias distribution ]--> ib_tail, ib_out, ib_rep, ib_cm
+ gsel ----------->[ gsel buffer, skewed drivers ]--> gates of S4 and S8
 """
 BLOCKS = (
     ("bias distribution", "pirbb_bias", "cascoded NMOS reference for iref and cascoded PMOS mirrors of 10 uA to every block"),
@@ -62,7 +81,9 @@ BLOCKS = (
     ("stage 2", "pirbb_core (pirbb_stage2)", "PMOS common-source M6 with NMOS sinks, Miller capacitor Cc (cap_cmim) in series with the triode-PMOS nulling resistor M8"),
     ("replica bias of Rz", "pirbb_core (pirbb_rzbias)", "replica of M6 and M8 whose loop holds vb at the o1 level and sets the gate of M8 (vgz)"),
     ("CMFB", "pirbb_cmfb", "resistive sense of the outputs with bypass capacitors, degenerated NMOS error pair, vcmfb diode"),
-    ("feedback network", "pirbb_fbnet", "Rin of one 1 kOhm rppd unit and Rf of four units per side"),
+    ("feedback network", "pirbb_fbnet", "Rin of one 1 kOhm rppd unit and an always-on PMOS switch per side, Rf a string of eight units "
+     "per side whose tap after four units (S4) or eight (S8) is switched to the summing node, the gsel buffer and the skewed "
+     "switch drivers"),
 )
 
 
@@ -101,9 +122,30 @@ class Row:
     @property
     def typical(self):
         for entry in self.entries:
-            if entry.where == "tt" or entry.where.startswith("tt, "):
+            if is_typical(entry.where):
                 return entry
         return None
+
+
+@dataclasses.dataclass
+class Drawn:
+    config: str
+    run: str
+    report: dict
+    rows: dict
+    cells: list
+    areas: dict
+    checks: dict
+    pictures: dict
+
+
+@dataclasses.dataclass
+class Setting:
+    gain: Entry
+    bandwidth: Entry
+    power: Entry
+    supply_ma: float
+    merit: float
 
 
 def relative(path):
@@ -114,24 +156,30 @@ def relative(path):
         return str(path)
 
 
-def load_rows(run, config, report):
+def place(where):
+    """A place without its gain setting, so that both settings share a corner."""
+    corner, changes, sample, _ = parse_where(where)
+    words = [corner] + [f"{key}={value}" for key, value in changes.items() if key != "gsel_level"]
+    return " ".join(words) + (f" sample {sample}" if sample else "")
+
+
+def load_rows(run, config_path, config, report):
     """Every row of a configuration with its values, run folders and netlist."""
-    specs, corners = read_config(config, ROOT)
     values_path = run / "spec" / "values.csv"
     values = read_values(values_path)
-    unknown = sorted(set(values) - set(specs))
+    unknown = sorted(set(values) - set(config.rows))
     if unknown:
-        raise DatasheetError(f"{relative(values_path)}: rows {', '.join(unknown)} are not in {config}")
+        raise DatasheetError(f"{relative(values_path)}: rows {', '.join(unknown)} are not in {config_path}")
     rows = {}
-    for name, spec in specs.items():
+    for name, spec in config.rows.items():
         if name not in values:
-            raise DatasheetError(f"row {name} of {config} has no value in {relative(values_path)}"
+            raise DatasheetError(f"row {name} of {config_path} has no value in {relative(values_path)}"
                                  f" ({report['row_text'].get(name, 'no status in report.json')})")
         bench, _, printed = spec["figure"].partition(".")
         entries = []
         for where, value, unit in values[name]:
             if unit != spec.get("unit", ""):
-                raise DatasheetError(f"{relative(values_path)}: row {name} at {where} is in {unit!r}, {config} says {spec.get('unit', '')!r}")
+                raise DatasheetError(f"{relative(values_path)}: row {name} at {where} is in {unit!r}, {config_path} says {spec.get('unit', '')!r}")
             folders = run_folders(run / "spec", bench, where)
             printed_values = [figure(folder, printed) for folder in folders]
             if len(folders) == 1 and not math.isclose(printed_values[0], value, rel_tol=1e-4, abs_tol=1e-9):
@@ -146,8 +194,8 @@ def load_rows(run, config, report):
             raise DatasheetError(f"row {name} mixes {', '.join(sorted(sources))} runs")
         if name not in report["row_status"]:
             raise DatasheetError(f"{relative(run / 'report.json')}: no status for row {name}")
-        rows[name] = Row(name, dict(spec, config=str(config)), entries, sources.pop(), report["row_status"][name])
-    return rows, corners
+        rows[name] = Row(name, dict(spec, config=str(config_path)), entries, sources.pop(), report["row_status"][name])
+    return rows
 
 
 def load_report(path):
@@ -201,52 +249,99 @@ def loop_data(row):
     return entry, frequency, ratio, result
 
 
+def load_drawn(config_path, run_path, pictures):
+    """A configuration of drawn cells: its rows, areas, layout checks and pictures."""
+    run = ROOT / run_path
+    report = load_report(run / "report.json")
+    config = read_config(config_path, ROOT)
+    if not config.cells:
+        raise DatasheetError(f"{config_path}: no [[cell]] with a layout")
+    drawn = Drawn(str(config_path), str(run_path), report, load_rows(run, config_path, config, report),
+                  config.cells, {}, {}, {})
+    figures = report.get("figures", {})
+    for cell in config.cells:
+        if f"{cell}.area_um2" not in figures:
+            raise DatasheetError(f"{run_path}/report.json: no {cell}.area_um2")
+        drawn.areas[cell] = number(str(figures[f"{cell}.area_um2"]), f"{cell}.area_um2")
+        picture = ROOT / pictures / f"{cell}_layout.png"
+        if not picture.is_file() or picture.stat().st_size >= 100_000:
+            raise DatasheetError(f"{relative(picture)}: missing, or 100 kB or more")
+        drawn.pictures[cell] = picture
+    for check in ("drc", "lvs", "pex"):
+        found = report["checks"].get(check)
+        if not found or not found.get("items"):
+            raise DatasheetError(f"{run_path}/report.json: no {check} result")
+        drawn.checks[check] = found
+    return drawn
+
+
+def setting_figures(rows, gain, bandwidth, power, cload):
+    """Supply current and figure of merit of one gain setting."""
+    for name in (gain, power):
+        if rows[name].typical is None:
+            raise DatasheetError(f"row {name} has no value at tt")
+    gain_entry, power_entry = rows[gain].typical, rows[power].typical
+    bandwidth_entry = rows[bandwidth].least
+    merit = 10 ** (gain_entry.value / 20) * bandwidth_entry.value * cload * 1e12 / power_entry.value
+    return Setting(gain_entry, bandwidth_entry, power_entry, figure(power_entry.folders[0], "supply_ma"), merit)
+
+
 def load(arguments):
     """Read and check every record before anything is simulated or written."""
     sheet = argparse.Namespace(arguments=arguments)
-    run, core_run = ROOT / arguments.run, ROOT / arguments.core_run
+    run = ROOT / arguments.run
 
-    # sign-off runs
+    # read the sign-off runs
     print(f"build_datasheet: reading {arguments.run} and {arguments.core_run}", flush=True)
     sheet.report = load_report(run / "report.json")
-    sheet.core_report = load_report(core_run / "report.json")
-    specs, _ = read_config(arguments.config, ROOT)
-    missing = [name for name in MODEL_ROWS if name not in specs]
+    config = read_config(arguments.config, ROOT)
+    missing = [name for name in MODEL_ROWS if name not in config.rows]
     if missing:
         raise DatasheetError(f"{arguments.config} has no row {', '.join(missing)}, so the model cannot be judged")
-    sheet.rows, corners = load_rows(run, arguments.config, sheet.report)
-    sheet.core_rows, _ = load_rows(core_run, arguments.core_config, sheet.core_report)
-    sheet.parameters = corner_parameters(corners, arguments.config)
-    sheet.corners = corners
-    for name in ("gain", "bandwidth", "power", "noise", "hd3", "offset", "function", "phase_margin",
-                 "cmfb_phase_margin", "gain_fast_hot_low", "bandwidth_fast_hot_low") + REPLICA_ROWS:
-        if name not in sheet.rows:
-            raise DatasheetError(f"{arguments.config} has no row {name}")
+    needed = [name for _, *names in SPEC_FIGURES for name in names]
+    needed += list(GSEL_ROWS + GAIN_CHANGE_ROWS + OUTPUT_CM_ROWS + REPLICA_ROWS + PLOT_ROWS)
+    missing = [name for name in needed if name not in config.rows]
+    if missing:
+        raise DatasheetError(f"{arguments.config} has no row {', '.join(missing)}")
+    sheet.rows = load_rows(run, arguments.config, config, sheet.report)
+    sheet.parameters = corner_parameters(config.corners, arguments.config)
+    sheet.corners = config.corners
+    sheet.faults = config.faults
 
-    # supply current and figure of merit
-    power_entry = sheet.rows["power"].typical
-    if power_entry is None:
-        raise DatasheetError("row power has no value at tt")
-    sheet.supply_ma = figure(power_entry.folders[0], "supply_ma")
-    gain = sheet.rows["gain"].typical
-    if gain is None:
-        raise DatasheetError("row gain has no value at tt")
-    sheet.merit = (10 ** (gain.value / 20) * sheet.rows["bandwidth"].least.value
-                   * sheet.parameters["cload"] * 1e12 / power_entry.value)
+    # read the drawn cells
+    sheet.drawn = [load_drawn(arguments.core_config, arguments.core_run, arguments.pictures)]
+    if (ROOT / arguments.fbnet_config).is_file():
+        print(f"build_datasheet: reading {arguments.fbnet_run}", flush=True)
+        sheet.drawn.append(load_drawn(arguments.fbnet_config, arguments.fbnet_run, arguments.pictures))
+    drawn_cells = {cell for drawn in sheet.drawn for cell in drawn.cells}
+    for row in sheet.rows.values():
+        for cell, name in DRAWN_CELLS.items():
+            if row.source.startswith(("extracted", "drawn")) and name in row.source and cell not in drawn_cells:
+                raise DatasheetError(f"row {row.name} comes from the {row.source}, but no configuration read here draws {cell}")
 
-    # drawn core
-    figures = sheet.core_report.get("figures", {})
-    if "pirbb_core.area_um2" not in figures:
-        raise DatasheetError(f"{arguments.core_run}/report.json: no pirbb_core.area_um2")
-    sheet.area_um2 = number(str(figures["pirbb_core.area_um2"]), "pirbb_core.area_um2")
-    sheet.layout_checks = {}
-    for check in ("drc", "lvs", "pex"):
-        found = sheet.core_report["checks"].get(check)
-        if not found or not found.get("items"):
-            raise DatasheetError(f"{arguments.core_run}/report.json: no {check} result")
-        sheet.layout_checks[check] = found
+    # rate each gain setting
+    cload = sheet.parameters["cload"]
+    sheet.settings = {"12 dB": setting_figures(sheet.rows, "gain", "bandwidth", "power", cload),
+                      "18 dB": setting_figures(sheet.rows, "gain_18db", "bandwidth_18db", "power_18db", cload)}
 
-    # model
+    # take the gsel levels from their rows
+    sheet.gsel_levels = {}
+    for name in GSEL_ROWS:
+        level = sheet.rows[name].spec.get("at", {}).get("gsel_level")
+        if not isinstance(level, (int, float)) or not 0 < level < 1:
+            raise DatasheetError(f"row {name} of {arguments.config} sets no gsel_level between 0 and 1")
+        sheet.gsel_levels[name] = level
+    if sheet.gsel_levels["gain_gsel_low"] >= sheet.gsel_levels["gain_gsel_high"]:
+        raise DatasheetError(f"{arguments.config}: gain_gsel_low is not below gain_gsel_high")
+
+    # match faults with their results
+    results = {item["name"]: item for item in sheet.report["checks"].get("faults", {}).get("items", [])}
+    for fault in sheet.faults:
+        if fault.get("name") not in results:
+            raise DatasheetError(f"{arguments.run}/report.json: no result for the fault {fault.get('name')}")
+    sheet.fault_results = results
+
+    # read the model figures
     sheet.model = {}
     for name in MODEL_ROWS:
         row = sheet.rows[name]
@@ -263,45 +358,40 @@ def load(arguments):
     sheet.pending = read_pending(ROOT / arguments.pending)
     sheet.ports = top_ports(ROOT / "cells" / "pirbb.spice")
 
-    # plot data
+    # read the plot data
     sheet.closed_loop = []
-    for name in ("gain", "gain_fast_hot_low"):
+    for setting, name in (("12 dB", "gain"), ("12 dB", "gain_fast_hot_low"), ("18 dB", "gain_18db")):
         for entry in sheet.rows[name].entries:
-            sheet.closed_loop.append((entry.where, *read_complex(entry.folders[0] / "closed_loop.txt")))
-    sheet.loops = [(label, *loop_data(sheet.rows[name]))
-                   for label, name in (("differential", "phase_margin"), ("common mode", "cmfb_phase_margin"))]
-    sheet.noise = []
-    for entry in sheet.rows["noise"].entries:
-        table = read_columns(entry.folders[0] / "noise_density.txt", 2)
-        sheet.noise.append((entry.where, *zip(*table)))
-    sheet.steps = []
-    for entry in sheet.rows["function"].entries:
-        table = read_columns(entry.folders[0] / "step_wave.txt", 6)
-        sheet.steps.append((entry.where, [line[0] for line in table], [line[3] for line in table]))
-    offset = sheet.rows["offset"].entries[0]
-    sheet.offsets = [figure(folder, "vos_mv") for folder in offset.folders]
-    sheet.hd3_source = sheet.rows["hd3"].typical
-    if sheet.hd3_source is None:
-        raise DatasheetError("row hd3 has no value at tt")
-    layout_picture = ROOT / arguments.layout_picture
-    if not layout_picture.is_file() or layout_picture.stat().st_size >= 100_000:
-        raise DatasheetError(f"{arguments.layout_picture}: missing, or 100 kB or more")
+            sheet.closed_loop.append((setting, entry.where, *read_complex(entry.folders[0] / "closed_loop.txt")))
+    sheet.loops = [(label, *loop_data(sheet.rows[name])) for label, name in
+                   (("differential at 12 dB", "phase_margin"), ("differential at 18 dB", "phase_margin_18db"),
+                    ("common mode", "cmfb_phase_margin"))]
+    sheet.noise, sheet.steps, sheet.offsets, sheet.hd3_sources = [], [], {}, {}
+    for setting, suffix in zip(SETTINGS, ("", "_18db")):
+        for entry in sheet.rows["noise" + suffix].entries:
+            table = read_columns(entry.folders[0] / "noise_density.txt", 2)
+            sheet.noise.append((setting, entry.where, *zip(*table)))
+        for entry in sheet.rows["function" + suffix].entries:
+            table = read_columns(entry.folders[0] / "step_wave.txt", 6)
+            sheet.steps.append((setting, entry.where, [line[0] for line in table], [line[3] for line in table]))
+        offset = sheet.rows["offset" + suffix].entries[0]
+        sheet.offsets[setting] = (offset, [figure(folder, "vos_mv") for folder in offset.folders])
+        sheet.hd3_sources[setting] = sheet.rows["hd3" + suffix].typical
+        if sheet.hd3_sources[setting] is None:
+            raise DatasheetError(f"row hd3{suffix} has no value at tt")
     return sheet
 
 
 # Cases that no row covers, recorded in doc/design_notes.rst by runs outside CI
 KNOWN_MISSES = [
     "These cases lie outside the rows and were run outside CI. doc/design_notes.rst records them with their runs:", "",
-    "- The zero placement misses its window of 0.9 to 1.1 at two crossings beyond the locked corners, 0.867 at fast "
-    "process, 85 C and 1.08 V and 1.135 with fast MOS and wcs passives (``make crossings``, section Crossings). No row "
-    "covers these cases, and the main loop keeps its phase margin there.",
-    "- The zero-placement rows read the schematic of the core's leaves, which does not carry the drawn core's wiring. "
-    "A one-off run with that wiring added as lumped capacitors gave 0.916 to 1.001 over the four corners (section "
-    "Tracking of the nulling resistor).",
-    "- The model's intermodulation is a miss above the band. In a two-tone check at 9 and 11 MHz at tt (``make "
+    "- With fast MOS and wcs passives, a crossing beyond the locked corners, the zero placement gave 1.135 against its "
+    "window of 0.9 to 1.1 (``make crossings``, section Crossings). That run was made while the zero bench still read the "
+    "schematic of the core's leaves. No row covers this crossing, and the main loop kept 70.8 deg of phase margin there.",
+    "- The model's intermodulation is a miss above the band. In a two-tone check at 9 and 11 MHz at tt and 12 dB (``make "
     "twotone``, section Intermodulation) the model's products above 25 MHz are 7 to 9 dB higher than the "
     "transistors', and its in-band product is 0.9 dB lower.",
-    "- Antenna and density rules are not run on the drawn core, and the parasitic vertical PNP of the forward-biased "
+    "- Antenna and density rules are not run on the drawn cells, and the parasitic vertical PNP of the forward-biased "
     "wells of M8 and M10 is not in the device models, so no bench includes it.",
     "",
 ]
@@ -329,35 +419,85 @@ def limit_text(spec):
     return text
 
 
-def run_text(entry, config):
+def folders_text(entry):
     text = f"``{relative(entry.folders[0])}``"
     if len(entry.folders) > 1:
         text += f" to ``{entry.folders[-1].name}``"
-    return f"{text} of ``{config}``"
+    return text
+
+
+def run_text(entry, config):
+    return f"{folders_text(entry)} of ``{config}``"
+
+
+def escape(cell):
+    # a cell of punctuation alone, such as %, would read as a transition
+    if cell and not any(character.isalnum() for character in cell):
+        return "\\" + cell
+    return cell
 
 
 def list_table(title, header, body):
     lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for cells in [header] + body:
         for index, cell in enumerate(cells):
-            # a cell of punctuation alone, such as %, would read as a transition
-            if cell and not any(character.isalnum() for character in cell):
-                cell = "\\" + cell
-            lines.append((("   * - " if index == 0 else "     - ") + cell).rstrip())
+            lines.append((("   * - " if index == 0 else "     - ") + escape(cell)).rstrip())
     return lines + [""]
 
 
-ROW_HEADER = ["Row", "Description", "Limit", "Least", "Typical (tt)", "Greatest", "Unit", "Worst at", "Status", "Run (worst)"]
+def grid_table(title, groups, header, body):
+    """A grid table whose first header row spans groups of the second. A group of one column over an empty header cell spans both rows."""
+    header = [escape(cell) for cell in header]
+    body = [[escape(cell) for cell in cells] for cells in body]
+    widths = [max(len(cell) for cell in column) + 2 for column in zip(header, *body)]
+    starts = []
+    for text, span in groups:
+        start = sum(count for _, count in groups[:len(starts)])
+        starts.append(start)
+        room = sum(widths[start:start + span]) + span - 1
+        if len(text) + 2 > room:
+            widths[start + span - 1] += len(text) + 2 - room
+
+    # join column segments with + where a rule meets them, | inside a spanning cell
+    def rule(character, open_columns=()):
+        parts = [" " * width if index in open_columns else character * width for index, width in enumerate(widths)]
+        joints = []
+        for index in range(len(widths) + 1):
+            sides = [side for side in (index - 1, index) if 0 <= side < len(widths)]
+            joints.append("|" if all(side in open_columns for side in sides) else "+")
+        return "".join(joint + part for joint, part in zip(joints, parts)) + joints[-1]
+
+    def line(cells, spans):
+        parts, column = [], 0
+        for cell, span in zip(cells, spans):
+            room = sum(widths[column:column + span]) + span - 1
+            parts.append(" " + cell.ljust(room - 1))
+            column += span
+        return "|" + "|".join(parts) + "|"
+
+    spanning = {start for (_, span), start in zip(groups, starts) if span == 1 and not header[start]}
+    lines = [rule("-"), line([text for text, _ in groups], [span for _, span in groups]),
+             rule("-", spanning), line(header, [1] * len(header)), rule("=")]
+    for cells in body:
+        lines += [line(cells, [1] * len(cells)), rule("-")]
+    return [f".. table:: {title}", ""] + ["   " + text for text in lines] + [""]
+
+
+ROW_HEADER = ["Row", "Description", "Limit", "Least", "Typical (tt)", "Greatest", "Unit", "Worst at", "Status",
+              "Netlist", "Run (worst)"]
+
+
+def status_text(row):
+    return row.status + (" (stretch)" if row.spec.get("stretch") else "")
 
 
 def row_cells(row):
     spec = row.spec
     typical = row.typical
-    status = row.status + (" (stretch)" if spec.get("stretch") else "")
     worst = row.worst
     return [f"``{row.name}``", spec.get("about", ""), limit_text(spec), fmt(row.least.value),
             fmt(typical.value) if typical else "none", fmt(row.greatest.value), spec.get("unit", ""),
-            worst.where, status, run_text(worst, spec["config"])]
+            worst.where, status_text(row), row.source, run_text(worst, spec["config"])]
 
 
 def figure_block(path, caption, width="90%"):
@@ -368,11 +508,54 @@ def section(title, mark="-"):
     return [title, mark * len(title), ""]
 
 
+def listing(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def sources_text(rows):
+    return " and ".join(sorted({row.source for row in rows}))
+
+
+def setting_cells(row):
+    """Limit, least, typical, greatest, status, netlist and worst run of one row."""
+    typical = row.typical
+    return [limit_text(row.spec), fmt(row.least.value), fmt(typical.value) if typical else "none",
+            fmt(row.greatest.value), status_text(row), row.source,
+            f"``{row.name}`` at {row.worst.where}, {folders_text(row.worst)}"]
+
+
+def side_by_side(sheet):
+    """The specification's figures at both gain settings, one column group each."""
+    rows = sheet.rows
+    body = []
+    for label, *names in SPEC_FIGURES:
+        units = {rows[name].spec.get("unit", "") for name in names}
+        if len(units) != 1:
+            raise DatasheetError(f"rows {' and '.join(names)} are in different units")
+        unit = units.pop()
+        body.append([f"{label} ({unit})" if unit else label] + [cell for name in names for cell in setting_cells(rows[name])])
+
+    # add supply current and figure of merit, which no row limits
+    current, merit = ["supply current at 1.2 V and 27 C (mA)"], ["figure of merit (MHz pF/mW)"]
+    for setting, suffix in zip(SETTINGS, ("", "_18db")):
+        found = sheet.settings[setting]
+        value = fmt(found.supply_ma)
+        current += ["none", value, value, value, "no limit", found.power.source,
+                    f"supply_ma of ``power{suffix}`` at tt, {folders_text(found.power)}"]
+        value = fmt(found.merit)
+        sources = " and ".join(sorted({found.gain.source, found.bandwidth.source, found.power.source}))
+        merit += ["none", value, value, value, "no limit", sources,
+                  f"``gain{suffix}`` and ``power{suffix}`` at tt, ``bandwidth{suffix}`` at {found.bandwidth.where}"]
+    body += [current, merit]
+    columns = ["Limit", "Least", "Typical (tt)", "Greatest", "Status", "Netlist", "Row and run (worst)"]
+    groups = [("Figure", 1)] + [(SETTING_TITLES[setting], len(columns)) for setting in SETTINGS]
+    return grid_table("Results at both gain settings", groups, [""] + columns * 2, body)
+
+
 def write_rst(sheet, plot_names):
     arguments = sheet.arguments
     out = ROOT / arguments.out
     plots = os.path.relpath(ROOT / arguments.plots, out.parent)
-    layout_picture = os.path.relpath(ROOT / arguments.layout_picture, out.parent)
     parameters = sheet.parameters
     supplies = sorted(corner["vdd"] for corner in sheet.corners)
     temperatures = sorted(corner["temp"] for corner in sheet.corners)
@@ -383,134 +566,196 @@ def write_rst(sheet, plot_names):
         "cload": f"{parameters['cload'] * 1e12:g} pF",
         "iref": f"{parameters['iref'] * 1e6:g} uA",
         "vcm_ref": f"{parameters['vcm_ref']:g} V",
+        "gsel_low": f"{sheet.gsel_levels['gain_gsel_low']:g} vdd",
+        "gsel_high": f"{sheet.gsel_levels['gain_gsel_high']:g} vdd",
     }
-    run, core_run = arguments.run, arguments.core_run
-    config, core_config = arguments.config, arguments.core_config
-    rows, core_rows = sheet.rows, sheet.core_rows
-    extracted = [row for row in rows.values() if row.source in ("extracted core", "drawn core") and row.name not in REPLICA_ROWS]
-    extracted += [row for row in core_rows.values() if row.source in ("extracted core", "drawn core")]
-    schematic = [row for row in list(rows.values()) + list(core_rows.values())
-                 if row.source == "schematic" and row.name not in REPLICA_ROWS]
-    model = [row for row in rows.values() if row.source == "model"]
-    replica = [rows[name] for name in REPLICA_ROWS]
+    run, config = arguments.run, arguments.config
+    rows = sheet.rows
+    core = sheet.drawn[0]
+    shown = {name for _, *names in SPEC_FIGURES for name in names}
+    shown |= set(GSEL_ROWS + GAIN_CHANGE_ROWS + OUTPUT_CM_ROWS + REPLICA_ROWS + MODEL_ROWS)
+    further = [row for row in rows.values() if row.name not in shown]
+    runs_text = listing([f"``{drawn.config}`` (``{drawn.run}``)" for drawn in sheet.drawn])
 
-    lines = [f".. Written by {WRITER} (make datasheet) from {run}, {core_run}, the model's records",
+    lines = [f".. Written by {WRITER} (make datasheet) from {run}, "
+             f"{', '.join(drawn.run for drawn in sheet.drawn)}, the model's records",
              "   and the script's own sweeps. Edit the script, not this file.", ""]
     lines += ["pirbb datasheet", "===============", ""]
 
-    # design
+    # describe the design
+    bandwidth = rows["bandwidth"].spec["min"]
     lines += [
         "pirbb is the I-channel baseband amplifier of a direct-conversion receiver on IHP SG13G2. "
-        "It is a fully differential inverting amplifier with a closed-loop gain of 4 (12 dB) and at least "
-        f"{rows['bandwidth'].spec['min']:g} MHz of bandwidth, "
-        "and it drives the channel ADC. Its core is a two-stage Miller OTA. "
+        "It is a fully differential inverting amplifier that drives the channel ADC. Its closed-loop gain is 4 (12 dB) "
+        f"with gsel low and 8 (18 dB) with gsel high, and its bandwidth must be at least {bandwidth:g} MHz at both settings. "
+        "Its core is a two-stage Miller OTA. "
         "The nulling resistor of each Miller branch is a triode PMOS whose gate is set by a replica of the output device, "
         "so the left-half-plane zero stays on the output pole over process, supply and temperature. "
+        "The gain is switched in the feedback network by PMOS switches on the summing nodes. "
         "Every device is a kit device: sg13_lv MOS, rppd resistors and cap_cmim capacitors.", "",
-        f"The figures in this datasheet are read from the last run of ``{config}`` (``{run}``), "
-        f"from the last run of ``{core_config}`` (``{core_run}``), from the model's records and from a short HD3 sweep that "
-        "``make datasheet`` runs itself. "
-        "Every bench that instantiates pirbb_core simulates Magic's extraction of the drawn core, while the bias, the CMFB and "
-        "the feedback network stay schematics, which is why signoff's own table says \"met on the schematic\" for every row. "
-        "This datasheet names the netlist of each row from the run folder that made it instead: a folder whose cells.spice holds "
-        "the extracted pirbb_core counts as the extracted core, any other deck as the schematic, a command that reads the "
-        "core's GDS as the drawn core, and a run of the model bench as the model.", ""]
+        f"The figures in this datasheet are read from the last run of ``{config}`` (``{run}``), from the last runs of "
+        f"{runs_text}, from the model's records and from a short HD3 sweep that ``make datasheet`` runs itself. "
+        "signoff's own table says \"met on the schematic\" for every row of a configuration of kind models, so this "
+        "datasheet names the netlist of each figure from the run folder that made it instead. A folder whose cells.spice "
+        "holds the extracted pirbb_core and pirbb_fbnet counts as the extracted core and feedback network, one that holds "
+        "the extracted pirbb_core alone as the extracted core, and any other deck as the schematic. A command that reads "
+        "a drawn cell's GDS counts as that drawn cell, and a run of the model bench as the model.", ""]
 
-    # block diagram
+    # draw the block diagram
     lines += section("Block diagram")
+    drawn_names = " and ".join(DRAWN_CELLS[cell] for drawn in sheet.drawn for cell in drawn.cells)
     lines += ["The amplifier contains five blocks and the feedback network. "
-              "Stage 1, stage 2 and the replica bias form the drawn core, pirbb_core.", "", "::", ""]
+              "Stage 1, stage 2 and the replica bias form the core, pirbb_core. "
+              f"The drawn cells are the {drawn_names}, and the other blocks are schematics.", "", "::", ""]
     lines += ["   " + line if line else "" for line in BLOCK_DIAGRAM.strip("\n").splitlines()] + [""]
     lines += list_table("Blocks", ["Block", "Cell", "Contents"], [list(block) for block in BLOCKS])
 
-    # ports
+    # list the ports
     lines += section("Ports and supply")
-    lines += [f"The reference current and the common-mode reference must be supplied from outside. "
-              f"The outputs sit at vcm, and outp - outn is -4 times inp - inn.", ""]
+    lines += ["You must supply the reference current and the common-mode reference from outside. "
+              "The outputs sit at vcm, and outp - outn is -4 times inp - inn with gsel low and -8 times with gsel high.", ""]
     lines += list_table("Ports of cells/pirbb.spice", ["Port", "Direction", "Description"],
                         [[f"``{port}``", PORTS[port][0], PORTS[port][1].format(**conditions)] for port in sheet.ports])
 
-    # operating conditions
+    # give the operating conditions
     lines += section("Operating conditions")
+    at_18db = [row for row in rows.values() if row.spec.get("at") == {"gsel_level": 1} and not row.spec.get("corners")]
     lines += [f"pirbb operates from {conditions['supply']} and from {temperatures[0]:g} to {temperatures[-1]:g} C. "
               f"Each input is driven from {conditions['rsrc']} with {conditions['tedge']} edges, and each output drives "
-              f"{conditions['cload']}. Every row is judged at the corners below unless it names its own.", ""]
+              f"{conditions['cload']}. The testbenches drive gsel at gsel_level times vdd through {conditions['rsrc']}, "
+              "with gsel_level = 0 unless a row sets it. "
+              f"The rows {listing([f'``{row.name}``' for row in at_18db])} set gsel_level = 1 for 18 dB at every corner. "
+              "Every other row is judged at the corners below unless the second table names its own corners or conditions.", ""]
     lines += list_table(f"Corners of {config}", ["Corner", "Process", "Supply (V)", "Temperature (C)", "Resistors, capacitors, HBT"],
                         [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
                           f"{corner['res']}, {corner['cap']}, {corner['hbt']}"] for corner in sheet.corners])
-    special = [row for row in rows.values() if row.spec.get("at") or row.spec.get("corners")]
+    special = [row for row in rows.values() if (row.spec.get("at") or row.spec.get("corners")) and row not in at_18db]
     lines += list_table("Rows with their own corners or conditions", ["Row", "Corners", "Conditions", "Reason"],
                         [[f"``{row.name}``", ", ".join(row.spec.get("corners", [])) or "every corner",
                           ", ".join(f"{key} = {value}" for key, value in row.spec.get("at", {}).items()) or "none",
                           row.spec.get("reason", "")] for row in special])
 
-    # extracted core
-    lines += section("Results on the extracted core")
-    gain = rows["gain"].typical.value
-    lines += [f"These rows come from run folders whose cells.spice holds the extracted pirbb_core, with the bias, the CMFB and "
-              f"the feedback network on their schematics, and from the drawn core's GDS. "
-              f"Typical is the tt value, and the worst is the value nearest its limit. "
-              f"The figure of merit is the closed-loop gain at tt ({10 ** (gain / 20):.3f} V/V) times the least bandwidth "
-              f"({rows['bandwidth'].least.value:.4g} MHz) times {conditions['cload']} over the power at tt.", ""]
-    body = [row_cells(row) for row in extracted]
-    power_entry = rows["power"].typical
-    body.append(["``supply_current``", "supply current at 1.2 V and 27 C, printed by the power bench as supply_ma", "none",
-                 fmt(sheet.supply_ma), fmt(sheet.supply_ma), fmt(sheet.supply_ma), "mA", "tt", "no limit",
-                 run_text(power_entry, rows["power"].spec["config"])])
-    body.append(["``figure_of_merit``", "gain times least bandwidth times load over power", "none", fmt(sheet.merit),
-                 fmt(sheet.merit), fmt(sheet.merit), "MHz pF/mW", rows["bandwidth"].least.where, "no limit",
-                 f"{run_text(rows['bandwidth'].least, config)}, ``{relative(power_entry.folders[0])}``"])
-    body.append(["``core_area``", "area of the drawn pirbb_core", "none", fmt(sheet.area_um2), fmt(sheet.area_um2),
-                 fmt(sheet.area_um2), "um2", "", "no limit", f"``{core_run}/report.json`` of ``{core_config}``"])
-    for check, label in (("drc", "DRC of the drawn core, the kit's KLayout deck"),
-                         ("lvs", "LVS of the drawn core against cells/pirbb_core.spice"),
-                         ("pex", "wiring extracted from the drawn core")):
-        found = sheet.layout_checks[check]
-        text = "; ".join(item["text"] for item in found["items"])
-        status = {"pass": "met", "fail": "not met"}.get(found["status"], found["status"])
-        body.append([f"``{check}``", label, "pass", "", text, "", "", "", status, f"``{core_run}/report.json`` of ``{core_config}``"])
-    lines += list_table("Extracted core and drawn core", ROW_HEADER, body)
-
+    # compare both settings
+    lines += section("Results at 12 dB and 18 dB")
+    settings = sheet.settings
+    lines += [f"The table gives the figures of the specification at both settings, from ``{config}``. "
+              "Typical is the tt value, and the worst is the value nearest its limit. "
+              "The figure of merit is the closed-loop gain at tt as a ratio, times the least bandwidth, times the "
+              f"{conditions['cload']} load, over the supply power at tt. "
+              f"It is {fmt(settings['12 dB'].merit)} MHz pF/mW at 12 dB and {fmt(settings['18 dB'].merit)} MHz pF/mW at 18 dB. "
+              f"The supply power at tt is {fmt(settings['12 dB'].power.value)} mW at 12 dB and "
+              f"{fmt(settings['18 dB'].power.value)} mW at 18 dB.", ""]
+    lines += side_by_side(sheet)
+    by_setting = {name: sources_text([rows[name], rows[name + "_18db"]]) for name in ("gain", "noise", "function", "offset")}
     lines += figure_block(f"{plots}/{plot_names['closed_loop']}",
-                          f"Closed-loop response at every corner, extracted core. Written by datasheet/plots.py from "
-                          f"closed_loop.txt in ``{run}/spec/ac/*`` ({config}).")
-    loop_text = ", ".join(f"{label} at {entry.where} (``{relative(entry.folders[0])}``)" for label, entry, *_ in sheet.loops)
+                          f"Closed-loop response at every corner at 12 dB (solid) and 18 dB (dashed), {by_setting['gain']}. "
+                          f"Written by datasheet/plots.py from closed_loop.txt in ``{run}/spec/ac/*`` ({config}).")
+    loop_text = ", ".join(f"{label} at {place(entry.where)} (``{relative(entry.folders[0])}``)" for label, entry, *_ in sheet.loops)
     lines += figure_block(f"{plots}/{plot_names['loop_gain']}",
-                          f"Return ratio of the differential and common-mode loops, each at its corner of least phase margin: "
-                          f"{loop_text}, extracted core. Written by datasheet/plots.py with benches/loopgain.py from the "
-                          f"Tian probe files of those folders ({config}).")
+                          f"Return ratio of the differential loop at each setting and of the common-mode loop, each at its "
+                          f"corner of least phase margin: {loop_text}, "
+                          f"{sources_text([rows['phase_margin'], rows['phase_margin_18db'], rows['cmfb_phase_margin']])}. "
+                          f"Written by datasheet/plots.py with benches/loopgain.py from the Tian probe files of those "
+                          f"folders ({config}).")
     lines += figure_block(f"{plots}/{plot_names['noise']}",
-                          f"Input-referred noise density at every corner, extracted core. Written by datasheet/plots.py from "
-                          f"noise_density.txt in ``{run}/spec/noise/*`` ({config}).")
+                          f"Input-referred noise density at every corner at 12 dB (solid) and 18 dB (dashed), "
+                          f"{by_setting['noise']}. Written by datasheet/plots.py from noise_density.txt in "
+                          f"``{run}/spec/noise/*`` ({config}).")
     lines += figure_block(f"{plots}/{plot_names['step']}",
-                          f"Differential output for a 40 mV step on inp at every corner, extracted core. Written by "
-                          f"datasheet/plots.py from step_wave.txt in ``{run}/spec/step/*`` ({config}).")
-    hd3 = sheet.hd3_source
-    sweep_text = ", ".join(f"{peak:g}" for peak, _, _ in sheet.hd3_points)
+                          f"Differential output for a step on inp at every corner at 12 dB (solid) and 18 dB (dashed), "
+                          f"{by_setting['function']}. Written by datasheet/plots.py from step_wave.txt in "
+                          f"``{run}/spec/step/*`` ({config}).")
+    sweeps = ", ".join(f"``{relative(source.folders[0])}`` at {setting}" for setting, source in sheet.hd3_sources.items())
+    scales = ", ".join(f"{scale:g}" for scale, _, _ in sheet.hd3_points["12 dB"])
     lines += figure_block(f"{plots}/{plot_names['hd3']}",
-                          f"HD3 at 2 MHz against output amplitude at tt, {hd3.source}. The deck of "
-                          f"``{relative(hd3.folders[0])}`` ({config}) was run again by datasheet/hd3_sweep.py in "
-                          f"``{arguments.scratch}/hd3`` with input peaks of {sweep_text} mV per side. "
-                          f"Written by datasheet/plots.py.")
-    offset = rows["offset"].entries[0]
+                          f"HD3 at 2 MHz against output amplitude at tt at both settings, "
+                          f"{sources_text([rows['hd3'], rows['hd3_18db']])}. The decks of {sweeps} ({config}) were run "
+                          f"again by datasheet/hd3_sweep.py in ``{arguments.scratch}`` with their input amplitude times "
+                          f"{scales}. Written by datasheet/plots.py.")
+    offset_text = " and ".join(f"{len(values)} samples at {setting} ({folders_text(entry)})"
+                               for setting, (entry, values) in sheet.offsets.items())
     lines += figure_block(f"{plots}/{plot_names['offset']}",
-                          f"Input-referred offset of the {len(sheet.offsets)} mismatch samples at tt, {offset.source}. "
-                          f"Written by datasheet/plots.py from vos_mv in {run_text(offset, config)}.")
-    lines += figure_block(layout_picture,
-                          f"The drawn core, {fmt(sheet.area_um2)} um2 in ``{core_run}/report.json``. "
-                          f"Written by layout/plot_layout.py (make picture) from build/layout/pirbb_core.gds.")
+                          f"Input-referred offset of the mismatch samples at tt, {by_setting['offset']}. Written by "
+                          f"datasheet/plots.py from vos_mv of {offset_text} ({config}).")
 
-    # schematic
-    lines += section("Results on the schematic")
-    lines += ["These benches wire the core's leaf cells from their own schematics, so that they can probe devices by name. "
-              "They do not see the drawn core's wiring.", ""]
-    lines += list_table("Schematic", ROW_HEADER, [row_cells(row) for row in schematic])
+    # describe gain select
+    lines += section("Gain select")
+    lines += [f"Drive gsel below {conditions['gsel_low']} for 12 dB and above {conditions['gsel_high']} for 18 dB. "
+              "A buffer with long input devices squares the level up, and skewed drivers turn the incoming tap switch on "
+              "before the outgoing one opens. The gsel rows run the gain bench with gsel at exactly those two levels.", ""]
+    lines += list_table("Gain at the gsel input levels", ROW_HEADER, [row_cells(rows[name]) for name in GSEL_ROWS])
+    lines += ["The gain-change rows judge the output after a gsel edge. gain_change_overlap is the time during which "
+              "both tap switches conduct.", ""]
+    lines += list_table("Gain change", ROW_HEADER, [row_cells(rows[name]) for name in GAIN_CHANGE_ROWS])
 
-    # model
+    # give the output common mode
+    lines += section("Output common mode")
+    lines += ["The CMFB holds the outputs at vcm. These rows give the output common mode at rest less vcm at every "
+              "corner and in each mismatch sample at tt.", ""]
+    lines += list_table("Output common mode", ROW_HEADER, [row_cells(rows[name]) for name in OUTPUT_CM_ROWS])
+
+    # give the replica and zero rows
+    lines += section("Replica headroom and zero placement")
+    replica = [rows[name] for name in REPLICA_ROWS]
+    lines += ["The replica headroom is the least VDS - vdss over every device of the replica stack, the output-stage replica "
+              "and the replica's error amplifier. The zero placement is Rz gm6 / (1 + CL/Cc). Each row's netlist is given "
+              "in the table, and zero_placement_schematic gives the ratio on the schematic leaves beside the "
+              "extracted figures.", ""]
+    lines += list_table("Replica rows", ROW_HEADER, [row_cells(row) for row in replica])
+    columns = (("replica_headroom_margin", "replica_headroom_fast_hot_low"), ("zero_placement", "zero_placement_fast_hot_low"),
+               ("zero_placement_18db",), ("zero_placement_schematic",))
+    table = [{place(entry.where): entry.value for name in names for entry in rows[name].entries} for names in columns]
+    places = list(dict.fromkeys(key for found in table for key in found))
+    header = ["Corner", f"Replica headroom (mV), {sources_text([rows['replica_headroom_margin']])}",
+              f"Zero placement at 12 dB, {sources_text([rows['zero_placement']])}",
+              f"Zero placement at 18 dB, {sources_text([rows['zero_placement_18db']])}",
+              f"Zero placement at 12 dB, {sources_text([rows['zero_placement_schematic']])}"]
+    lines += list_table("Replica headroom and zero placement by corner", header,
+                        [[key] + [fmt(found[key]) if key in found else "not a row" for found in table] for key in places])
+    lines += figure_block(f"{plots}/{plot_names['headroom']}",
+                          f"Replica headroom by corner, {rows['replica_headroom_margin'].source}. Written by datasheet/plots.py "
+                          f"from rows replica_headroom_margin and replica_headroom_fast_hot_low of ``{run}/spec/values.csv`` "
+                          f"({config}), with the limits of replica_headroom and replica_headroom_margin.")
+
+    # list the further rows
+    lines += section("Further rows")
+    lines += [f"These are the remaining rows of ``{config}``, with gsel low unless the table of conditions above "
+              "gives another level.", ""]
+    lines += list_table("Further rows", ROW_HEADER, [row_cells(row) for row in further])
+
+    # describe the drawn cells
+    lines += section("Drawn cells")
+    lines += [f"Each drawn cell has its own configuration of kind analog, which checks its layout and judges its own rows "
+              f"on its extraction.", ""]
+    body = []
+    for drawn in sheet.drawn:
+        body += [row_cells(row) for row in drawn.rows.values()]
+        where = f"``{drawn.run}/report.json`` of ``{drawn.config}``"
+        for cell in drawn.cells:
+            area = fmt(drawn.areas[cell])
+            body.append([f"``{cell}.area_um2``", f"area of the drawn {cell}", "none", area, area, area, "um2", "",
+                         "no limit", f"drawn {DRAWN_CELLS[cell]}", where])
+        for check, label in (("drc", "DRC, the kit's KLayout deck"), ("lvs", "LVS against the schematic"),
+                             ("pex", "wiring extracted from the layout")):
+            found = drawn.checks[check]
+            text = "; ".join(item["text"] for item in found["items"])
+            status = {"pass": "met", "fail": "not met"}.get(found["status"], found["status"])
+            body.append([f"``{check}``", f"{label} of {', '.join(drawn.cells)}", "pass", "", text, "", "", "", status,
+                         " and ".join(f"drawn {DRAWN_CELLS[cell]}" for cell in drawn.cells), where])
+    lines += list_table("Drawn cells", ROW_HEADER, body)
+    for drawn in sheet.drawn:
+        for cell in drawn.cells:
+            lines += figure_block(os.path.relpath(drawn.pictures[cell], out.parent),
+                                  f"The drawn {DRAWN_CELLS[cell]}, {cell}, {fmt(drawn.areas[cell])} um2 in "
+                                  f"``{drawn.run}/report.json``. Written by layout/plot_layout.py (make picture) from "
+                                  f"build/layout/{cell}.gds.")
+
+    # give the model results
     lines += section("Results of the model")
-    lines += ["These rows come from the model bench, which runs the real-number model at each corner in Icarus and "
-              "Verilator and compares its bandwidth with the transistors at the same corner.", ""]
-    lines += list_table("Model", ROW_HEADER, [row_cells(row) for row in model])
+    lines += ["These rows come from the model bench, which fits the real-number model to the blocks at each corner, "
+              "runs it at both settings in Icarus and Verilator and compares its bandwidth with the transistors at the "
+              "same corner and setting. Figures at 18 dB carry 18 before their unit.", ""]
+    lines += list_table("Model", ROW_HEADER, [row_cells(rows[name]) for name in MODEL_ROWS])
     corners = list(sheet.model)
     lines += list_table("Model figures by corner, from command.log of each model run folder",
                         ["Figure"] + corners,
@@ -523,41 +768,39 @@ def write_rst(sheet, plot_names):
                         [[key, f"``{record[key]}``" if key in MULTITONE_TEXT else fmt(record[key])]
                          for key in MULTITONE_TEXT + MULTITONE_NUMBERS])
 
-    # replica
-    lines += section("Replica headroom and zero placement")
-    sources = sorted({row.source for row in replica})
-    lines += [f"The replica headroom is the least VDS - vdss over every device of the replica stack, the output-stage replica "
-              f"and the replica's error amplifier. The zero placement is Rz gm6 / (1 + CL/Cc). These rows come from "
-              f"{' and '.join(sources)} runs.", ""]
-    lines += list_table("Replica rows", ROW_HEADER, [row_cells(row) for row in replica])
-    places = []
-    for entry in rows["replica_headroom_margin"].entries + rows["replica_headroom_fast_hot_low"].entries:
-        places.append(entry.where)
-    zero = {entry.where: entry.value for entry in rows["zero_placement"].entries}
-    headroom = {entry.where: entry.value for entry in
-                rows["replica_headroom_margin"].entries + rows["replica_headroom_fast_hot_low"].entries}
-    lines += list_table("Replica headroom and zero placement by corner", ["Corner", "Replica headroom (mV)", "Zero placement"],
-                        [[place, fmt(headroom[place]), fmt(zero[place]) if place in zero else "not a row"] for place in places])
-    lines += figure_block(f"{plots}/{plot_names['headroom']}",
-                          f"Replica headroom by corner, {rows['replica_headroom_margin'].source}. Written by datasheet/plots.py "
-                          f"from rows replica_headroom_margin and replica_headroom_fast_hot_low of ``{run}/spec/values.csv`` "
-                          f"({config}), with the limits of replica_headroom and replica_headroom_margin.")
+    # list the planted faults
+    if sheet.faults:
+        lines += section("Planted faults")
+        lines += [f"Each fault is a deliberate slip, patched into a copy of the project by signoff, which must make the "
+                  f"named check fail. The results are those of ``{run}/report.json``.", ""]
+        body = []
+        for fault in sheet.faults:
+            item = sheet.fault_results[fault["name"]]
+            body.append([f"``{fault['name']}``", f"``{fault.get('patch', '')}``", f"``{fault.get('fails', '')}``",
+                         "caught" if item["status"] == "pass" else "not caught", item.get("text", "")])
+        lines += list_table("Planted faults", ["Fault", "Patch", "Must fail", "Result", "signoff's account"], body)
 
-    # what was not run or not met
+    # say what was not run or met
     lines += section("What was not run or not met")
-    lines += [f"``make datasheet`` runs no sign-off itself. It reads the runs named above, which ended SIGNOFF "
-              f"{sheet.report['verdict']} for ``{config}`` and SIGNOFF {sheet.core_report['verdict']} for ``{core_config}``. "
+    verdicts = [(config, sheet.report)] + [(drawn.config, drawn.report) for drawn in sheet.drawn]
+    lines += ["``make datasheet`` runs no sign-off itself. It reads the runs named above, which ended "
+              + listing([f"SIGNOFF {report['verdict']} for ``{label}``" for label, report in verdicts]) + ". "
               "The crossings beyond the locked corners (``make crossings``) are not part of those runs, so no figure here "
               "comes from them. The HD3 sweep is not a row and judges nothing.", ""]
-    unmet = [row for row in list(rows.values()) + list(core_rows.values()) if row.status != "met"]
+    every = list(rows.values()) + [row for drawn in sheet.drawn for row in drawn.rows.values()]
+    unmet = [row for row in every if row.status != "met"]
     if unmet:
         lines += ["These rows are not met:", ""]
         lines += [f"- ``{row.name}``{' (stretch)' if row.spec.get('stretch') else ''}: {fmt(row.worst.value)} "
-                  f"{row.spec.get('unit', '')} at {row.worst.where}, limit {limit_text(row.spec)}" for row in unmet] + [""]
+                  f"{row.spec.get('unit', '')} at {row.worst.where}, limit {limit_text(row.spec)}, {row.source}"
+                  for row in unmet] + [""]
     else:
         lines += ["Every row in the tables above is met.", ""]
+    missed = [fault["name"] for fault in sheet.faults if sheet.fault_results[fault["name"]]["status"] != "pass"]
+    if missed:
+        lines += [f"These planted faults were not caught: {', '.join(f'``{name}``' for name in missed)}.", ""]
     left_out = []
-    for label, report in ((config, sheet.report), (core_config, sheet.core_report)):
+    for label, report in verdicts:
         reasons = {}
         for name, check in report["checks"].items():
             if check["status"] == "n/a":
@@ -583,42 +826,61 @@ def write_rst(sheet, plot_names):
     print(f"build_datasheet: wrote {arguments.out}", flush=True)
 
 
+def styles(sheet):
+    """One colour a place and one line style a setting, so that a corner keeps its colour at both settings."""
+    places = list(dict.fromkeys(place(corner["name"]) for corner in sheet.corners))
+    for _, where, *_ in sheet.closed_loop:
+        if place(where) not in places:
+            places.append(place(where))
+
+    def style(setting, where):
+        return {"color": f"C{places.index(place(where)) % 10}" if place(where) in places else "black",
+                "linestyle": "-" if setting == SETTINGS[0] else "--"}
+    return style
+
+
 def write_plots(sheet):
     import plots
 
     folder = ROOT / sheet.arguments.plots
     names = {key: f"{key}.png" for key in ("closed_loop", "loop_gain", "noise", "step", "hd3", "headroom", "offset")}
     rows = sheet.rows
-    plots.closed_loop(sheet.closed_loop, folder / names["closed_loop"], rows["bandwidth"].least.value)
-    plots.loop_gain([(f"{label} at {entry.where}", frequency, ratio, result)
+    style = styles(sheet)
+    plots.closed_loop([(f"{place(where)}, {setting}", frequency, gain, style(setting, where))
+                       for setting, where, frequency, gain in sheet.closed_loop], folder / names["closed_loop"],
+                      [(setting, sheet.settings[setting].bandwidth.value, {"linestyle": style(setting, "tt")["linestyle"]})
+                       for setting in SETTINGS])
+    plots.loop_gain([(f"{label} at {place(entry.where)}", frequency, ratio, result)
                      for label, entry, frequency, ratio, result in sheet.loops], folder / names["loop_gain"])
-    noise = rows["noise"]
-    plots.noise([(where, plots.np.array(frequency), plots.np.array(density)) for where, frequency, density in sheet.noise],
-                folder / names["noise"], noise.spec["max"], 1e6)
-    plots.step([(where, plots.np.array(time), plots.np.array(output)) for where, time, output in sheet.steps],
-               folder / names["step"], 0.98, 1.12)
-    plots.hd3(sheet.hd3_points, folder / names["hd3"], rows["hd3"].spec["max"], 0.6)
+    plots.noise([(f"{place(where)}, {setting}", plots.np.array(frequency), plots.np.array(density), style(setting, where))
+                 for setting, where, frequency, density in sheet.noise],
+                folder / names["noise"], rows["noise"].spec["max"], 1e6)
+    plots.step([(f"{place(where)}, {setting}", plots.np.array(time), plots.np.array(output), style(setting, where))
+                for setting, where, time, output in sheet.steps], folder / names["step"], 0.98, 1.12)
+    plots.hd3([(f"tt, {setting}", points) for setting, points in sheet.hd3_points.items()], folder / names["hd3"],
+              rows["hd3"].spec["max"], 0.6)
     bars = [(entry.where.replace(" temp=", "\n").replace(" vdd=", " C, ") + ("" if "temp=" not in entry.where else " V"), entry.value)
             for entry in rows["replica_headroom_margin"].entries + rows["replica_headroom_fast_hot_low"].entries]
     plots.headroom(bars, folder / names["headroom"],
                    [("replica_headroom", rows["replica_headroom"].spec["min"]),
                     ("replica_headroom_margin", rows["replica_headroom_margin"].spec["min"])])
-    plots.offset(sheet.offsets, folder / names["offset"], rows["offset"].entries[0].value)
+    plots.offset([(setting, values, entry.value) for setting, (entry, values) in sheet.offsets.items()],
+                 folder / names["offset"])
     return names
 
 
 def run_hd3_sweep(sheet):
     import hd3_sweep
 
-    source = sheet.hd3_source
-    scratch = ROOT / sheet.arguments.scratch / "hd3"
-    points = hd3_sweep.sweep(source.folders[0], scratch)
+    points = {}
+    for setting, source in sheet.hd3_sources.items():
+        scratch = ROOT / sheet.arguments.scratch / f"hd3_{setting.replace(' ', '')}"
+        points[setting] = hd3_sweep.sweep(source.folders[0], scratch)
 
-    # the sweep must give the row's own figure at the row's amplitude
-    bench_peak = hd3_sweep.bench_peak_mv(source.folders[0])
-    found = [hd3 for peak, _, hd3 in points if math.isclose(peak, bench_peak)]
-    if not found or abs(found[0] - source.value) > 0.05:
-        raise DatasheetError(f"the sweep gives {found} dBc at {bench_peak:g} mV, the run {source.value:.3f} dBc")
+        # check the sweep against the row at the row's amplitude
+        found = [hd3 for scale, _, hd3 in points[setting] if scale == 1]
+        if not found or abs(found[0] - source.value) > 0.05:
+            raise DatasheetError(f"the sweep at {setting} gives {found} dBc at the row's amplitude, the run {source.value:.3f} dBc")
     return points
 
 
@@ -628,9 +890,12 @@ def parse(argv=None):
     parser.add_argument("--config", default="signoff/pirbb.toml")
     parser.add_argument("--core-run", default="build/signoff/pirbb_core")
     parser.add_argument("--core-config", default="signoff/pirbb_core.toml")
+    parser.add_argument("--fbnet-run", default="build/signoff/pirbb_fbnet")
+    parser.add_argument("--fbnet-config", default="signoff/pirbb_fbnet.toml",
+                        help="read only when the file exists, since the feedback network may not be drawn yet")
     parser.add_argument("--multitone", default="model/multitone_record.txt")
     parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--layout-picture", default="doc/pirbb_core_layout.png")
+    parser.add_argument("--pictures", default="doc", help="folder of the drawn cells' pictures, CELL_layout.png")
     parser.add_argument("--out", default="doc/datasheet.rst")
     parser.add_argument("--plots", default="doc/plots")
     parser.add_argument("--scratch", default="build/datasheet")

@@ -1,21 +1,23 @@
 # Sign-off records for the datasheet
 import csv
+import dataclasses
 import json
 import math
 import pathlib
 import re
 import tomllib
 
-EXTRACTED_MARK = "* pirbb_core, extracted by Magic"
+EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by ", re.M)
+DRAWN_CELLS = {"pirbb_core": "core", "pirbb_fbnet": "feedback network"}
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-STATISTIC_WHERE = re.compile(r"^(\w+), (\S+) of (\d+) samples$")
-SAMPLE_WHERE = re.compile(r"^(\w+) sample (\d+)$")
-AT_WHERE = re.compile(r"^(\w+)((?: \w+=\S+)+)$")
+WHERE = re.compile(r"^(\w+)((?: \w+=[^\s,]+)*)(?: sample (\d+)|, (\S+) of (\d+) samples)?$")
 
-MODEL_ROWS = ("model_bandwidth", "model_gain")
+MODEL_ROWS = ("model_bandwidth", "model_gain", "model_bandwidth_18db", "model_gain_18db")
 MODEL_FIGURES = ("gain_db", "bw_mhz", "transistor_bw_mhz", "bw_error_pct", "icarus_bw_mhz",
-                 "verilator_bw_mhz", "icarus_gain_db", "verilator_gain_db", "step_ps")
+                 "verilator_bw_mhz", "icarus_gain_db", "verilator_gain_db",
+                 "gain18_db", "bw18_mhz", "transistor_bw18_mhz", "bw_error18_pct", "icarus_bw18_mhz",
+                 "verilator_bw18_mhz", "icarus_gain18_db", "verilator_gain18_db", "step_ps")
 MULTITONE_TEXT = ("command", "seed_name", "simulator")
 MULTITONE_NUMBERS = ("seed", "tones", "low_mhz", "high_mhz", "record_us", "step_ps", "output_vppd",
                      "im3_dbc", "worst_product_mhz", "worst_product_dbc")
@@ -42,29 +44,41 @@ def read_text(path):
     return path.read_text(errors="replace")
 
 
+@dataclasses.dataclass
+class Config:
+    rows: dict
+    corners: list
+    faults: list
+    cells: list
+
+
 def read_config(path, root):
-    """Rows and corners of a sign-off configuration, with its includes."""
+    """Rows, corners, faults and drawn cells of a sign-off configuration, with its includes."""
     path = pathlib.Path(path)
     full = root / path
     try:
         config = tomllib.loads(read_text(full))
     except tomllib.TOMLDecodeError as problem:
         raise DatasheetError(f"{path}: {problem}") from None
-    rows, corners = {}, []
+    found = Config({}, [], [], [])
 
     # read the included files first
     includes = config.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        inner_rows, inner_corners = read_config(include, root)
-        rows.update(inner_rows)
-        corners += inner_corners
+        inner = read_config(include, root)
+        found.rows.update(inner.rows)
+        found.corners += inner.corners
+        found.faults += inner.faults
+        found.cells += inner.cells
 
-    corners += config.get("corner", [])
+    found.corners += config.get("corner", [])
+    found.faults += config.get("fault", [])
+    found.cells += [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     for spec in config.get("spec", []):
-        if spec["name"] in rows:
+        if spec["name"] in found.rows:
             raise DatasheetError(f"{path}: row {spec['name']} is defined twice")
-        rows[spec["name"]] = dict(spec, config=str(path))
-    return rows, corners
+        found.rows[spec["name"]] = dict(spec, config=str(path))
+    return found
 
 
 def read_values(path):
@@ -118,24 +132,32 @@ def figure(folder, name):
     return number(text, f"{log}: {name}")
 
 
+def parse_where(where):
+    """Corner, changed conditions, sample and statistic of a place in values.csv."""
+    match = WHERE.match(where)
+    if not match:
+        raise DatasheetError(f"cannot read the place {where!r}")
+    corner, settings, sample, statistic, count = match.groups()
+    changes = dict(setting.split("=", 1) for setting in settings.split())
+    return corner, changes, int(sample) if sample else None, (statistic, int(count)) if statistic else None
+
+
+def folder_name(point):
+    return re.sub(r"[^\w.+-]", "_", point)
+
+
 def run_folders(spec_folder, bench, where):
     """The run folders behind one place of values.csv."""
     bench_folder = pathlib.Path(spec_folder) / bench
-    match = STATISTIC_WHERE.match(where)
-    if match:
-        corner, _, count = match.groups()
-        names = [f"{corner}_sample_{index}" for index in range(1, int(count) + 1)]
-    elif SAMPLE_WHERE.match(where):
-        corner, index = SAMPLE_WHERE.match(where).groups()
-        names = [f"{corner}_sample_{index}"]
-    elif AT_WHERE.match(where):
-        corner, settings = AT_WHERE.match(where).groups()
-        names = [corner + "".join(f"_{key}_{value}" for key, value in
-                                  (setting.split("=") for setting in settings.split()))]
-    elif re.fullmatch(r"\w+", where):
-        names = [where]
+    try:
+        corner, changes, _, statistic = parse_where(where)
+    except DatasheetError:
+        raise DatasheetError(f"cannot read the place {where!r} of bench {bench}") from None
+    if statistic:
+        point = " ".join([corner] + [f"{key}={value}" for key, value in changes.items()])
+        names = [folder_name(f"{point} sample {index}") for index in range(1, statistic[1] + 1)]
     else:
-        raise DatasheetError(f"cannot read the place {where!r} of bench {bench}")
+        names = [folder_name(where)]
     folders = [bench_folder / name for name in names]
     for folder in folders:
         if not folder.is_dir():
@@ -143,18 +165,34 @@ def run_folders(spec_folder, bench, where):
     return folders
 
 
+def is_typical(where):
+    """A tt place, where only the gain setting may differ from the corner."""
+    corner, changes, sample, _ = parse_where(where)
+    return corner == "tt" and sample is None and set(changes) <= {"gsel_level"}
+
+
+def drawn_text(kind, cells):
+    names = [DRAWN_CELLS[cell] for cell in DRAWN_CELLS if cell in cells]
+    return f"{kind} {' and '.join(names)}"
+
+
 def classify(folder):
-    """The netlist that a run folder simulated: schematic, extracted core, drawn core or model."""
+    """The netlist that a run folder simulated: schematic, extracted or drawn cells, or model."""
     folder = pathlib.Path(folder)
     if (folder / "run.sp").is_file():
-        cells = read_text(folder / "cells.spice").splitlines()
-        return "extracted core" if EXTRACTED_MARK in cells else "schematic"
+        extracted = set(EXTRACTED_LINE.findall(read_text(folder / "cells.spice")))
+        unknown = sorted(extracted - set(DRAWN_CELLS))
+        if unknown:
+            raise DatasheetError(f"{folder}/cells.spice: extracted cell {', '.join(unknown)} is not one the datasheet knows")
+        return drawn_text("extracted", extracted) if extracted else "schematic"
     if (folder / "command.log").is_file():
         figures = read_figures(folder / "command.log")
         if "icarus_gain_db" in figures and "verilator_gain_db" in figures:
             return "model"
-        if ".gds" in read_text(folder / "command.log.cmd"):
-            return "drawn core"
+        command = read_text(folder / "command.log.cmd")
+        layouts = {cell for cell in DRAWN_CELLS if f"{cell}.gds" in command}
+        if layouts:
+            return drawn_text("drawn", layouts)
     raise DatasheetError(f"{folder}: cannot tell which netlist this run simulated")
 
 
