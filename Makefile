@@ -103,7 +103,7 @@ twotone: setup $(if $(PARAMS),,model)
 	$(PYTHON) benches/model/multitone.py --params $(or $(PARAMS),$(MODEL_PARAMS)) --folder build/twotone \
 		--tones-mhz 9,11 --record-us 1 --record build/twotone/model_record.txt
 
-# The datasheet reads the last runs of both configurations and runs only its own HD3 sweep
+# The datasheet reads the last runs of the configurations in signoff/ and runs only its own HD3 sweeps
 datasheet: setup
 	$(PYTHON) datasheet/build_datasheet.py
 
