@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loopgain  # noqa: E402
 from records import (DRAWN_CELLS, MODEL_FIGURES, MODEL_ROWS, MULTITONE_NUMBERS, MULTITONE_TEXT,  # noqa: E402
-                     DatasheetError, classify, figure, folder_figures, is_typical, number, parse_where,
+                     DatasheetError, cells_named, classify, figure, folder_figures, is_typical, number, parse_where,
                      pick_greatest, pick_least, pick_worst, read_columns, read_config, read_pending, read_record,
                      read_report, read_text, read_values, run_folders)
 
@@ -313,11 +313,10 @@ def load(arguments):
     if (ROOT / arguments.fbnet_config).is_file():
         print(f"build_datasheet: reading {arguments.fbnet_run}", flush=True)
         sheet.drawn.append(load_drawn(arguments.fbnet_config, arguments.fbnet_run, arguments.pictures))
-    drawn_cells = {cell for drawn in sheet.drawn for cell in drawn.cells}
+    drawn = {cell for found in sheet.drawn for cell in found.cells}
     for row in sheet.rows.values():
-        for cell, name in DRAWN_CELLS.items():
-            if row.source.startswith(("extracted", "drawn")) and name in row.source and cell not in drawn_cells:
-                raise DatasheetError(f"row {row.name} comes from the {row.source}, but no configuration read here draws {cell}")
+        for cell in sorted(cells_named(row.source) - drawn):
+            raise DatasheetError(f"row {row.name} comes from the {row.source}, but no configuration read here draws {cell}")
 
     # rate each gain setting
     cload = sheet.parameters["cload"]
@@ -598,7 +597,8 @@ def write_rst(sheet, plot_names):
         "signoff's own table says \"met on the schematic\" for every row of a configuration of kind models, so this "
         "datasheet names the netlist of each figure from the run folder that made it instead. A folder whose cells.spice "
         "holds the extracted pirbb_core and pirbb_fbnet counts as the extracted core and feedback network, one that holds "
-        "the extracted pirbb_core alone as the extracted core, and any other deck as the schematic. A command that reads "
+        "the extracted pirbb_core alone as the extracted core, one that holds the extracted pirbb_fbnet alone as the "
+        "schematic core with extracted feedback network, and any other deck as the schematic. A command that reads "
         "a drawn cell's GDS counts as that drawn cell, and a run of the model bench as the model.", ""]
 
     # draw the block diagram

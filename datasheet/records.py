@@ -176,6 +176,14 @@ def drawn_text(kind, cells):
     return f"{kind} {' and '.join(names)}"
 
 
+def cells_named(source):
+    """The drawn cells that a netlist name gives as extracted or drawn."""
+    words = source.split(" with ")[-1]
+    if not words.startswith(("extracted", "drawn")):
+        return set()
+    return {cell for cell, name in DRAWN_CELLS.items() if name in words}
+
+
 def classify(folder):
     """The netlist that a run folder simulated: schematic, extracted or drawn cells, or model."""
     folder = pathlib.Path(folder)
@@ -184,6 +192,8 @@ def classify(folder):
         unknown = sorted(extracted - set(DRAWN_CELLS))
         if unknown:
             raise DatasheetError(f"{folder}/cells.spice: extracted cell {', '.join(unknown)} is not one the datasheet knows")
+        if extracted and "pirbb_core" not in extracted:
+            return f"schematic core with {drawn_text('extracted', extracted)}"
         return drawn_text("extracted", extracted) if extracted else "schematic"
     if (folder / "command.log").is_file():
         figures = read_figures(folder / "command.log")

@@ -14,12 +14,13 @@ sys.path.insert(0, str(ROOT / "datasheet"))
 import build_datasheet  # noqa: E402
 import hd3_sweep  # noqa: E402
 import loopgain  # noqa: E402
-from records import (DatasheetError, classify, is_typical, pick_greatest, pick_least, pick_worst,  # noqa: E402
+from records import (DatasheetError, cells_named, classify, is_typical, pick_greatest, pick_least, pick_worst,  # noqa: E402
                      read_report, read_values, run_folders)
 
 EXTRACTED = "* The cells of bench x\n* pirbb_core, extracted by Magic\n.subckt pirbb_core a b\n.ends\n"
 BOTH_EXTRACTED = EXTRACTED + "* pirbb_fbnet, extracted by Magic\n.subckt pirbb_fbnet a b\n.ends\n"
 SCHEMATIC = "* The cells of bench x\n* pirbb_bias\n.subckt pirbb_bias a b\n.ends\n"
+NETWORK_EXTRACTED = SCHEMATIC + "* pirbb_fbnet, extracted by Magic\n.subckt pirbb_fbnet a b\n.ends\n"
 CORNER = 'process = "{process}"\nvdd = {vdd}\ntemp = {temp}\nres = "typ"\ncap = "typ"\nhbt = "typ"\n' \
          'params = {{ vcm_ref = 0.65, iref = 10e-6, rsrc = 50, tedge = 100e-12, cload = 1e-12 }}\n'
 HOT = "ff_cold temp=85 vdd=1.08"
@@ -206,7 +207,8 @@ def make_case(tmp_path, fbnet=False):
                   ("startup", "startup", "settle_us", (2.6, 2.2), "us", ""))
     for bench, row, name, values, unit, suffix in per_corner:
         for corner, value in zip(corners, values):
-            folder = add(bench, row, corner + suffix, {name: value}, SCHEMATIC if bench == "zero_schematic" else closed, unit)
+            leaves = NETWORK_EXTRACTED if fbnet else SCHEMATIC
+            folder = add(bench, row, corner + suffix, {name: value}, leaves if bench == "zero_schematic" else closed, unit)
             if bench == "noise":
                 (folder / "noise_density.txt").write_text("".join(f"{f:.6e} {value * 1e-9:.6e}\n" for f in (1e4, 1e5, 1e6, 1e7)))
             if bench == "step":
@@ -452,6 +454,19 @@ def test_typical_place_ignores_the_gain_setting(where, typical, shared):
     assert build_datasheet.place(where) == shared
 
 
+@pytest.mark.parametrize("source, cells", [
+    ("extracted core and feedback network", {"pirbb_core", "pirbb_fbnet"}),
+    ("extracted core", {"pirbb_core"}),
+    ("schematic core with extracted feedback network", {"pirbb_fbnet"}),
+    ("drawn core and feedback network", {"pirbb_core", "pirbb_fbnet"}),
+    ("schematic", set()),
+    ("model", set()),
+])
+def test_cells_named_by_a_netlist(source, cells):
+    print(f"reading the drawn cells of {source!r}")
+    assert cells_named(source) == cells
+
+
 def test_netlist_comes_from_the_run_folder(tmp_path):
     print("classifying run folders")
     deck_folder(tmp_path / "extracted", EXTRACTED, {})
@@ -461,7 +476,7 @@ def test_netlist_comes_from_the_run_folder(tmp_path):
     deck_folder(tmp_path / "stranger", EXTRACTED + "* pirbb_other, extracted by Magic\n", {})
     assert classify(tmp_path / "extracted") == "extracted core"
     assert classify(tmp_path / "both") == "extracted core and feedback network"
-    assert classify(tmp_path / "network") == "extracted feedback network"
+    assert classify(tmp_path / "network") == "schematic core with extracted feedback network"
     assert classify(tmp_path / "schematic") == "schematic"
     with pytest.raises(DatasheetError, match="pirbb_other is not one the datasheet knows"):
         classify(tmp_path / "stranger")
@@ -693,7 +708,7 @@ def test_both_cells_extracted_are_named(tmp_path):
     case = make_case(tmp_path, fbnet=True)
     sheet, _, text = write_datasheet(case)
     assert sheet.rows["gain_18db"].source == "extracted core and feedback network"
-    assert sheet.rows["zero_placement_schematic"].source == "schematic"
+    assert sheet.rows["zero_placement_schematic"].source == "schematic core with extracted feedback network"
     rows = {cells[0]: cells for cells in table_rows(text, "Results at both gain settings")}
     assert rows["closed-loop gain at 1 MHz (dB)"][6] == "extracted core and feedback network"
     assert rows["closed-loop gain at 1 MHz (dB)"][13] == "extracted core and feedback network"
