@@ -791,9 +791,9 @@ def write_rst(sheet, plot_names):
     unmet = [row for row in every if row.status != "met"]
     if unmet:
         lines += ["These rows are not met:", ""]
-        lines += [f"- ``{row.name}``{' (stretch)' if row.spec.get('stretch') else ''}: {fmt(row.worst.value)} "
-                  f"{row.spec.get('unit', '')} at {row.worst.where}, limit {limit_text(row.spec)}, {row.source}"
-                  for row in unmet] + [""]
+        lines += [f"- ``{row.name}``{' (stretch)' if row.spec.get('stretch') else ''}: "
+                  f"{' '.join(filter(None, [fmt(row.worst.value), row.spec.get('unit', '')]))} at {row.worst.where}, "
+                  f"limit {limit_text(row.spec)}, {row.source}" for row in unmet] + [""]
     else:
         lines += ["Every row in the tables above is met.", ""]
     missed = [fault["name"] for fault in sheet.faults if sheet.fault_results[fault["name"]]["status"] != "pass"]
@@ -801,6 +801,8 @@ def write_rst(sheet, plot_names):
         lines += [f"These planted faults were not caught: {', '.join(f'``{name}``' for name in missed)}.", ""]
     left_out = []
     for label, report in verdicts:
+        if report.get("not_run"):
+            left_out.append(f"- ``{label}``, {', '.join(report['not_run'])}: not run")
         reasons = {}
         for name, check in report["checks"].items():
             if check["status"] == "n/a":
@@ -813,11 +815,14 @@ def write_rst(sheet, plot_names):
             for note in report["checks"].get(check, {}).get("notes", []):
                 left_out.append(f"- ``{label}``, {check}: {note}")
     if left_out:
-        lines += ["signoff reports these checks as not applicable, or notes what they left out:", ""] + left_out + [""]
+        lines += ["signoff reports these checks as failed, not run or not applicable, or notes what they left out:", ""]
+        lines += left_out + [""]
     lines += KNOWN_MISSES
     if sheet.pending:
         lines += ["The pending list, ``signoff/pending``, holds what is not met or not built yet:", ""]
         lines += list_table("signoff/pending", ["Key", "Reason"], [[f"``{key}``", reason] for key, reason in sheet.pending])
+    elif unmet:
+        lines += ["The pending list, ``signoff/pending``, is empty, so it does not hold the rows above that are not met.", ""]
     else:
         lines += ["The pending list, ``signoff/pending``, is empty: every row is met and every part of the "
                   "specification is built.", ""]

@@ -743,3 +743,22 @@ def test_hd3_sweep_needs_one_amplitude(tmp_path, deck):
     print(f"scaling {deck.strip()!r}")
     with pytest.raises(DatasheetError, match="expected one input_peak"):
         hd3_sweep.scaled_deck(tmp_path, 2)
+
+
+def test_unmet_row_and_checks_not_run_are_listed(case):
+    report = case / "run" / "report.json"
+    found = json.loads(report.read_text())
+    for item in found["checks"]["spec"]["items"]:
+        if item["name"] == "zero_placement_fast_hot_low":
+            item["status"] = "fail"
+    found["verdict"] = "FAIL"
+    found["not_run"] = ["lock", "faults"]
+    report.write_text(json.dumps(found))
+    (case / "pending").write_text("")
+    print("writing the datasheet of a run with a row not met and checks not run")
+    _, _, text = write_datasheet(case)
+    assert "- ``zero_placement_fast_hot_low``: 0.93 at ff_cold temp=85 vdd=1.08, limit 0.9 to 1.1, extracted core\n" in text
+    assert f"- ``{case / 'pirbb.toml'}``, lock, faults: not run" in text
+    assert "SIGNOFF FAIL for" in text
+    assert "is empty, so it does not hold the rows above that are not met" in text
+    assert "every row is met" not in text
