@@ -630,10 +630,10 @@ def write_rst(sheet, plot_names):
                         [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
                           f"{corner['res']}, {corner['cap']}, {corner['hbt']}"] for corner in sheet.corners])
     special = [row for row in rows.values() if (row.spec.get("at") or row.spec.get("corners")) and row not in at_18db]
-    lines += list_table("Rows with their own corners or conditions", ["Row", "Corners", "Conditions", "Reason"],
+    lines += list_table("Rows with their own corners or conditions", ["Row", "Corners", "Conditions", "Reason or purpose"],
                         [[f"``{row.name}``", ", ".join(row.spec.get("corners", [])) or "every corner",
                           ", ".join(f"{key} = {value}" for key, value in row.spec.get("at", {}).items()) or "none",
-                          row.spec.get("reason", "")] for row in special])
+                          row.spec.get("reason") or row.spec.get("about", "")] for row in special])
 
     # compare both settings
     lines += section("Results at 12 dB and 18 dB")
@@ -735,12 +735,14 @@ def write_rst(sheet, plot_names):
             area = fmt(drawn.areas[cell])
             body.append([f"``{cell}.area_um2``", f"area of the drawn {cell}", "none", area, area, area, "um2", "",
                          "no limit", f"drawn {DRAWN_CELLS[cell]}", where])
-        for check, label in (("drc", "DRC, the kit's KLayout deck"), ("lvs", "LVS against the schematic"),
-                             ("pex", "wiring extracted from the layout")):
+        names = ", ".join(drawn.cells)
+        for check, label in (("drc", f"DRC of {names} with the kit's KLayout deck"),
+                             ("lvs", f"LVS of {names} against the schematic"),
+                             ("pex", f"wiring extracted from the layout of {names}")):
             found = drawn.checks[check]
             text = "; ".join(item["text"] for item in found["items"])
             status = {"pass": "met", "fail": "not met"}.get(found["status"], found["status"])
-            body.append([f"``{check}``", f"{label} of {', '.join(drawn.cells)}", "pass", "", text, "", "", "", status,
+            body.append([f"``{check}``", label, "pass", "", text, "", "", "", status,
                          " and ".join(f"drawn {DRAWN_CELLS[cell]}" for cell in drawn.cells), where])
     lines += list_table("Drawn cells", ROW_HEADER, body)
     for drawn in sheet.drawn:
