@@ -32,6 +32,7 @@ SPEC_FIGURES = (
     ("settled step gain", "function", "function_18db"),
 )
 GSEL_ROWS = ("gain_gsel_low", "gain_gsel_high")
+GSEL_SWEEP_ROWS = ("gsel_sweep_gain_min", "gsel_sweep_gain_max")
 GAIN_CHANGE_ROWS = ("gain_change", "gain_change_excursion", "gain_change_overlap")
 OUTPUT_CM_ROWS = ("output_cm_error", "output_cm_error_mismatch")
 REPLICA_ROWS = ("replica_headroom", "replica_headroom_margin", "replica_headroom_fast_hot_low",
@@ -299,7 +300,7 @@ def load(arguments):
     if missing:
         raise DatasheetError(f"{arguments.config} has no row {', '.join(missing)}, so the model cannot be judged")
     needed = [name for _, *names in SPEC_FIGURES for name in names]
-    needed += list(GSEL_ROWS + GAIN_CHANGE_ROWS + OUTPUT_CM_ROWS + REPLICA_ROWS + PLOT_ROWS)
+    needed += list(GSEL_ROWS + GSEL_SWEEP_ROWS + GAIN_CHANGE_ROWS + OUTPUT_CM_ROWS + REPLICA_ROWS + PLOT_ROWS)
     missing = [name for name in needed if name not in config.rows]
     if missing:
         raise DatasheetError(f"{arguments.config} has no row {', '.join(missing)}")
@@ -572,7 +573,7 @@ def write_rst(sheet, plot_names):
     rows = sheet.rows
     core = sheet.drawn[0]
     shown = {name for _, *names in SPEC_FIGURES for name in names}
-    shown |= set(GSEL_ROWS + GAIN_CHANGE_ROWS + OUTPUT_CM_ROWS + REPLICA_ROWS + MODEL_ROWS)
+    shown |= set(GSEL_ROWS + GSEL_SWEEP_ROWS + GAIN_CHANGE_ROWS + OUTPUT_CM_ROWS + REPLICA_ROWS + MODEL_ROWS)
     further = [row for row in rows.values() if row.name not in shown]
     runs_text = listing([f"``{drawn.config}`` (``{drawn.run}``)" for drawn in sheet.drawn])
 
@@ -597,8 +598,9 @@ def write_rst(sheet, plot_names):
         "signoff's own table says \"met on the schematic\" for every row of a configuration of kind models, so this "
         "datasheet names the netlist of each figure from the run folder that made it instead. A folder whose cells.spice "
         "holds the extracted pirbb_core and pirbb_fbnet counts as the extracted core and feedback network, one that holds "
-        "the extracted pirbb_core alone as the extracted core, one that holds the extracted pirbb_fbnet alone as the "
-        "schematic core with extracted feedback network, and any other deck as the schematic. A command that reads "
+        "the extracted pirbb_core alone as the extracted core, and one that holds the extracted pirbb_fbnet alone as the "
+        "extracted feedback network, or as the schematic core with extracted feedback network where the deck also "
+        "defines the core's leaves. Any other deck counts as the schematic. A command that reads "
         "a drawn cell's GDS counts as that drawn cell, and a run of the model bench as the model.", ""]
 
     # draw the block diagram
@@ -682,8 +684,10 @@ def write_rst(sheet, plot_names):
     lines += section("Gain select")
     lines += [f"Drive gsel below {conditions['gsel_low']} for 12 dB and above {conditions['gsel_high']} for 18 dB. "
               "A buffer with long input devices squares the level up, and skewed drivers turn the incoming tap switch on "
-              "before the outgoing one opens. The gsel rows run the gain bench with gsel at exactly those two levels.", ""]
-    lines += list_table("Gain at the gsel input levels", ROW_HEADER, [row_cells(rows[name]) for name in GSEL_ROWS])
+              "before the outgoing one opens. The gsel rows run the gain bench with gsel at exactly those two levels, "
+              "and the sweep rows take the DC gain while gsel is swept slowly through both of them.", ""]
+    lines += list_table("Gain at the gsel input levels and over a gsel sweep", ROW_HEADER,
+                        [row_cells(rows[name]) for name in GSEL_ROWS + GSEL_SWEEP_ROWS])
     lines += ["The gain-change rows judge the output after a gsel edge. gain_change_overlap is the time during which "
               "both tap switches conduct.", ""]
     lines += list_table("Gain change", ROW_HEADER, [row_cells(rows[name]) for name in GAIN_CHANGE_ROWS])

@@ -9,6 +9,7 @@ import tomllib
 
 EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by ", re.M)
 DRAWN_CELLS = {"pirbb_core": "core", "pirbb_fbnet": "feedback network"}
+SCHEMATIC_CORE = re.compile(r"(?im)^\.subckt\s+pirbb_(core|stage1|stage2|rzbias)\s")
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"^(\w+)((?: \w+=[^\s,]+)*)(?: sample (\d+)|, (\S+) of (\d+) samples)?$")
@@ -192,7 +193,7 @@ def classify(folder):
         unknown = sorted(extracted - set(DRAWN_CELLS))
         if unknown:
             raise DatasheetError(f"{folder}/cells.spice: extracted cell {', '.join(unknown)} is not one the datasheet knows")
-        if extracted and "pirbb_core" not in extracted:
+        if extracted and "pirbb_core" not in extracted and SCHEMATIC_CORE.search(read_text(folder / "run.sp")):
             return f"schematic core with {drawn_text('extracted', extracted)}"
         return drawn_text("extracted", extracted) if extracted else "schematic"
     if (folder / "command.log").is_file():

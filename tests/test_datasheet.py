@@ -21,6 +21,8 @@ EXTRACTED = "* The cells of bench x\n* pirbb_core, extracted by Magic\n.subckt p
 BOTH_EXTRACTED = EXTRACTED + "* pirbb_fbnet, extracted by Magic\n.subckt pirbb_fbnet a b\n.ends\n"
 SCHEMATIC = "* The cells of bench x\n* pirbb_bias\n.subckt pirbb_bias a b\n.ends\n"
 NETWORK_EXTRACTED = SCHEMATIC + "* pirbb_fbnet, extracted by Magic\n.subckt pirbb_fbnet a b\n.ends\n"
+NETWORK_ALONE = "* The cells of bench x\n* pirbb_fbnet, extracted by Magic\n.subckt pirbb_fbnet a b\n.ends\n"
+LEAVES = ".subckt pirbb_stage1 vdd vss inp inn o1p o1n vcmfb ib_tail\n.ends\n"
 CORNER = 'process = "{process}"\nvdd = {vdd}\ntemp = {temp}\nres = "typ"\ncap = "typ"\nhbt = "typ"\n' \
          'params = {{ vcm_ref = 0.65, iref = 10e-6, rsrc = 50, tedge = 100e-12, cload = 1e-12 }}\n'
 HOT = "ff_cold temp=85 vdd=1.08"
@@ -49,9 +51,11 @@ ROWS = [
     ("function_18db", "step.gain_db", "min = 17.76\nmax = 18.36", "dB", "at = { gsel_level = 1 }"),
     ("gain_gsel_low", "ac.gain_db", "min = 11.7\nmax = 12.3", "dB", "at = { gsel_level = 0.3 }"),
     ("gain_gsel_high", "ac.gain_db", "min = 17.76\nmax = 18.36", "dB", "at = { gsel_level = 0.7 }"),
+    ("gsel_sweep_gain_max", "gsel_sweep.gain_max", "max = 8.3", "", ""),
+    ("gsel_sweep_gain_min", "gsel_sweep.gain_min", "min = 3.8", "", ""),
     ("gain_change", "gain_change.settle_ns", "max = 200", "ns", ""),
     ("gain_change_excursion", "gain_change.excursion_mv", "max = 250", "mV", ""),
-    ("gain_change_overlap", "gain_change.overlap_ns", "min = 0.5", "ns", ""),
+    ("gain_change_overlap", "switch_overlap.overlap_ns", "min = 0.5", "ns", ""),
     ("output_cm_error", "output_cm.cm_error_mv", "min = -50\nmax = 50", "mV", ""),
     ("output_cm_error_mismatch", "output_cm.cm_error_mv", "samples = 2\nmin = -50\nmax = 50", "mV", 'corners = ["tt"]'),
     ("replica_headroom", "headroom.margin_mv", "min = 0", "mV", ""),
@@ -114,7 +118,8 @@ def probe_files(folder, loop_gain):
 
 def deck_folder(folder, cells, figures, post=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text("* case deck\n.param tone=2meg input_peak=40.2m\n")
+    leaves = LEAVES if cells in (SCHEMATIC, NETWORK_EXTRACTED) else ""
+    (folder / "run.sp").write_text("* case deck\n.param tone=2meg input_peak=40.2m\n" + leaves)
     (folder / "cells.spice").write_text(cells)
     with open(folder / "run.log", "a") as log:
         log.write("".join(f"{name} = {value}\n" for name, value in figures.items()))
@@ -217,8 +222,11 @@ def make_case(tmp_path, fbnet=False):
                     f"{t:.6e} 0 {t:.6e} {height * (t > 1e-6):.6e} {t:.6e} 0.6\n" for t in np.linspace(0, 3e-6, 301)))
             if bench == "gain_change":
                 with open(folder / "run.log", "a") as log:
-                    log.write(f"excursion_mv = {value / 2}\noverlap_ns = {value / 100}\n")
-                rows += [("gain_change_excursion", corner, value / 2, "mV"), ("gain_change_overlap", corner, value / 100, "ns")]
+                    log.write(f"excursion_mv = {value / 2}\n")
+                rows.append(("gain_change_excursion", corner, value / 2, "mV"))
+                add("switch_overlap", "gain_change_overlap", corner, {"overlap_ns": value / 100}, NETWORK_ALONE if fbnet else SCHEMATIC, "ns")
+                add("gsel_sweep", "gsel_sweep_gain_max", corner, {"gain_max": 8.0 + value / 1000, "gain_min": 3.9})
+                rows.append(("gsel_sweep_gain_min", corner, 3.9, ""))
     add("zero", "zero_placement_fast_hot_low", HOT, {"zero_ratio": 0.93})
     for corner, value in (("tt", 140.6), ("ss_hot", 124.3), (HOT, 29.6)):
         deck_folder(spec / "headroom" / folder_of(corner), SCHEMATIC, {"margin_mv": value})
@@ -458,6 +466,7 @@ def test_typical_place_ignores_the_gain_setting(where, typical, shared):
     ("extracted core and feedback network", {"pirbb_core", "pirbb_fbnet"}),
     ("extracted core", {"pirbb_core"}),
     ("schematic core with extracted feedback network", {"pirbb_fbnet"}),
+    ("extracted feedback network", {"pirbb_fbnet"}),
     ("drawn core and feedback network", {"pirbb_core", "pirbb_fbnet"}),
     ("schematic", set()),
     ("model", set()),
@@ -471,12 +480,14 @@ def test_netlist_comes_from_the_run_folder(tmp_path):
     print("classifying run folders")
     deck_folder(tmp_path / "extracted", EXTRACTED, {})
     deck_folder(tmp_path / "both", BOTH_EXTRACTED, {})
-    deck_folder(tmp_path / "network", SCHEMATIC + "* pirbb_fbnet, extracted by Magic\n", {})
+    deck_folder(tmp_path / "network", NETWORK_EXTRACTED, {})
+    deck_folder(tmp_path / "alone", NETWORK_ALONE, {})
     deck_folder(tmp_path / "schematic", SCHEMATIC, {})
     deck_folder(tmp_path / "stranger", EXTRACTED + "* pirbb_other, extracted by Magic\n", {})
     assert classify(tmp_path / "extracted") == "extracted core"
     assert classify(tmp_path / "both") == "extracted core and feedback network"
     assert classify(tmp_path / "network") == "schematic core with extracted feedback network"
+    assert classify(tmp_path / "alone") == "extracted feedback network"
     assert classify(tmp_path / "schematic") == "schematic"
     with pytest.raises(DatasheetError, match="pirbb_other is not one the datasheet knows"):
         classify(tmp_path / "stranger")
@@ -639,7 +650,7 @@ def test_garbled_18db_values_line_fails(case, capsys, line, words):
     check_fails(case, capsys, words)
 
 
-@pytest.mark.parametrize("row", ["gain_18db", "offset_18db", "power_18db", "gain_gsel_high", "gain_change_overlap",
+@pytest.mark.parametrize("row", ["gain_18db", "offset_18db", "power_18db", "gain_gsel_high", "gain_change_overlap", "gsel_sweep_gain_min",
                                  "output_cm_error", "zero_placement_18db", "model_gain_18db"])
 def test_new_row_without_values_fails(case, capsys, row):
     values = case / "run" / "spec" / "values.csv"
@@ -709,6 +720,7 @@ def test_both_cells_extracted_are_named(tmp_path):
     sheet, _, text = write_datasheet(case)
     assert sheet.rows["gain_18db"].source == "extracted core and feedback network"
     assert sheet.rows["zero_placement_schematic"].source == "schematic core with extracted feedback network"
+    assert sheet.rows["gain_change_overlap"].source == "extracted feedback network"
     rows = {cells[0]: cells for cells in table_rows(text, "Results at both gain settings")}
     assert rows["closed-loop gain at 1 MHz (dB)"][6] == "extracted core and feedback network"
     assert rows["closed-loop gain at 1 MHz (dB)"][13] == "extracted core and feedback network"
