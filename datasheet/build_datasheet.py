@@ -575,7 +575,7 @@ def write_rst(sheet, plot_names):
     shown = {name for _, *names in SPEC_FIGURES for name in names}
     shown |= set(GSEL_ROWS + GSEL_SWEEP_ROWS + GAIN_CHANGE_ROWS + OUTPUT_CM_ROWS + REPLICA_ROWS + MODEL_ROWS)
     further = [row for row in rows.values() if row.name not in shown]
-    runs_text = listing([f"``{drawn.config}`` (``{drawn.run}``)" for drawn in sheet.drawn])
+    runs_text = listing([f"``{config}`` (``{run}``)"] + [f"``{drawn.config}`` (``{drawn.run}``)" for drawn in sheet.drawn])
 
     lines = [f".. Written by {WRITER} (make datasheet) from {run}, "
              f"{', '.join(drawn.run for drawn in sheet.drawn)}, the model's records",
@@ -593,8 +593,8 @@ def write_rst(sheet, plot_names):
         "so the left-half-plane zero stays on the output pole over process, supply and temperature. "
         "The gain is switched in the feedback network by PMOS switches on the summing nodes. "
         "Every device is a kit device: sg13_lv MOS, rppd resistors and cap_cmim capacitors.", "",
-        f"The figures in this datasheet are read from the last run of ``{config}`` (``{run}``), from the last runs of "
-        f"{runs_text}, from the model's records and from a short HD3 sweep that ``make datasheet`` runs itself. "
+        f"The figures in this datasheet are read from the last runs of {runs_text}, from the model's records and from "
+        "a short HD3 sweep that ``make datasheet`` runs itself. "
         "signoff's own table says \"met on the schematic\" for every row of a configuration of kind models, so this "
         "datasheet names the netlist of each figure from the run folder that made it instead. A folder whose cells.spice "
         "holds the extracted pirbb_core and pirbb_fbnet counts as the extracted core and feedback network, one that holds "
@@ -605,10 +605,11 @@ def write_rst(sheet, plot_names):
 
     # draw the block diagram
     lines += section("Block diagram")
-    drawn_names = " and ".join(DRAWN_CELLS[cell] for drawn in sheet.drawn for cell in drawn.cells)
+    drawn_names = [f"the {DRAWN_CELLS[cell]}" for drawn in sheet.drawn for cell in drawn.cells]
     lines += ["The amplifier contains five blocks and the feedback network. "
               "Stage 1, stage 2 and the replica bias form the core, pirbb_core. "
-              f"The drawn cells are the {drawn_names}, and the other blocks are schematics.", "", "::", ""]
+              f"The drawn {'cells are' if len(drawn_names) > 1 else 'cell is'} {listing(drawn_names)}, and the other "
+              "blocks are schematics.", "", "::", ""]
     lines += ["   " + line if line else "" for line in BLOCK_DIAGRAM.strip("\n").splitlines()] + [""]
     lines += list_table("Blocks", ["Block", "Cell", "Contents"], [list(block) for block in BLOCKS])
 

@@ -725,7 +725,7 @@ def test_both_cells_extracted_are_named(tmp_path):
     assert rows["closed-loop gain at 1 MHz (dB)"][6] == "extracted core and feedback network"
     assert rows["closed-loop gain at 1 MHz (dB)"][13] == "extracted core and feedback network"
     assert "``ratio_12db``" in text and "pirbb_fbnet_layout.png" in text
-    assert "The drawn cells are the core and feedback network" in text
+    assert "The drawn cells are the core and the feedback network" in text
 
 
 def test_one_cell_extracted_is_named(case):
@@ -736,6 +736,7 @@ def test_one_cell_extracted_is_named(case):
     assert rows["closed-loop gain at 1 MHz (dB)"][13] == "extracted core"
     assert "feedback network" not in rows["closed-loop gain at 1 MHz (dB)"][13]
     assert "pirbb_fbnet_layout.png" not in text
+    assert "The drawn cell is the core," in text
 
 
 @pytest.mark.parametrize("deck, expected", [
