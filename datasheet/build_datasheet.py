@@ -385,12 +385,13 @@ def load(arguments):
 # Cases that no row covers, recorded in doc/design_notes.rst by runs outside CI
 KNOWN_MISSES = [
     "These cases lie outside the rows and were run outside CI. doc/design_notes.rst records them with their runs:", "",
-    "- With fast MOS and wcs passives, a crossing beyond the locked corners, the zero placement gave 1.135 against its "
-    "window of 0.9 to 1.1 (``make crossings``, section Crossings). That run was made while the zero bench still read the "
-    "schematic of the core's leaves. No row covers this crossing, and the main loop kept 70.8 deg of phase margin there.",
-    "- The model's intermodulation is a miss above the band. In a two-tone check at 9 and 11 MHz at tt and 12 dB (``make "
-    "twotone``, section Intermodulation) the model's products above 25 MHz are 7 to 9 dB higher than the "
-    "transistors', and its in-band product is 0.9 dB lower.",
+    "- With fast MOS and wcs passives, a crossing beyond the locked corners, the zero placement gave 1.110 at 12 dB "
+    "against its window of 0.9 to 1.1 (``make crossings``, section Crossings). No row covers this crossing, and the "
+    "main loop kept 63.8 deg of phase margin there.",
+    "- The model's intermodulation is a miss. In a two-tone check at 9 and 11 MHz at tt and 12 dB, with the model "
+    "fitted to the extracted core and feedback network (``make twotone``, section Intermodulation), the model's "
+    "products above 25 MHz are 6 to 8 dB higher than the transistors', and its in-band products are 3.2 dB (13 MHz) "
+    "and 5.2 dB (7 MHz) lower.",
     "- Antenna and density rules are not run on the drawn cells, and the parasitic vertical PNP of the forward-biased "
     "wells of M8 and M10 is not in the device models, so no bench includes it.",
     "",
