@@ -808,6 +808,7 @@ def write_rst(sheet, plot_names):
     if missed:
         lines += [f"These planted faults were not caught: {', '.join(f'``{name}``' for name in missed)}.", ""]
     left_out = []
+    named = {row.name for row in every}
     for label, report in verdicts:
         if report.get("not_run"):
             left_out.append(f"- ``{label}``, {', '.join(report['not_run'])}: not run")
@@ -822,6 +823,11 @@ def write_rst(sheet, plot_names):
         for check in ("drc", "lvs", "pex"):
             for note in report["checks"].get(check, {}).get("notes", []):
                 left_out.append(f"- ``{label}``, {check}: {note}")
+
+        # Skip the spec notes that only repeat a row's reason or a stretch row's status, which the tables give.
+        for note in report["checks"].get("spec", {}).get("notes", []):
+            if not note.startswith("stretch row ") and note.split(":", 1)[0] not in named:
+                left_out.append(f"- ``{label}``, spec: {note}")
     if left_out:
         lines += ["signoff reports these checks as failed, not run or not applicable, or notes what they left out:", ""]
         lines += left_out + [""]

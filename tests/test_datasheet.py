@@ -766,6 +766,9 @@ def test_unmet_row_and_checks_not_run_are_listed(case):
             item["status"] = "fail"
     found["verdict"] = "FAIL"
     found["not_run"] = ["lock", "faults"]
+    found["checks"]["spec"]["notes"] = ["power: the specification states supply power at 1.2 V and 27 C only",
+                                        "stretch row bandwidth_stretch, met on the schematic: 66 MHz",
+                                        "bench offset: an operating point converged only by ngspice's transient fallback"]
     report.write_text(json.dumps(found))
     (case / "pending").write_text("")
     print("writing the datasheet of a run with a row not met and checks not run")
@@ -773,5 +776,7 @@ def test_unmet_row_and_checks_not_run_are_listed(case):
     assert "- ``zero_placement_fast_hot_low``: 0.93 at ff_cold temp=85 vdd=1.08, limit 0.9 to 1.1, extracted core\n" in text
     assert f"- ``{case / 'pirbb.toml'}``, lock, faults: not run" in text
     assert "SIGNOFF FAIL for" in text
+    assert "spec: bench offset: an operating point converged only by ngspice's transient fallback" in text
+    assert "spec: power:" not in text and "spec: stretch row" not in text
     assert "is empty, so it does not hold the rows above that are not met" in text
     assert "every row is met" not in text
