@@ -282,7 +282,7 @@ Tracking of the nulling resistor
 
 ``make sizing`` estimates Rz gm6/(1 + CL/Cc) from the tables, with M8 and M10 taken from curves whose well sits on the gate. It gives 1.010 at ss_hot to 1.133 at ss_cold, and the zero bench gives 0.963 to 1.053, a drift of 9.4 percent against the plan's budget of 10 percent. Rz gm6 itself is 7.7 percent higher at ss_cold than at ss_hot. M11 runs at its own VSG (about 0.45 V) while M6 sees vdd - 0.65 V, so I11 also moves with the supply by the output conductance of a 0.3 um device. The capacitor corners move 1 + CL/Cc from 2.51 at tt to 2.37 at wcs and 2.62 at bcs.
 
-The zero bench wires the core's leaves from their schematics, which carry no wire loads since the core was drawn, so it does not see the drawn core's wiring. The extraction puts 132 fF on each output, 156 fF on each o1 and 54 fF on each Miller node. A one-off run of the zero bench with those capacitances added as lumped capacitors (not kept as a bench) gave CL = 1.62 pF at tt instead of 1.50 pF, and zero_ratio 0.929 at tt, 1.001 at ss_cold, 0.916 at ss_hot and 0.964 at ff_cold. That is still inside 0.9 to 1.1, but only 1.6 percent from the edge at ss_hot. The sizing estimate of CL (0.5 pF beside the 1 pF load) was set from the schematic and does not hold the drawn wiring either. Re-centring M8 on the drawn core would push the schematic's ss_cold figure to about 1.09, so it waits for a zero bench that reads the extracted wiring.
+The zero bench wires the core's leaves from their schematics, which carry no wire loads since the core was drawn, so it does not see the drawn core's wiring. The extraction puts 132 fF on each output, 156 fF on each o1 and 54 fF on each Miller node. A one-off run of the zero bench with those capacitances added as lumped capacitors (not kept as a bench) gave CL = 1.62 pF at tt instead of 1.50 pF, and zero_ratio 0.929 at tt, 1.001 at ss_cold, 0.916 at ss_hot and 0.964 at ff_cold. That is still inside 0.9 to 1.1, but only 1.6 percent from the edge at ss_hot. The sizing estimate of CL (0.5 pF beside the 1 pF load) was set from the schematic and does not hold the drawn wiring either. Re-centring M8 on the drawn core would have pushed the schematic's ss_cold figure to about 1.09, so it waited for a zero bench that reads the extracted wiring. That bench now exists (section Second gain setting) and gives 0.932 at ss_hot to 1.032 at ss_cold on the extracted core, so M8 stays at 28 fingers. The earlier bench runs on as zero_schematic.
 
 Crossings
 ---------
@@ -498,7 +498,7 @@ The first fitted cubic took the real part of the ratio of the harmonics, and the
      - -79.03
      - +9.06
 
-That table is from the core before the second gain setting. After it, ``make twotone PARAMS=`` with the tt parameters of ``make model`` (model fitted to the extracted core and network) gave the following, with the transistors at 0.6055 Vppd and the model at 0.6 Vppd. The model now sits 3.2 dB below the transistors at 13 MHz and 5.2 dB below at 7 MHz, and is still 7 to 8 dB high above the band, so the in-band agreement is worse than before. The cubic is fitted at 2 MHz from a single tone and cannot follow the distortion's frequency dependence.
+That table is from the core before the second gain setting. After it, ``make twotone PARAMS=`` with the tt parameters of ``make model`` (model fitted to the extracted core and network) gave the following, with the transistors at 0.6055 Vppd and the model at 0.6 Vppd. The model now sits 3.2 dB below the transistors at 13 MHz and 5.2 dB below at 7 MHz, and is still 6 to 8 dB high above the band, so the in-band agreement is worse than before. The cubic is fitted at 2 MHz from a single tone and cannot follow the distortion's frequency dependence.
 
 .. list-table:: Two tones at 9 and 11 MHz, tt, after the second gain setting
    :header-rows: 1
@@ -532,7 +532,7 @@ That table is from the core before the second gain setting. After it, ``make two
      - -82.13
      - +8.34
 
-In band the model's im3_dbc is 0.9 dB below the transistors', and its weaker product at 7 MHz is 3.1 dB low. The transistors ran on the schematic and the model on parameters from the extracted core, whose HD3 at 2 MHz is 0.3 dB worse than the schematic's. Above the band the model is 7 to 9 dB high at every product. Its only nonlinearity is one memoryless cubic at the output, fitted at 2 MHz, and the loop holds that cubic down only by its gain at the product's frequency, which falls above the band. A difference there is therefore expected. The transistors' products above 25 MHz, however, stay 2 to 12 dB below their in-band product, and this check does not explain a difference of that size, so it is recorded as a miss of the model above the band. The multitone record's worst product (29.795 MHz) lies in that range and overstates the transistors for the same reason.
+In that first comparison the model's im3_dbc was 0.9 dB below the transistors' in band, and its weaker product at 7 MHz 3.1 dB low. The transistors ran on the schematic and the model on parameters from the extracted core, whose HD3 at 2 MHz is 0.3 dB worse than the schematic's. Above the band the model was 7 to 9 dB high at every product, and is 6 to 8 dB high in the later one. Its only nonlinearity is one memoryless cubic at the output, fitted at 2 MHz, and the loop holds that cubic down only by its gain at the product's frequency, which falls above the band. A difference there is therefore expected. The transistors' products above 25 MHz, however, stay 2 to 12 dB below their in-band product, and this check does not explain a difference of that size, so it is recorded as a miss of the model above the band. The multitone record's worst product (29.795 MHz) lies in that range and overstates the transistors for the same reason.
 
 Bench notes
 -----------

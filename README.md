@@ -169,7 +169,7 @@ The model bench (benches/model/run_model.py, bench `model` of signoff/pirbb.toml
 
 These are the model's figures from the model folders of the same run (model). Icarus and Verilator gave the same gain and bandwidth at every corner. The fault wrong_12db_tap_model plants the 12 dB switch on the wrong tap, and the model fitted to that copy leaves the row model_gain.
 
-`make multitone` runs the model at tt and 12 dB under 16 tones from 1 to 25 MHz at 0.6 Vppd out, 200 us long in Verilator, and writes model/multitone_record.txt. Its last run gave -89.4 dBc for the strongest in-band third-order product and -85.8 dBc for the worst product (29.8 MHz, above the band), on the model. A two-tone check at 9 and 11 MHz against the transistors (`make twotone`, transistors on the schematic, model fitted to the extracted core, outside CI) puts the model 3.2 dB below the transistors at 13 MHz and 5.2 dB below at 7 MHz, while its products above 25 MHz are 7 to 8 dB high. doc/design_notes.rst records that miss.
+`make multitone` runs the model at tt and 12 dB under 16 tones from 1 to 25 MHz at 0.6 Vppd out, 200 us long in Verilator, and writes model/multitone_record.txt. Its last run gave -89.4 dBc for the strongest in-band third-order product and -85.8 dBc for the worst product (29.8 MHz, above the band), on the model. A two-tone check at 9 and 11 MHz against the transistors (`make twotone`, transistors on the schematic, model fitted to the extracted core, outside CI) puts the model 3.2 dB below the transistors at 13 MHz and 5.2 dB below at 7 MHz, while its products above 25 MHz are 6 to 8 dB high. doc/design_notes.rst records that miss.
 
 pirbb has no logic, so it has no reset test and does not go through the OpenROAD flow.
 
