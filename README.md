@@ -93,21 +93,21 @@ The last runs of signoff/pirbb_core.toml and signoff/pirbb_fbnet.toml gave SIGNO
 
 ## Results
 
-Every figure below comes from the last `signoff run signoff/pirbb.toml` (the run that `make test` makes), and is the worst over the four corners unless a corner is named. The run column names the run folder under build/signoff/pirbb/spec that holds the worst figure, and a folder of the 18 dB setting ends in gsel_level_1.0. "Extracted" means the bench simulates the extracted pirbb_core and pirbb_fbnet with the bias and the CMFB on their schematics. "Schematic" means the bench wires the core's leaf cells itself, from their schematics, so that it can probe their devices by name. "Model" means the real-number model, fitted at that corner to block simulations on the extracted core and network. doc/datasheet.rst gives the least, typical and greatest figure of every row as well.
+Every figure below comes from the last `signoff run signoff/pirbb.toml` (the run that `make test` makes), and is the worst over the four corners unless a corner is named. The run column names the run folder under build/signoff/pirbb/spec that holds the worst figure, and a folder of the 18 dB setting ends in gsel_level_1. "Extracted" means the bench simulates the extracted pirbb_core and pirbb_fbnet with the bias and the CMFB on their schematics. "Schematic" means the bench wires the core's leaf cells itself, from their schematics, so that it can probe their devices by name. "Model" means the real-number model, fitted at that corner to block simulations on the extracted core and network. doc/datasheet.rst gives the least, typical and greatest figure of every row as well.
 
 The rows of the specification, at both settings. Every 18 dB row has the limit of its 12 dB row, except the gain window, which is 18.06 dB within 0.3 dB.
 
 | Row | Limit | 12 dB (gsel low) | Run | 18 dB (gsel high) | Run | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| gain, gain_18db | 11.7 to 12.3 dB, 17.76 to 18.36 dB | 11.847 dB | ac/ss_hot | 17.814 dB | ac/ss_hot_gsel_level_1.0 | extracted | met |
-| bandwidth, bandwidth_18db | at least 25 MHz | 66.9 MHz | ac/ss_hot | 32.5 MHz | ac/ss_hot_gsel_level_1.0 | extracted | met |
-| phase_margin, phase_margin_18db | at least 55 deg | 60.3 deg | loop/ff_cold | 70.7 deg | loop/ff_cold_gsel_level_1.0 | extracted | met |
-| hd3, hd3_18db | at most -45 dBc | -75.4 dBc | hd3/ss_cold | -76.0 dBc | hd3/ss_hot_gsel_level_1.0 | extracted | met |
-| noise, noise_18db | at most 14 nV/rtHz | 11.23 nV/rtHz | noise/ss_hot | 10.31 nV/rtHz | noise/ss_hot_gsel_level_1.0 | extracted | met |
-| offset, offset_18db | sigma at most 3 mV | 0.87 mV | offset/tt_sample_1 to 50 | 0.78 mV | offset/tt_gsel_level_1.0_sample_1 to 50 | extracted, tt, 50 samples | met |
-| power, power_18db | at most 3.2 mW | 1.401 mW | power/tt | 1.403 mW | power/tt_gsel_level_1.0 | extracted, tt | met |
+| gain, gain_18db | 11.7 to 12.3 dB, 17.76 to 18.36 dB | 11.847 dB | ac/ss_hot | 17.814 dB | ac/ss_hot_gsel_level_1 | extracted | met |
+| bandwidth, bandwidth_18db | at least 25 MHz | 66.9 MHz | ac/ss_hot | 32.5 MHz | ac/ss_hot_gsel_level_1 | extracted | met |
+| phase_margin, phase_margin_18db | at least 55 deg | 60.3 deg | loop/ff_cold | 70.7 deg | loop/ff_cold_gsel_level_1 | extracted | met |
+| hd3, hd3_18db | at most -45 dBc | -75.4 dBc | hd3/ss_cold | -76.0 dBc | hd3/ss_hot_gsel_level_1 | extracted | met |
+| noise, noise_18db | at most 14 nV/rtHz | 11.23 nV/rtHz | noise/ss_hot | 10.31 nV/rtHz | noise/ss_hot_gsel_level_1 | extracted | met |
+| offset, offset_18db | sigma at most 3 mV | 0.87 mV | offset/tt_sample_1 to 50 | 0.78 mV | offset/tt_gsel_level_1_sample_1 to 50 | extracted, tt, 50 samples | met |
+| power, power_18db | at most 3.2 mW | 1.401 mW | power/tt | 1.403 mW | power/tt_gsel_level_1 | extracted, tt | met |
 | function_typical | 11.7 to 12.3 dB | 11.892 dB | step/tt | | | extracted, tt | met |
-| function, function_18db | 11.7 to 12.3 dB, 17.76 to 18.36 dB | 11.845 dB | step/ss_hot | 17.811 dB | step/ss_hot_gsel_level_1.0 | extracted | met |
+| function, function_18db | 11.7 to 12.3 dB, 17.76 to 18.36 dB | 11.845 dB | step/ss_hot | 17.811 dB | step/ss_hot_gsel_level_1 | extracted | met |
 | cmfb_phase_margin | at least 45 deg | 61.2 deg | cmloop/ff_cold | | | extracted | met |
 | startup | at most 10 us | 2.48 us | startup/tt | | | extracted | met |
 | replica_headroom | at least 0 mV | 46.7 mV | headroom/ss_cold | | | schematic | met |
@@ -115,7 +115,7 @@ The rows of the specification, at both settings. Every 18 dB row has the limit o
 | bandwidth_stretch | at least 40 MHz | 66.9 MHz | ac/ss_hot | | | extracted | met (stretch) |
 | hd3_stretch | at most -55 dBc | -75.4 dBc | hd3/ss_cold | | | extracted | met (stretch) |
 
-The 18 dB figures of the rows without an 18 dB column are not rows: the CMFB, the start-up and the replica do not see gsel. The offset rows take mismatch on the extracted core and network, whose fingers are separate devices that draw their own mismatch. The figure of merit (bandwidth times load capacitance over power) is 47.7 MHz pF/mW at 12 dB and 23.2 MHz pF/mW at 18 dB, from the worst bandwidth at ss_hot and the power at tt. The power is lower than the 1.500 mW of the one-setting design, because the longer sinks mirror their reference more closely (design notes, Second gain setting).
+The 18 dB figures of the rows without an 18 dB column are not rows: the CMFB, the start-up and the replica do not see gsel. The offset rows take mismatch on the extracted core and network, whose fingers are separate devices that draw their own mismatch. The figure of merit, the closed-loop gain at tt as a ratio times the least bandwidth times the 1 pF load over the power at tt, is 187.7 MHz pF/mW at 12 dB and 181.5 MHz pF/mW at 18 dB (doc/datasheet.rst, from the same run). The power is lower than the 1.500 mW of the one-setting design, because the longer sinks mirror their reference more closely (design notes, Second gain setting).
 
 The project adds rows of its own, from the reviews of the plan, of the replica and of the second gain setting:
 
@@ -131,7 +131,7 @@ The project adds rows of its own, from the reviews of the plan, of the replica a
 | output_cm_error | -50 to 50 mV | -22.6 mV | extracted, ss_cold | output_cm/ss_cold | met |
 | output_cm_error_mismatch | every one of 20 samples within -50 to 50 mV | -39.1 mV | extracted, tt, 20 samples | output_cm/tt_sample_1 to 20 | met |
 | zero_placement | 0.9 to 1.1 | 0.932 to 1.032 | extracted, ss_hot and ss_cold | zero/ss_hot, zero/ss_cold | met |
-| zero_placement_18db | 0.9 to 1.1 | 0.945 to 1.035 | extracted, ss_hot and ss_cold | zero/ss_hot_gsel_level_1.0 | met |
+| zero_placement_18db | 0.9 to 1.1 | 0.945 to 1.035 | extracted, ss_hot and ss_cold | zero/ss_hot_gsel_level_1 | met |
 | zero_placement_fast_hot_low | 0.9 to 1.1 | 0.846 | extracted, ff process, 85 C, 1.08 V | zero/ff_cold_temp_85_vdd_1.08 | out of reach, pending |
 | zero_placement_schematic | 0.9 to 1.1 | 0.941 to 1.039 | schematic, ss_hot and ss_cold | zero_schematic/ss_hot | met |
 | zero_placement_mismatch | sigma/mean at most 3 % | 1.58 % | extracted, tt, 20 samples | zero/tt_sample_1 to 20 | met |
@@ -141,7 +141,7 @@ The project adds rows of its own, from the reviews of the plan, of the replica a
 | phase_margin_fast_hot_low | at least 55 deg | 66.7 deg | extracted, ff process, 85 C, 1.08 V | loop/ff_cold_temp_85_vdd_1.08 | met |
 | replica_headroom_margin | at least 20 mV | 46.7 mV | schematic, ss_cold | headroom/ss_cold | met |
 | replica_headroom_fast_hot_low | at least 20 mV | 25.0 mV | schematic, ff process, 85 C, 1.08 V | headroom/ff_cold_temp_85_vdd_1.08 | met |
-| replica_headroom_mismatch | every one of 20 samples at least 0 mV | 44.1 mV | schematic, ss_cold and ss_hot | headroom | met |
+| replica_headroom_mismatch | every one of 20 samples at least 0 mV | 44.1 mV | schematic, ss_cold and ss_hot | headroom/ss_cold_sample_1 to 20, headroom/ss_hot_sample_1 to 20 | met |
 | replica_loop_phase_margin | at least 60 deg | 65.1 deg | schematic, ff_cold | rzloop/ff_cold | met |
 | overload_recovery | at most 1000 ns | 212.8 ns | extracted, ss_hot | overload/ss_hot | met |
 | own_lu_b | 0 violations | 0 | drawn core and network (GDS) | rules/tt | met |
