@@ -785,7 +785,8 @@ def write_rst(sheet, plot_names):
         for fault in sheet.faults:
             item = sheet.fault_results[fault["name"]]
             body.append([f"``{fault['name']}``", f"``{fault.get('patch', '')}``", f"``{fault.get('fails', '')}``",
-                         "caught" if item["status"] == "pass" else "not caught", item.get("text", "")])
+                         "caught" if item["status"] == "pass" else "not caught",
+                         item.get("text", "").replace(f"{ROOT}/", "")])
         lines += list_table("Planted faults", ["Fault", "Patch", "Must fail", "Result", "signoff's account"], body)
 
     # say what was not run or met

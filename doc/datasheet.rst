@@ -1102,12 +1102,12 @@ Each fault is a deliberate slip, patched into a copy of the project by signoff, 
      - ``tests/faults/cmfb_sign.patch``
      - ``spec:function``
      - caught
-     - caught by spec:function: 3 of 4 runs gave no value: at tt, gain_db has no value: its measure found nothing, or it is not one finite real number; see /work/main/build/signoff/pirbb/faults/cmfb_sign/run/spec/step/tt/run.log
+     - caught by spec:function: 3 of 4 runs gave no value: at tt, gain_db has no value: its measure found nothing, or it is not one finite real number; see build/signoff/pirbb/faults/cmfb_sign/run/spec/step/tt/run.log
    * - ``cmfb_sign_cmloop``
      - ``tests/faults/cmfb_sign.patch``
      - ``spec:cmfb_phase_margin``
      - caught
-     - caught by spec:cmfb_phase_margin: 4 of 4 runs gave no value: at tt, pm_deg has no value: its measure found nothing, or it is not one finite real number; see /work/main/build/signoff/pirbb/faults/cmfb_sign_cmloop/run/spec/cmloop/tt/run.log
+     - caught by spec:cmfb_phase_margin: 4 of 4 runs gave no value: at tt, pm_deg has no value: its measure found nothing, or it is not one finite real number; see build/signoff/pirbb/faults/cmfb_sign_cmloop/run/spec/cmloop/tt/run.log
    * - ``lost_tie``
      - ``tests/faults/lost_tie.patch``
      - ``spec:own_lu_b``
