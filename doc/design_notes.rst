@@ -267,7 +267,7 @@ Drawn feedback network
 
 pirbb_fbnet is drawn by layout/pirbb_fbnet.tcl, 67.2 um by 36.8 um (2469 um2 in signoff's figure), and signoff/pirbb_fbnet.toml passes DRC, LVS and its two rows. The ratio bench holds the summing nodes at vcm_ref and steps every pin by 10 mV. On the extracted cell the feedback leg is 4.00000 and 8.00000 times the input leg at tt, ss_hot and ff_cold (7.99999 for 18 dB at ss_hot), and the input leg, Rin with Sin, is 1058, 1184 and 940 Ohm there. The extraction holds no wire resistance (parasitics "c"), so the ratio shows how well the devices match, and not the wiring.
 
-The extraction puts 311 fF of wiring capacitance on the cell, 76 fF of it on each summing node. Only 8.5 fF of that goes to vss, and most of the rest goes to ip, f4 and f8, which follow the summing node through Sin, S4 and S8. A one-off .ac run at 1 MHz and tt with every other pin held (not kept as a bench) gave 224 fF at sump with gsel low and 201 fF with gsel high on the extracted cell, against 239 fF and 221 fF on the schematic without wire loads. The kit's MOS models add an estimate of the overlap capacitance of the layout when pre_layout is 1, as in a schematic, and leave it out for extracted devices. Magic's SG13G2 extraction gives an n-well no capacitance to the substrate, so the junction of each switch well (190 um2 and 74.5 um of edge, on sump or sumn) is missing from these figures.
+The extraction puts 311 fF of wiring capacitance on the cell, 76 fF of it on each summing node. Only 8.5 fF of that goes to vss, and most of the rest goes to ip, f4 and f8, which follow the summing node through Sin, S4 and S8. A one-off .ac run at 1 MHz and tt with every other pin held (not kept as a bench) gave 224 fF at sump with gsel low and 201 fF with gsel high on the extracted cell, against 239 fF and 221 fF on the schematic without wire loads. The kit's MOS models add an estimate of the overlap capacitance of the layout when pre_layout is 1, as in a schematic, and leave it out for extracted devices. Magic's SG13G2 extraction gives an n-well no capacitance to the substrate, so the junction of each switch well (190 um2 and 74.5 um of edge, on sump or sumn) is missing from these figures. A one-off loop run at ff_cold with 40 fF added from each summing node to vss, an estimate of that junction, gave 59.7 deg against 60.35 deg without it (12 dB, extracted core and network, scratch copy).
 
 These failures were met on the way.
 

@@ -146,7 +146,7 @@ The plan of the 18 dB setting was reviewed before design work by one reviewer wh
      - PMOS switches of 120 to 190 um put 0.36 to 0.57 pF on a summing node that already carries 0.55 pF, and the 12 dB margin at ff_cold falls to 54 to 61 deg.
      - threatens phase_margin at 12 dB
      - The switch wells sit on the summing node, which halves the width for 100 Ohm (Sin 128 um) and keeps the junctions off the node. No lead capacitor was needed.
-     - phase_margin at ff_cold on the drawn network, 60.35 deg. signoff/pirbb_fbnet.toml, whose extraction puts 76 fF of wiring on each summing node.
+     - phase_margin at ff_cold on the drawn network, 60.35 deg, and 59.7 deg in a one-off run with 40 fF more on each summing node for the switch well's junction, which Magic does not extract. signoff/pirbb_fbnet.toml, whose extraction puts 76 fF of wiring on each summing node.
    * - G4
      - With plain complementary gates both switches are off while gsel crosses, for about 2 ns at a 5 ns edge, and the output moves by about 0.3 V or rails at a 20 ns edge.
      - glitch or rail at a gain change
