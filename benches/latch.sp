@@ -16,7 +16,7 @@ vo1p o1p 0 {vdd - o1_drop}
 vo1n o1n 0 {vdd - o1_drop}
 
 xbias vdd 0 iref ib_tail ib_out ib_rep ib_cm pirbb_bias
-xs1 vdd 0 in in o1p o1n vcmfb ib_tail pirbb_stage1
+xs1 vdd 0 in in o1p o1n vcmfb ib_tail nbias pirbb_stage1
 
 * the other bias outputs end in diodes like the blocks they feed
 xout ib_out ib_out 0 0 sg13_lv_nmos w=4u l=1u ng=1

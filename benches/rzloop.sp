@@ -25,7 +25,7 @@ rsn sn inn {rsrc}
 
 * sump drives the side whose output is outn
 xbias vdd 0 iref ib_tail ib_out ib_rep ib_cm pirbb_bias
-xs1 vdd 0 sumn sump o1p o1n vcmfb ib_tail pirbb_stage1
+xs1 vdd 0 sumn sump o1p o1n vcmfb ib_tail nbias pirbb_stage1
 xs2 vdd 0 o1p o1n outp outn vgz ib_out vbr ro sc pirbb_stage2
 xrz vdd 0 vgz ib_rep vb ro sc pirbb_rzbias
 xcmfb vdd 0 outp outn vcm vcmfb ib_cm pirbb_cmfb

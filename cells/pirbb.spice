@@ -8,7 +8,7 @@
 .subckt pirbb vdd vss inp inn outp outn iref vcm gsel
 
 xbias vdd vss iref ib_tail ib_out ib_rep ib_cm pirbb_bias
-xcore vdd vss sump sumn outp outn vcmfb ib_tail ib_out ib_rep pirbb_core
+xcore vdd vss sump sumn outp outn vcmfb ib_tail ib_out ib_rep nbias pirbb_core
 xcmfb vdd vss outp outn vcm vcmfb ib_cm pirbb_cmfb
 xfb inp inn sump sumn outp outn gsel vdd vss pirbb_fbnet
 

@@ -3,30 +3,30 @@
 .subckt pirbb_fbnet inp inn sump sumn outp outn gsel vdd vss
 
 * input resistors
-xrinp inp ip vss rppd w=2u l=7.5u $ one 1 kOhm unit
-xrinn inn in vss rppd w=2u l=7.5u $ one 1 kOhm unit
+xrinp inp ip vss rppd w=2.8u l=10.5u $ one 1 kOhm unit, twice the old area for I-to-Q gain match
+xrinn inn in vss rppd w=2.8u l=10.5u $ one 1 kOhm unit, twice the old area for I-to-Q gain match
 
 * input switches, always on
 xsinp sump vss ip sump sg13_lv_pmos w=128u l=0.13u ng=32 $ 100 Ohm at ss_cold, well on the summing node for no body effect
 xsinn sumn vss in sumn sg13_lv_pmos w=128u l=0.13u ng=32 $ matches xsinp
 
 * feedback strings
-xrf1p outp fp1 vss rppd w=2u l=7.5u $ unit
-xrf2p fp1 fp2 vss rppd w=2u l=7.5u $ unit
-xrf3p fp2 fp3 vss rppd w=2u l=7.5u $ unit
-xrf4p fp3 f4p vss rppd w=2u l=7.5u $ unit
-xrf5p f4p fp5 vss rppd w=2u l=7.5u $ unit
-xrf6p fp5 fp6 vss rppd w=2u l=7.5u $ unit
-xrf7p fp6 fp7 vss rppd w=2u l=7.5u $ unit
-xrf8p fp7 f8p vss rppd w=2u l=7.5u $ unit
-xrf1n outn fn1 vss rppd w=2u l=7.5u $ unit
-xrf2n fn1 fn2 vss rppd w=2u l=7.5u $ unit
-xrf3n fn2 fn3 vss rppd w=2u l=7.5u $ unit
-xrf4n fn3 f4n vss rppd w=2u l=7.5u $ unit
-xrf5n f4n fn5 vss rppd w=2u l=7.5u $ unit
-xrf6n fn5 fn6 vss rppd w=2u l=7.5u $ unit
-xrf7n fn6 fn7 vss rppd w=2u l=7.5u $ unit
-xrf8n fn7 f8n vss rppd w=2u l=7.5u $ unit
+xrf1p outp fp1 vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf2p fp1 fp2 vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf3p fp2 fp3 vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf4p fp3 f4p vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf5p f4p fp5 vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf6p fp5 fp6 vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf7p fp6 fp7 vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf8p fp7 f8p vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf1n outn fn1 vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf2n fn1 fn2 vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf3n fn2 fn3 vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf4n fn3 f4n vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf5n f4n fn5 vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf6n fn5 fn6 vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf7n fn6 fn7 vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
+xrf8n fn7 f8n vss rppd w=2.8u l=10.68u $ unit, 1.7 percent longer body centres the gain
 
 * gain switches
 xs4p sump g4 f4p sump sg13_lv_pmos w=32u l=0.13u ng=8 $ a quarter of xsinp for four times its resistance

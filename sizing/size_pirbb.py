@@ -30,6 +30,10 @@ CMFB_TAIL_CURRENT = 30e-6
 # the drain capacitances stay those of the zero placement budget
 LOAD_LENGTH = 2.0
 SINK_LENGTH = 3.0
+# The tail mirror is drawn at 1000 um2 so that the I and Q tails, which share
+# their reference, differ by about 0.35 percent sigma.
+TAIL_LENGTH = 2.0
+TAIL_FINGER = 5.0
 CC = 1e-12
 CLOAD = 1e-12
 # output load beyond cload (CMFB and replica sense, drains of M6 and M7, feedback resistor
@@ -40,6 +44,10 @@ C1_EXTRA = 0.12e-12
 FEEDBACK_FRACTION = 0.2
 FIT_RATIO = 4.0
 UNIT_OHMS = 1000.0
+# The feedback units' bodies are longer than the input unit's so that both gain
+# settings sit near the middle of their windows despite the finite loop gain.
+UNIT_WIDTH = 2.8
+FEEDBACK_STRETCH = 0.017
 # feedback switches: PMOS with the well on the summing node, gate at vss
 SWITCH_LENGTH = 0.13
 SWITCH_FINGER = 4.0
@@ -111,13 +119,13 @@ def size_all(tables):
     add("xm1r", "pirbb_stage1", "nmos", 0.8, 4.0, 1, I_TAIL / 16, "one input finger per input")
 
     # tail group
-    reference = fingers_for(tables, "nmos", 1.0, 2.5, I_REFERENCE, 18)
+    reference = fingers_for(tables, "nmos", TAIL_LENGTH, TAIL_FINGER, I_REFERENCE, 18)
     for name, ratio, reason in (("xm5d", 1, "reference"), ("xm5c", 1, "reference cascode"),
                                 ("xm5", I_TAIL / I_REFERENCE, "tail"), ("xm4b", I_TAIL / 2 * FIXED_LOAD_SHARE / 7.5 / I_REFERENCE, "load-bias leg")):
         count = reference * ratio
         if abs(count - round(count)) > 1e-9:
             raise SizingError(f"{name}: {count} reference fingers is no whole number")
-        add(name, "pirbb_stage1", "nmos", 1.0, 2.5, round(count), I_REFERENCE * ratio, reason)
+        add(name, "pirbb_stage1", "nmos", TAIL_LENGTH, TAIL_FINGER, round(count), I_REFERENCE * ratio, reason)
 
     # fixed loads
     fixed = I_TAIL / 2 * FIXED_LOAD_SHARE
@@ -236,7 +244,7 @@ RESISTORS = (
     ("pirbb_stage2", "xrcmp", 85e3, 0.5, 7, 1.0, "replica sense of the output common mode"),
     ("pirbb_stage2", "xrwp", 85e3, 0.5, 7, 1.0, "well feed of M8 from vgz"),
     ("pirbb_rzbias", "xrw10", 85e3, 0.5, 7, 1.0, "well feed of M10 from vgz"),
-    ("pirbb_fbnet", "xrinp", UNIT_OHMS, 2.0, 0, 0.1, "feedback unit"),
+    ("pirbb_fbnet", "xrinp", UNIT_OHMS, UNIT_WIDTH, 0, 0.1, "input unit"),
     ("pirbb_stage1", "xrshift", 25e3, 0.5, 0, 1.0, "0.25 V cascode shift at 10 uA"),
     ("pirbb_bias", "xrp", 18.5e3, 0.5, 0, 1.0, "0.185 V puts the PMOS reference just above its vdss"),
     ("pirbb_cmfb", "xrsp", 170e3, 0.5, 7, 1.0, "CMFB sense, light beside the 9 kOhm feedback network at 18 dB"),
@@ -258,6 +266,12 @@ def passives(tables):
         length = round(tables.resistor_length("typ", ohms, width, bends) / step) * step
         found[name] = {"cell": cell, "kind": "rppd", "w_um": width, "l_um": round(length, 3), "b": bends, "target": ohms,
                        "reason": reason, "ohms": {corner: tables.resistor_ohms(corner, length, width, bends) for corner in ("typ", "wcs", "bcs")}}
+    # the feedback units stretch the input unit's body
+    unit = found["xrinp"]
+    length = round(unit["l_um"] * (1 + FEEDBACK_STRETCH), 2)
+    found["xrf1p"] = {"cell": "pirbb_fbnet", "kind": "rppd", "w_um": unit["w_um"], "l_um": length, "b": 0,
+                      "target": UNIT_OHMS * (1 + FEEDBACK_STRETCH), "reason": "feedback unit",
+                      "ohms": {corner: tables.resistor_ohms(corner, length, unit["w_um"], 0) for corner in ("typ", "wcs", "bcs")}}
     # the replica loop's zero sits a little above its crossover
     zero_ohms = 1 / (2 * math.pi * LOOP_ZERO_RATIO * loop_crossover(tables) * LOOP_CAP)
     length = round(tables.resistor_length("typ", zero_ohms, 0.5, 0))

@@ -29,7 +29,7 @@ TRIODE_VDS = 0.005
 COLUMNS = ("vgs", "vds", "id", "gm", "gds", "vdss", "cgg", "vth")
 RESISTOR_CORNERS = {"typ": "tt", "wcs": "ss_cold", "bcs": "ff_cold"}
 # (width um, bends) of the rppd shapes in the cells
-RESISTOR_SHAPES = ((2.0, 0), (1.0, 0), (0.5, 0), (0.5, 7))
+RESISTOR_SHAPES = ((2.8, 0), (2.0, 0), (1.0, 0), (0.5, 0), (0.5, 7))
 RESISTOR_LENGTHS_UM = (2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 20.0, 40.0, 60.0)
 
 

@@ -23,7 +23,8 @@ INSTANCES = {
     "xi1p": ["xi1p"], "xi1n": ["xi1n"], "xi2p": ["xi2p"], "xi2n": ["xi2n"], "xd4p": ["xd4p", "xd8p"], "xd4n": ["xd4n", "xd8n"],
 }
 PASSIVES = {
-    "xrinp": ["xrinp", "xrinn"] + [f"xrf{unit}{side}" for side in "pn" for unit in range(1, 9)],
+    "xrinp": ["xrinp", "xrinn"],
+    "xrf1p": [f"xrf{unit}{side}" for side in "pn" for unit in range(1, 9)],
     "xrshift": ["xrshift"], "xrp": ["xrp"], "xrsp": ["xrsp", "xrsn"], "xrdeg": ["xrdeg"],
     "xrcmp": ["xrcmp", "xrcmn"], "xrwp": ["xrwp", "xrwn"], "xrw10": ["xrw10"], "xrz": ["xrz"],
     "xccp": ["xccp", "xccn"], "xcsp": ["xcsp", "xcsn"], "xchl": ["xchl", "xchh"],

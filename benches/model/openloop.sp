@@ -16,7 +16,7 @@ rsn sn inn {rsrc}
 
 * leaves of pirbb, the core's inputs taken off the summing nodes
 xbias vdd 0 iref ib_tail ib_out ib_rep ib_cm pirbb_bias
-xcore vdd 0 corep coren outp outn vcmfb ib_tail ib_out ib_rep pirbb_core
+xcore vdd 0 corep coren outp outn vcmfb ib_tail ib_out ib_rep nbias pirbb_core
 xcmfb vdd 0 outp outn vcm vcmfb ib_cm pirbb_cmfb
 xfb inp inn sump sumn outp outn gsel vdd 0 pirbb_fbnet
 clp outp 0 {cload}

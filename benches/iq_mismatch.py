@@ -1,0 +1,98 @@
+"""I-to-Q gain, phase and image rejection of the channel pair"""
+
+import argparse
+import cmath
+import math
+import os
+import pathlib
+import sys
+
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from rowfile import read_rows  # noqa: E402
+
+GAIN_MHZ = 1.0
+PHASE_MHZ = 25.0
+IMAGE_MHZ = (1.0, 10.0, 25.0)
+NOMINAL_GAIN = {0: 4.0, 1: 8.0}
+
+
+class IqError(Exception):
+    pass
+
+
+def read_response(folder, mhz):
+    """H_I and H_Q at one frequency from wrdata's real and imaginary columns."""
+    path = pathlib.Path(folder) / f"iq_{mhz:g}mhz.txt"
+    rows = read_rows(path, IqError, 5)
+    if len(rows) != 1:
+        raise IqError(f"{path}: {len(rows)} rows, expected one frequency")
+    frequency, real_i, imag_i, real_q, imag_q = rows[0]
+    if abs(frequency / (mhz * 1e6) - 1) > 1e-6:
+        raise IqError(f"{path}: frequency {frequency:g} Hz, expected {mhz:g} MHz")
+    response_i, response_q = complex(real_i, imag_i), complex(real_q, imag_q)
+    if abs(response_i) == 0 or abs(response_q) == 0:
+        raise IqError(f"{path}: a channel has no response")
+    return response_i, response_q
+
+
+def read_setting(folder):
+    """0 for gsel low and 1 for gsel high, from gsel's share of the supply."""
+    path = pathlib.Path(folder) / "iq_setting.txt"
+    rows = read_rows(path, IqError, 2)
+    level = rows[-1][1]
+    if not 0 <= level <= 1:
+        raise IqError(f"{path}: gsel level {level:g} is outside the supply")
+    if 0.3 < level < 0.7:
+        raise IqError(f"{path}: gsel level {level:g} selects no setting")
+    return 1 if level >= 0.7 else 0
+
+
+def image_rejection_db(response_i, response_q):
+    """10 log10(4/|e|^2) of the complex error e = H_Q/H_I - 1."""
+    error = response_q / response_i - 1
+    if abs(error) == 0:
+        return math.inf
+    return 10 * math.log10(4 / abs(error) ** 2)
+
+
+def figures(responses, setting):
+    """The printed figures from {MHz: (H_I, H_Q)} and the gain setting."""
+    for mhz in (GAIN_MHZ, PHASE_MHZ, *IMAGE_MHZ):
+        if mhz not in responses:
+            raise IqError(f"no response at {mhz:g} MHz")
+    gain_i, gain_q = (20 * math.log10(abs(h)) for h in responses[GAIN_MHZ])
+    centre = 20 * math.log10(NOMINAL_GAIN[setting])
+    worst = max((gain_i, gain_q), key=lambda gain: abs(gain - centre))
+    response_i, response_q = responses[PHASE_MHZ]
+    phase = math.degrees(cmath.phase(response_q / response_i))
+    rejection = min(image_rejection_db(*responses[mhz]) for mhz in IMAGE_MHZ)
+    return {
+        "gain_i_db": gain_i,
+        "gain_q_db": gain_q,
+        "gain_db": worst,
+        "gain_diff_db": gain_q - gain_i,
+        "phase_diff_deg": phase,
+        "image_rejection_db": min(rejection, 200.0),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args()
+    print(f"iq_mismatch: reading {args.folder}")
+    try:
+        frequencies = sorted({GAIN_MHZ, PHASE_MHZ, *IMAGE_MHZ})
+        responses = {mhz: read_response(args.folder, mhz) for mhz in frequencies}
+        results = figures(responses, read_setting(args.folder))
+    except IqError as problem:
+        print(f"iq_mismatch: {problem}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
