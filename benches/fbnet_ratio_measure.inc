@@ -20,14 +20,14 @@ vmoutn outn_step outn 0
 set num_threads=1
 foreach setting 12db 18db
 
-  * select the gain
+  * select the gain and its design ratio
   strcmp other $setting 12db
   if $other = 0
     alterparam gsel_level=0
-    set nominal = 4
+    set nominal = 4.064
   else
     alterparam gsel_level=1
-    set nominal = 8
+    set nominal = 8.127
   end
   reset
 

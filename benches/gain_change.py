@@ -39,6 +39,17 @@ def fit_tone(time, signal, hertz):
     return math.hypot(weights[0], weights[1]), weights
 
 
+def old_envelope(time, output, start, hertz):
+    """Amplitude of the steady tone in the fit window just before an edge."""
+    fitted = (time >= start - FIT_SECONDS) & (time < start)
+    if time[0] > start - FIT_SECONDS or fitted.sum() < 100:
+        raise GainChangeError(f"the record holds less than the fit window before the edge at {start * 1e6:.3f} us")
+    amplitude, _ = fit_tone(time[fitted], output[fitted], hertz)
+    if amplitude < LEAST_AMPLITUDE:
+        raise GainChangeError(f"no tone before the edge at {start * 1e6:.3f} us")
+    return amplitude
+
+
 def measure_edge(time, output, select, start, stop, hertz):
     """Figures of one gain change whose gsel edge starts at start, with the next edge at stop."""
     fit_from = stop - FIT_SECONDS
@@ -61,15 +72,19 @@ def measure_edge(time, output, select, start, stop, hertz):
     if len(late) and late[-1] == judged.sum() - 1:
         settle = stop - start
 
-    # excursion beyond the new envelope
-    excursion = np.max(np.abs(output[window] - weights[2])) - amplitude
+    # excursion beyond the new envelope, and glitch beyond the larger of old and new
+    old_amplitude = old_envelope(time, output, start, hertz)
+    peak = np.max(np.abs(output[window] - weights[2]))
+    excursion = peak - amplitude
+    glitch = peak - max(amplitude, old_amplitude)
 
     # direction of the edge
     before = select[time < start]
     if len(before) == 0:
         raise GainChangeError(f"no gsel level before the edge at {start * 1e6:.3f} us")
     low_before = before[-1] < select[window][-1]
-    return {"up": bool(low_before), "amplitude": amplitude, "settle": settle, "excursion": excursion}
+    return {"up": bool(low_before), "amplitude": amplitude, "old_amplitude": old_amplitude, "settle": settle,
+            "excursion": excursion, "glitch": glitch}
 
 
 def measure(path, edges, segment, hertz):
@@ -82,6 +97,7 @@ def measure(path, edges, segment, hertz):
     worst = {
         "settle_ns": max(result["settle"] for result in results) * 1e9,
         "excursion_mv": max(result["excursion"] for result in results) * 1e3,
+        "glitch_mv": max(result["glitch"] for result in results) * 1e3,
     }
     return results, worst
 
@@ -103,7 +119,8 @@ def main(argv=None):
     for number, result in enumerate(results):
         kind = "up" if result["up"] else "down"
         print(f"gain_change: edge {number} ({kind}) amplitude {result['amplitude'] * 1e3:.1f} mV, "
-              f"settled in {result['settle'] * 1e9:.1f} ns, excursion {result['excursion'] * 1e3:.1f} mV")
+              f"settled in {result['settle'] * 1e9:.1f} ns, excursion {result['excursion'] * 1e3:.1f} mV, "
+              f"glitch {result['glitch'] * 1e3:.1f} mV")
     for name, value in worst.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -131,16 +131,30 @@ proc draw_fbnet {} {
         xd8n {1.0 0.13} xd8p {0.15 2.0}]
 
     # Set the resistor and switch geometry
-    set unit_w 2.0
-    set unit_l 7.5
-    set unit_pitch 3.0
+    # The feedback units are longer than Rin by the stretch that centres the gain.
+    set unit_w 2.8
+    set unit_l_in 10.5
+    set unit_l_fb 10.68
+    set unit_pitch [expr {$unit_w + 1.0}]
     set finger_w 4.0
     set finger_l 0.13
     set row_gap 1.6
     set well_gap 2.4
     set margin 1.24
     set level_pitch 0.6
-    set unit [magic::gencell_makecell sg13g2::rppd w $unit_w l $unit_l m 1 nx 1 guard 0 bar 0 doports 0]
+    set unit_in [magic::gencell_makecell sg13g2::rppd w $unit_w l $unit_l_in m 1 nx 1 guard 0 bar 0 doports 0]
+    set unit_fb [magic::gencell_makecell sg13g2::rppd w $unit_w l $unit_l_fb m 1 nx 1 guard 0 bar 0 doports 0]
+
+    # Interleave the resistor units, p and n side by side in each pair of slots
+    # Rin takes the middle pair, the first four Rf units the pairs around it and
+    # the last four the outer pairs, so that both settings share Rin's centroid.
+    # Each unit is {name side bottom top}, and the dummies sit at the row ends.
+    set pairs {
+        {xrf8 f7 f8} {xrf7 f7 f6} {xrf2 f1 f2} {xrf1 f1 out} {xrin in i}
+        {xrf3 f3 f2} {xrf4 f3 f4} {xrf5 f5 f4} {xrf6 f5 f6}
+    }
+    set unit_count [expr {2 * [llength $pairs] + 2}]
+    set row_span [expr {($unit_count - 1) * $unit_pitch + $unit_w}]
 
     # Name the switch fingers, each {drain gate source}
     set sinp {sump vss ip}
@@ -155,7 +169,7 @@ proc draw_fbnet {} {
     set sin_length [row_length $finger_l {1 32 1}]
     set gain_length [row_length $finger_l {1 4 4 4 1}]
     set half [expr {$well_gap / 2.0 + 0.31 + $gain_length + $row_gap + $sin_length + 0.31 + $margin}]
-    set width [snap [expr {2.0 * $half}]]
+    set width [snap [tcl::mathfunc::max [expr {2.0 * $half}] [expr {$row_span + 3.2}]]]
     set axis [expr {$width / 2.0}]
     set x_gain_p [expr {$axis - $well_gap / 2.0 - 0.31 - $gain_length}]
     set x_sin_p [expr {$x_gain_p - $row_gap - $sin_length}]
@@ -190,14 +204,6 @@ proc draw_fbnet {} {
         }
     }
 
-    # Interleave the resistor units, p and n side by side in each pair of slots
-    # Rin takes the middle pair, the first four Rf units the pairs around it and
-    # the last four the outer pairs, so that both settings share Rin's centroid.
-    # Each unit is {name side bottom top}, and the dummies sit at the row ends.
-    set pairs {
-        {xrf8 f7 f8} {xrf7 f7 f6} {xrf2 f1 f2} {xrf1 f1 out} {xrin in i}
-        {xrf3 f3 f2} {xrf4 f3 f4} {xrf5 f5 f4} {xrf6 f5 f6}
-    }
     set units [list {xdummy_left {} vss vss}]
     foreach pair $pairs {
         lassign $pair name bottom top
@@ -245,8 +251,8 @@ proc draw_fbnet {} {
     # Set the heights from the bottom rail up
     set y_bottom_low 3.2
     set y_end_bottom [expr {$y_bottom_low + ($bottom_count - 1) * $level_pitch + 0.8}]
-    set cy_unit [expr {$y_end_bottom + $unit_l / 2.0 + 0.24}]
-    set y_end_top [expr {$cy_unit + $unit_l / 2.0 + 0.24}]
+    set cy_unit [expr {$y_end_bottom + $unit_l_fb / 2.0 + 0.24}]
+    set y_end_top [expr {$cy_unit + $unit_l_fb / 2.0 + 0.24}]
     set y_top_low [expr {$y_end_top + 0.8}]
     set y_well [expr {$y_top_low + ($top_count - 1) * $level_pitch + 0.8}]
     set y_well_tap [expr {$y_well + 0.4}]
@@ -283,15 +289,28 @@ proc draw_fbnet {} {
     substrate_ties 0.6 [expr {$width - 0.6}] [list $y_logic_tap]
 
     # Place the resistor row
+    # Rin's ends lie inside the row's end lines by half its shortfall, so its
+    # Metal2 straps reach further in.
     puts "pirbb_fbnet: placing the resistors"
     set index 0
+    set unit_ends {}
     foreach entry $units {
         lassign $entry name side bottom top
         set x [expr {$x_first + $index * $unit_pitch}]
-        lassign [rppd_unit $name $unit $unit_w $unit_l $x $cy_unit] y_low y_high
-        if {abs($y_low - $y_end_bottom) > 0.003 || abs($y_high - $y_end_top) > 0.003} {
-            error "the ends of $name are at $y_low and $y_high, not $y_end_bottom and $y_end_top"
+        if {[string match xrin* $name]} {
+            set cell $unit_in
+            set inset [expr {($unit_l_fb - $unit_l_in) / 2.0}]
+            set length $unit_l_in
+        } else {
+            set cell $unit_fb
+            set inset 0.0
+            set length $unit_l_fb
         }
+        lassign [rppd_unit $name $cell $unit_w $length $x $cy_unit] y_low y_high
+        if {abs($y_low - $y_end_bottom - $inset) > 0.003 || abs($y_end_top - $y_high - $inset) > 0.003} {
+            error "the ends of $name are at $y_low and $y_high, not $inset inside $y_end_bottom and $y_end_top"
+        }
+        dict set unit_ends $name [list $y_low $y_high]
         incr index
     }
 
@@ -323,11 +342,12 @@ proc draw_fbnet {} {
             paint_rect m2 [expr {$x - 0.25}] 1.0 [expr {$x + 0.25}] [expr {$y_end_top + 0.185}]
             continue
         }
+        lassign [dict get $unit_ends $name] y_low y_high
         set y [dict get $track_y $bottom]
-        paint_rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $y_end_bottom
+        paint_rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $y_low
         via_at 2 $x $y
         set y [dict get $track_y $top]
-        paint_rect m2 [expr {$x - 0.15}] $y_end_top [expr {$x + 0.15}] [expr {$y + 0.15}]
+        paint_rect m2 [expr {$x - 0.15}] $y_high [expr {$x + 0.15}] [expr {$y + 0.15}]
         via_at 2 $x $y
     }
 

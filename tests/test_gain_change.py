@@ -71,6 +71,32 @@ def test_glitch_shows_as_excursion(tmp_path):
     assert worst["excursion_mv"] == pytest.approx((tone + 0.4 - 0.3) * 1e3, abs=5)
 
 
+def test_clean_edges_have_no_glitch(tmp_path):
+    results, worst = gain_change.measure(record(tmp_path), EDGES, SEGMENT, TONE)
+    assert results[0]["old_amplitude"] == pytest.approx(0.15, rel=1e-3)
+    assert results[1]["old_amplitude"] == pytest.approx(0.3, rel=1e-3)
+    assert worst["glitch_mv"] == pytest.approx(0.0, abs=2)
+
+
+@pytest.mark.parametrize("edge", [0, 1])
+def test_glitch_beyond_the_larger_envelope_at_either_edge(tmp_path, edge):
+    # a 2 ns spike at the next negative peak reaching 0.1 V beyond the larger envelope of 0.3 V
+    new = (0.3, 0.15)[edge]
+    at = EDGES[edge] + 0.5 / TONE
+    results, worst = gain_change.measure(record(tmp_path, glitch=(at, -(0.4 - new))), EDGES, SEGMENT, TONE)
+    assert results[edge]["glitch"] == pytest.approx(0.1, abs=2e-3)
+    assert results[1 - edge]["glitch"] == pytest.approx(0.0, abs=2e-3)
+    assert worst["glitch_mv"] == pytest.approx(100, abs=2)
+
+
+def test_record_without_the_tone_before_the_first_edge_fails(tmp_path):
+    path = record(tmp_path)
+    rows = np.loadtxt(path)
+    np.savetxt(path, rows[rows[:, 0] >= EDGES[0] - 0.5e-6])
+    with pytest.raises(gain_change.GainChangeError, match="before the edge"):
+        gain_change.measure(path, EDGES, SEGMENT, TONE)
+
+
 def test_unsettled_edge_reads_the_whole_segment(tmp_path):
     results, _ = gain_change.measure(record(tmp_path, taus_ns=(2000.0, 10.0)), EDGES, SEGMENT, TONE)
     assert results[0]["settle"] == pytest.approx(EDGES[1] - EDGES[0])
@@ -103,7 +129,7 @@ def test_command_prints_the_worst_figures(tmp_path, capsys):
     status = gain_change.main(["--folder", str(tmp_path), "--edges-us", "2.125,4.125", "--segment-us", "2"])
     out = capsys.readouterr().out
     assert status == 0
-    for name in ("settle_ns", "excursion_mv"):
+    for name in ("settle_ns", "excursion_mv", "glitch_mv"):
         assert f"\n{name} = " in out
 
 

@@ -138,12 +138,19 @@ def test_feedback_ratio_follows_half_the_tap(tmp_path):
     assert figures["ratio_18db"] == pytest.approx(8, rel=1e-4)
 
 
-def test_feedback_ratio_reports_the_worse_side(tmp_path):
-    figures = run_case(tmp_path, "fbnet_ratio_known", n_scale="1.005")
+def test_feedback_ratio_reports_the_side_farther_from_the_design_ratio(tmp_path):
+    figures = run_case(tmp_path, "fbnet_ratio_known", n_scale="0.995")
     assert figures["ratio_p_12db"] == pytest.approx(4, rel=1e-4)
-    assert figures["ratio_n_12db"] == pytest.approx(4.02, rel=1e-4)
-    assert figures["ratio_12db"] == pytest.approx(4.02, rel=1e-4)
-    assert figures["ratio_18db"] == pytest.approx(8.04, rel=1e-4)
+    assert figures["ratio_n_12db"] == pytest.approx(3.98, rel=1e-4)
+    assert figures["ratio_12db"] == pytest.approx(3.98, rel=1e-4)
+    assert figures["ratio_18db"] == pytest.approx(7.96, rel=1e-4)
+
+
+def test_feedback_ratio_reports_the_p_side_when_it_is_farther(tmp_path):
+    figures = run_case(tmp_path, "fbnet_ratio_known", n_scale="1.03")
+    assert figures["ratio_n_12db"] == pytest.approx(4.12, rel=1e-4)
+    assert figures["ratio_12db"] == pytest.approx(4, rel=1e-4)
+    assert figures["ratio_18db"] == pytest.approx(8, rel=1e-4)
 
 
 def test_feedback_ratio_with_an_open_switch_is_nan(tmp_path):
