@@ -21,9 +21,9 @@ class IqError(Exception):
     pass
 
 
-def read_response(folder, mhz):
+def read_response(folder, mhz, suffix=""):
     """H_I and H_Q at one frequency from wrdata's real and imaginary columns."""
-    path = pathlib.Path(folder) / f"iq_{mhz:g}mhz.txt"
+    path = pathlib.Path(folder) / f"iq_{mhz:g}mhz{suffix}.txt"
     rows = read_rows(path, IqError, 5)
     if len(rows) != 1:
         raise IqError(f"{path}: {len(rows)} rows, expected one frequency")
@@ -77,20 +77,36 @@ def figures(responses, setting):
     }
 
 
-def main():
+def phase_shift(equal, imbalanced):
+    """How far the I-to-Q phase moves, in degrees, from one pair of responses to the other."""
+    before = math.degrees(cmath.phase(equal[1] / equal[0]))
+    after = math.degrees(cmath.phase(imbalanced[1] / imbalanced[0]))
+    return {"phase_diff_equal_deg": before, "phase_diff_imbalanced_deg": after,
+            "iref_phase_shift_deg": abs(after - before)}
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args()
+    parser.add_argument("--imbalance", action="store_true",
+                        help="compare the 25 MHz phase with equal and with unequal reference currents")
+    args = parser.parse_args(argv)
     print(f"iq_mismatch: reading {args.folder}")
     try:
-        frequencies = sorted({GAIN_MHZ, PHASE_MHZ, *IMAGE_MHZ})
-        responses = {mhz: read_response(args.folder, mhz) for mhz in frequencies}
-        results = figures(responses, read_setting(args.folder))
+        read_setting(args.folder)
+        if args.imbalance:
+            equal = read_response(args.folder, PHASE_MHZ)
+            imbalanced = read_response(args.folder, PHASE_MHZ, "_imbalanced")
+            results = phase_shift(equal, imbalanced)
+        else:
+            frequencies = sorted({GAIN_MHZ, PHASE_MHZ, *IMAGE_MHZ})
+            responses = {mhz: read_response(args.folder, mhz) for mhz in frequencies}
+            results = figures(responses, read_setting(args.folder))
     except IqError as problem:
         print(f"iq_mismatch: {problem}", file=sys.stderr)
         return 1
     for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.8g}")
     return 0
 
 

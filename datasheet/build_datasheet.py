@@ -892,10 +892,14 @@ def write_plots(sheet):
 def run_hd3_sweep(sheet):
     import hd3_sweep
 
+    # run both settings' sweeps side by side
+    scratches = {setting: ROOT / sheet.arguments.scratch / f"hd3_{setting.replace(' ', '')}"
+                 for setting in sheet.hd3_sources}
+    found_points = hd3_sweep.sweeps({source.folders[0]: scratches[setting]
+                                     for setting, source in sheet.hd3_sources.items()})
     points = {}
     for setting, source in sheet.hd3_sources.items():
-        scratch = ROOT / sheet.arguments.scratch / f"hd3_{setting.replace(' ', '')}"
-        points[setting] = hd3_sweep.sweep(source.folders[0], scratch)
+        points[setting] = found_points[pathlib.Path(source.folders[0])]
 
         # check the sweep against the row at the row's amplitude
         found = [hd3 for scale, _, hd3 in points[setting] if scale == 1]

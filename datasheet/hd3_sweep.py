@@ -58,28 +58,47 @@ def run_point(source, scratch, scale):
     return scale, figure(folder, "out_vppd"), figure(folder, "hd3_dbc")
 
 
-def sweep(source, scratch, scales=SCALES, jobs=2):
-    """HD3 of the deck in source at each input scale, run in scratch, two simulations at most at once."""
-    source, scratch = pathlib.Path(source), pathlib.Path(scratch)
-    for name in ("run.sp", "cells.spice"):
-        if not (source / name).is_file():
-            raise DatasheetError(f"{source / name}: no such file")
-    scaled_deck(source, 1)
-    scratch.mkdir(parents=True, exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
-        points = list(pool.map(lambda scale: run_point(source, scratch, scale), scales))
+def default_jobs():
+    """One single-threaded ngspice run a core."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def sweeps(jobs_by_source, scales=SCALES, jobs=None):
+    """HD3 at each input scale of several hd3 decks, {source: scratch} in, {source: points} out.
+
+    Every point of every deck shares one pool, so the sweeps run side by side.
+    """
+    pairs = [(pathlib.Path(source), pathlib.Path(scratch)) for source, scratch in jobs_by_source.items()]
+    for source, scratch in pairs:
+        for name in ("run.sp", "cells.spice"):
+            if not (source / name).is_file():
+                raise DatasheetError(f"{source / name}: no such file")
+        scaled_deck(source, 1)
+        scratch.mkdir(parents=True, exist_ok=True)
+    work = [(source, scratch, scale) for source, scratch in pairs for scale in scales]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs or default_jobs())) as pool:
+        done = list(pool.map(lambda job: run_point(*job), work))
 
     # keep the points beside the runs
-    lines = ["input_scale,out_vppd,hd3_dbc"] + [f"{scale:g},{vppd:.6g},{hd3:.6g}" for scale, vppd, hd3 in points]
-    (scratch / "sweep.csv").write_text("\n".join(lines) + "\n")
-    return points
+    found = {}
+    for (source, scratch), start in zip(pairs, range(0, len(done), len(scales))):
+        points = done[start:start + len(scales)]
+        lines = ["input_scale,out_vppd,hd3_dbc"] + [f"{scale:g},{vppd:.6g},{hd3:.6g}" for scale, vppd, hd3 in points]
+        (scratch / "sweep.csv").write_text("\n".join(lines) + "\n")
+        found[source] = points
+    return found
+
+
+def sweep(source, scratch, scales=SCALES, jobs=None):
+    """HD3 of the deck in source at each input scale, run in scratch."""
+    return sweeps({source: scratch}, scales, jobs)[pathlib.Path(source)]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the hd3 deck of a run folder at several multiples of its input amplitude.")
     parser.add_argument("source", type=pathlib.Path, help="run folder of the hd3 bench, e.g. build/signoff/pirbb/spec/hd3/tt")
     parser.add_argument("scratch", type=pathlib.Path)
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=None, help="simulations at once, one a core by default")
     arguments = parser.parse_args(argv)
     try:
         for scale, vppd, hd3 in sweep(arguments.source, arguments.scratch, jobs=arguments.jobs):
