@@ -27,15 +27,4 @@ xmp8 ib_rep vbpc prep vdd sg13_lv_pmos w=96u l=0.5u ng=16 $ copy of mp2
 xmp9 pcm vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 $ copy of mp1
 xmp10 ib_cm vbpc pcm vdd sg13_lv_pmos w=96u l=0.5u ng=16 $ copy of mp2
 
-* wire loads
-xcw1 vbp vdd cparasitic c=10f
-xcw2 vbpc vss cparasitic c=10f
-xcw3 vbn vss cparasitic c=5f
-xcw4 iref vss cparasitic c=5f
-xcw5 nconv vss cparasitic c=2f
-xcw6 ib_tail vss cparasitic c=10f
-xcw7 ib_out vss cparasitic c=10f
-xcw8 ib_rep vss cparasitic c=10f
-xcw9 ib_cm vss cparasitic c=10f
-
 .ends pirbb_bias
