@@ -51,6 +51,7 @@ typ: setup
 corners: setup gds
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(FBNET_CONFIG)
+	$(SIGNOFF) run $(BIAS_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 # Both crossings run even when the first misses a row, and the target fails if either did
@@ -64,6 +65,7 @@ test: setup tables gds
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(FBNET_CONFIG)
+	$(SIGNOFF) run $(BIAS_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
