@@ -13,7 +13,7 @@ rsn sn inn {rsrc}
 
 * leaves of pirbb, with the probe between the core outputs and everything they drive
 xbias vdd 0 iref ib_tail ib_out ib_rep ib_cm pirbb_bias
-xcore vdd 0 sump sumn corep coren vcmfb ib_tail ib_out ib_rep pirbb_core
+xcore vdd 0 sump sumn corep coren vcmfb ib_tail ib_out ib_rep nbias pirbb_core
 xcmfb vdd 0 outp outn vcm vcmfb ib_cm pirbb_cmfb
 xfb inp inn sump sumn outp outn gsel vdd 0 pirbb_fbnet
 clp outp 0 {cload}
