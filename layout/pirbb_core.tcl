@@ -34,7 +34,7 @@ proc draw_core {} {
     # Read the subcells' ports and inner labels
     set ports {}
     foreach {cell nets} {
-        pirbb_stage1 {inp inn ib_tail o1p o1n vcmfb}
+        pirbb_stage1 {inp inn ib_tail nbias o1p o1n vcmfb}
         pirbb_stage2 {o1p o1n outp outn ib_out vgz vb ro sc zp zn}
         pirbb_rzbias {ib_rep vgz vb ro sc}
     } {
@@ -114,7 +114,8 @@ proc draw_core {} {
     # Label the core's ports on the subcells' pads and rails
     # Stage 1's inp is the core's sumn, because sump drives the side whose output is outn.
     foreach {net cell pin x0} [list sumn pirbb_stage1 inp 0 sump pirbb_stage1 inn 0 \
-            ib_tail pirbb_stage1 ib_tail 0 ib_out pirbb_stage2 ib_out $x2 ib_rep pirbb_rzbias ib_rep $x3] {
+            ib_tail pirbb_stage1 ib_tail 0 nbias pirbb_stage1 nbias 0 ib_out pirbb_stage2 ib_out $x2 \
+            ib_rep pirbb_rzbias ib_rep $x3] {
         lassign [dict get $ports $cell $pin] x y
         set x [expr {$x0 + $x}]
         port_rect $net m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
