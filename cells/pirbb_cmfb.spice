@@ -26,11 +26,4 @@ xrdeg srcp srcn vss rppd w=1u l=9u b=0 $ about 2.4 kOhm, holds the CM gain at 0.
 xm3 vcmfb vcmfb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ diode, the stage-1 CMFB loads are 1.25 times its size
 xm4 dref dref vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ matches xm3
 
-* wire loads
-xcw1 sense vss cparasitic c=3f
-xcw2 vcmfb vss cparasitic c=10f
-xcw3 ib_cm vss cparasitic c=5f
-xcw4 dref vss cparasitic c=2f
-xcw5 nref vss cparasitic c=2f
-
 .ends pirbb_cmfb
