@@ -13,8 +13,10 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/pirbb.toml
 CORE_CONFIG := signoff/pirbb_core.toml
 FBNET_CONFIG := signoff/pirbb_fbnet.toml
+CMFB_CONFIG := signoff/pirbb_cmfb.toml
 CORE_GDS := build/layout/pirbb_core.gds
 FBNET_GDS := build/layout/pirbb_fbnet.gds
+CMFB_GDS := build/layout/pirbb_cmfb.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TABLES := build/sizing/tables
 TOP_BENCHES := ac loop cmloop step hd3 noise power startup headroom latch zero_schematic rzloop overload output_cm gain_change
@@ -72,22 +74,29 @@ gds:
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "PYTHON_EXE=$(PYTHON_EXE) has no klayout module"; exit 1; }
 	mkdir -p build/layout
 	rm -f $(CORE_GDS) $(FBNET_GDS)
+	rm -f $(CMFB_GDS)
 	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pirbb_core.tcl
 	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pirbb_fbnet.tcl
+	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pirbb_cmfb.tcl
 	test -s $(CORE_GDS)
 	test -s $(FBNET_GDS)
+	test -s $(CMFB_GDS)
 
 layout: gds
 	$(SIGNOFF) run $(CORE_CONFIG) --only drc,lvs,pex
 	$(SIGNOFF) run $(FBNET_CONFIG) --only drc,lvs,pex
+	$(SIGNOFF) run $(CMFB_CONFIG) --only drc,lvs,pex
 	$(PYTHON_EXE) layout/check_rules.py $(CORE_GDS) $(FBNET_GDS)
+	$(PYTHON_EXE) layout/check_rules.py $(CMFB_GDS)
 
 rules: gds
 	$(PYTHON_EXE) layout/check_rules.py $(CORE_GDS) $(FBNET_GDS)
+	$(PYTHON_EXE) layout/check_rules.py $(CMFB_GDS)
 
 picture: gds
 	$(PYTHON_EXE) layout/plot_layout.py $(CORE_GDS) doc/pirbb_core_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py $(FBNET_GDS) doc/pirbb_fbnet_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(CMFB_GDS) doc/pirbb_cmfb_layout.png
 
 # The model bench fits the model to the blocks at tt and runs it in Icarus and Verilator
 model: setup gds
