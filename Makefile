@@ -11,12 +11,9 @@ MAGIC ?= magic
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/pirbb.toml
-CORE_CONFIG := signoff/pirbb_core.toml
-FBNET_CONFIG := signoff/pirbb_fbnet.toml
-BIAS_CONFIG := signoff/pirbb_bias.toml
-CORE_GDS := build/layout/pirbb_core.gds
-FBNET_GDS := build/layout/pirbb_fbnet.gds
-BIAS_GDS := build/layout/pirbb_bias.gds
+DRAWN := core fbnet bias cmfb
+DRAWN_CONFIGS := $(DRAWN:%=signoff/pirbb_%.toml)
+GDS := $(DRAWN:%=build/layout/pirbb_%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TABLES := build/sizing/tables
 TOP_BENCHES := ac loop cmloop step hd3 noise power startup headroom latch zero_schematic rzloop overload output_cm gain_change
@@ -49,9 +46,7 @@ typ: setup
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 0 --schematic
 
 corners: setup gds
-	$(SIGNOFF) run $(CORE_CONFIG)
-	$(SIGNOFF) run $(FBNET_CONFIG)
-	$(SIGNOFF) run $(BIAS_CONFIG)
+	for config in $(DRAWN_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 # Both crossings run even when the first misses a row, and the target fails if either did
@@ -63,9 +58,7 @@ crossings: setup gds
 
 test: setup tables gds
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CORE_CONFIG)
-	$(SIGNOFF) run $(FBNET_CONFIG)
-	$(SIGNOFF) run $(BIAS_CONFIG)
+	for config in $(DRAWN_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -75,30 +68,21 @@ pending:
 gds:
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "PYTHON_EXE=$(PYTHON_EXE) has no klayout module"; exit 1; }
 	mkdir -p build/layout
-	rm -f $(CORE_GDS) $(FBNET_GDS)
-	rm -f $(BIAS_GDS)
-	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pirbb_core.tcl
-	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pirbb_fbnet.tcl
-	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pirbb_bias.tcl
-	test -s $(CORE_GDS)
-	test -s $(FBNET_GDS)
-	test -s $(BIAS_GDS)
+	rm -f $(GDS)
+	for cell in $(DRAWN); do \
+		(cd build/layout && PYTHON_EXE=$(PYTHON_EXE) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pirbb_$$cell.tcl) || exit 1; \
+	done
+	for gds in $(GDS); do test -s $$gds || { echo "$$gds was not written"; exit 1; }; done
 
 layout: gds
-	$(SIGNOFF) run $(CORE_CONFIG) --only drc,lvs,pex
-	$(SIGNOFF) run $(FBNET_CONFIG) --only drc,lvs,pex
-	$(PYTHON_EXE) layout/check_rules.py $(CORE_GDS) $(FBNET_GDS)
-	$(SIGNOFF) run $(BIAS_CONFIG) --only drc,lvs,pex
-	$(PYTHON_EXE) layout/check_rules.py $(BIAS_GDS)
+	for config in $(DRAWN_CONFIGS); do $(SIGNOFF) run $$config --only drc,lvs,pex || exit 1; done
+	$(PYTHON_EXE) layout/check_rules.py $(GDS)
 
 rules: gds
-	$(PYTHON_EXE) layout/check_rules.py $(CORE_GDS) $(FBNET_GDS)
-	$(PYTHON_EXE) layout/check_rules.py $(BIAS_GDS)
+	$(PYTHON_EXE) layout/check_rules.py $(GDS)
 
 picture: gds
-	$(PYTHON_EXE) layout/plot_layout.py $(CORE_GDS) doc/pirbb_core_layout.png
-	$(PYTHON_EXE) layout/plot_layout.py $(FBNET_GDS) doc/pirbb_fbnet_layout.png
-	$(PYTHON_EXE) layout/plot_layout.py $(BIAS_GDS) doc/pirbb_bias_layout.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot_layout.py build/layout/pirbb_$$cell.gds doc/pirbb_$${cell}_layout.png || exit 1; done
 
 # The model bench fits the model to the blocks at tt and runs it in Icarus and Verilator
 model: setup gds
