@@ -22,10 +22,9 @@ cln outn 0 {cload}
 .control
 set num_threads=1
 
-* note which gain switch gsel closes
-op
+* note which gain switch gsel closes, from the sources' own values
 set gsel_high = 0
-if v(gsel) > 0.5 * v(vdd)
+if @vgsel[dc] > 0.5 * @vdd[dc]
   set gsel_high = 1
 end
 

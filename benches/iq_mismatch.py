@@ -21,19 +21,19 @@ class IqError(Exception):
     pass
 
 
-def read_response(folder, mhz, suffix=""):
-    """H_I and H_Q at one frequency from wrdata's real and imaginary columns."""
-    path = pathlib.Path(folder) / f"iq_{mhz:g}mhz{suffix}.txt"
-    rows = read_rows(path, IqError, 5)
-    if len(rows) != 1:
-        raise IqError(f"{path}: {len(rows)} rows, expected one frequency")
-    frequency, real_i, imag_i, real_q, imag_q = rows[0]
-    if abs(frequency / (mhz * 1e6) - 1) > 1e-6:
-        raise IqError(f"{path}: frequency {frequency:g} Hz, expected {mhz:g} MHz")
-    response_i, response_q = complex(real_i, imag_i), complex(real_q, imag_q)
-    if abs(response_i) == 0 or abs(response_q) == 0:
-        raise IqError(f"{path}: a channel has no response")
-    return response_i, response_q
+def read_responses(folder, suffix=""):
+    """{MHz: (H_I, H_Q)} from wrdata's frequency, real and imaginary columns."""
+    path = pathlib.Path(folder) / f"iq_response{suffix}.txt"
+    responses = {}
+    for frequency, real_i, imag_i, real_q, imag_q in read_rows(path, IqError, 5):
+        mhz = round(frequency / 1e6, 6)
+        if mhz in responses:
+            raise IqError(f"{path}: {mhz:g} MHz appears twice")
+        response_i, response_q = complex(real_i, imag_i), complex(real_q, imag_q)
+        if abs(response_i) == 0 or abs(response_q) == 0:
+            raise IqError(f"{path}: a channel has no response at {mhz:g} MHz")
+        responses[mhz] = (response_i, response_q)
+    return responses
 
 
 def read_setting(folder):
@@ -93,15 +93,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     print(f"iq_mismatch: reading {args.folder}")
     try:
-        read_setting(args.folder)
+        setting = read_setting(args.folder)
         if args.imbalance:
-            equal = read_response(args.folder, PHASE_MHZ)
-            imbalanced = read_response(args.folder, PHASE_MHZ, "_imbalanced")
-            results = phase_shift(equal, imbalanced)
+            equal = read_responses(args.folder)
+            imbalanced = read_responses(args.folder, "_imbalanced")
+            for responses in (equal, imbalanced):
+                if PHASE_MHZ not in responses:
+                    raise IqError(f"no response at {PHASE_MHZ:g} MHz")
+            results = phase_shift(equal[PHASE_MHZ], imbalanced[PHASE_MHZ])
         else:
-            frequencies = sorted({GAIN_MHZ, PHASE_MHZ, *IMAGE_MHZ})
-            responses = {mhz: read_response(args.folder, mhz) for mhz in frequencies}
-            results = figures(responses, read_setting(args.folder))
+            results = figures(read_responses(args.folder), setting)
     except IqError as problem:
         print(f"iq_mismatch: {problem}", file=sys.stderr)
         return 1

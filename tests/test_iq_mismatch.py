@@ -14,18 +14,20 @@ def channel(mhz, gain=GAIN, bandwidth=BANDWIDTH):
     return -gain / complex(1, mhz * 1e6 / bandwidth)
 
 
-def write_folder(folder, q_gain_db=0.0, q_phase_deg=0.0, swap=False, level=0.0, gain=GAIN, suffix=""):
-    """Response files in wrdata's layout, with Q offset from I by a known gain and phase."""
+def write_folder(folder, q_gain_db=0.0, q_phase_deg=0.0, swap=False, level=0.0, gain=GAIN, suffix="", mhz_list=None):
+    """A response file in wrdata's layout, 1 to 25 MHz, with Q offset from I by a known gain and phase."""
     folder.mkdir(exist_ok=True)
-    (folder / "iq_setting.txt").write_text(f" 1.2000000000e+00  {level:.10e} \n")
+    (folder / "iq_setting.txt").write_text(f" 0.0000000000e+00  {level:.10e} \n")
     factor = 10 ** (q_gain_db / 20) * cmath.exp(1j * math.radians(q_phase_deg))
-    for mhz in (1, 10, 25):
+    lines = []
+    for mhz in mhz_list or range(1, 26):
         response_i = channel(mhz, gain)
         response_q = response_i * factor
         if swap:
             response_i, response_q = response_q, response_i
         values = (mhz * 1e6, response_i.real, response_i.imag, response_q.real, response_q.imag)
-        (folder / f"iq_{mhz}mhz{suffix}.txt").write_text(" ".join(f"{value:.10e}" for value in values) + "\n")
+        lines.append(" ".join(f"{value:.10e}" for value in values))
+    (folder / f"iq_response{suffix}.txt").write_text("\n".join(lines) + "\n")
     return folder
 
 
@@ -96,8 +98,7 @@ def test_a_level_between_the_settings_fails(tmp_path):
 
 
 def test_missing_frequency_fails(tmp_path):
-    folder = write_folder(tmp_path / "pair")
-    (folder / "iq_10mhz.txt").unlink()
+    folder = write_folder(tmp_path / "pair", mhz_list=[mhz for mhz in range(1, 26) if mhz != 10])
     assert run(folder)[0] == 1
 
 
@@ -107,23 +108,30 @@ def test_missing_setting_fails(tmp_path):
     assert run(folder)[0] == 1
 
 
-def test_garbled_response_fails(tmp_path):
+def test_missing_response_fails(tmp_path):
     folder = write_folder(tmp_path / "pair")
-    (folder / "iq_25mhz.txt").write_text("2.5e7 -3.4 1.6 nan-ish 1.6\n")
+    (folder / "iq_response.txt").unlink()
     assert run(folder)[0] == 1
 
 
-def test_response_at_the_wrong_frequency_fails(tmp_path):
+def test_garbled_response_fails(tmp_path):
     folder = write_folder(tmp_path / "pair")
-    text = (folder / "iq_25mhz.txt").read_text().split()
-    text[0] = "2.0e7"
-    (folder / "iq_25mhz.txt").write_text(" ".join(text) + "\n")
+    lines = (folder / "iq_response.txt").read_text().splitlines()
+    lines[24] = "2.5e7 -3.4 1.6 nan-ish 1.6"
+    (folder / "iq_response.txt").write_text("\n".join(lines) + "\n")
+    assert run(folder)[0] == 1
+
+
+def test_repeated_frequency_fails(tmp_path):
+    folder = write_folder(tmp_path / "pair", mhz_list=[1, 10, 10, 25])
     assert run(folder)[0] == 1
 
 
 def test_dead_channel_fails(tmp_path):
     folder = write_folder(tmp_path / "pair")
-    (folder / "iq_1mhz.txt").write_text("1e6 -3.9 0.2 0 0\n")
+    lines = (folder / "iq_response.txt").read_text().splitlines()
+    lines[0] = "1e6 -3.9 0.2 0 0"
+    (folder / "iq_response.txt").write_text("\n".join(lines) + "\n")
     assert run(folder)[0] == 1
 
 
