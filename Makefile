@@ -56,9 +56,22 @@ crossings: setup gds
 	$(SIGNOFF) sim crossings/pirbb_passives.toml ac loop cmloop step headroom zero zero_schematic rzloop startup --corner ss_bcs,ff_wcs || status=1; \
 	exit $$status
 
+# The tests and the drawn cells' sign-offs are mostly single-threaded, so they run
+# side by side, each into its own log, before the whole amplifier takes every core.
 test: setup tables gds
-	$(PYTHON) -m pytest -q tests
-	for config in $(DRAWN_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@mkdir -p build/logs
+	@echo "running the tests and the sign-off of $(DRAWN) side by side"
+	@status=0; \
+	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & tests=$$!; \
+	for config in $(DRAWN_CONFIGS); do \
+		$(SIGNOFF) run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 & echo $$! > build/logs/$$(basename $$config .toml).pid; \
+	done; \
+	for config in $(DRAWN_CONFIGS); do \
+		name=$$(basename $$config .toml); wait $$(cat build/logs/$$name.pid) || status=1; \
+		echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	done; \
+	wait $$tests || status=1; echo "== pytest"; cat build/logs/pytest.log; \
+	exit $$status
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

@@ -76,7 +76,7 @@ def measure_edge(time, output, select, start, stop, hertz):
     old_amplitude = old_envelope(time, output, start, hertz)
     peak = np.max(np.abs(output[window] - weights[2]))
     excursion = peak - amplitude
-    glitch = peak - max(amplitude, old_amplitude)
+    glitch = max(0.0, peak - max(amplitude, old_amplitude))
 
     # direction of the edge
     before = select[time < start]

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met while building pirbb, with its cause and its fix. Figures come from ``signoff sim`` or ``signoff run`` on signoff/pirbb.toml unless a block testbench is named. Up to the section on the drawn core they are from the schematic, with the kit's cparasitic wire loads on every block, and from there on the core is drawn and has no wire loads on its schematic.
+These notes keep each design failure met while building pirbb, with its cause and its fix. Figures come from ``signoff sim`` or ``signoff run`` on signoff/pirbb.toml unless a block testbench is named. Up to the section on the drawn core they are from the schematic, with the kit's cparasitic wire loads on every block, and from there on the core is drawn and has no wire loads on its schematic. From the section on the I and Q pair on, every leaf is drawn and extracted.
 
 Fixed-load current and the output common mode
 ---------------------------------------------
@@ -533,6 +533,49 @@ That table is from the core before the second gain setting. After it, ``make two
      - +8.34
 
 In that first comparison the model's im3_dbc was 0.9 dB below the transistors' in band, and its weaker product at 7 MHz 3.1 dB low. The transistors ran on the schematic and the model on parameters from the extracted core, whose HD3 at 2 MHz is 0.3 dB worse than the schematic's. Above the band the model was 7 to 9 dB high at every product, and is 6 to 8 dB high in the later one. Its only nonlinearity is one memoryless cubic at the output, fitted at 2 MHz, and the loop holds that cubic down only by its gain at the product's frequency, which falls above the band. A difference there is therefore expected. The transistors' products above 25 MHz, however, stay 2 to 12 dB below their in-band product, and this check does not explain a difference of that size, so it is recorded as a miss of the model above the band. The multitone record's worst product (29.795 MHz) lies in that range and overstates the transistors for the same reason.
+
+The I and Q pair
+----------------
+
+Shared references
+~~~~~~~~~~~~~~~~~
+
+Two channels wired from the leaf cells, each with its own bias, differ as two chips' channels would, because every instance draws its own mismatch. With each core mirroring its tail from its own reference the tails differed by 3.4 percent sigma and the image rejection fell under 40 dB in about one sample in four (review Q1). pirbb_iq therefore joins the tail gate nbias and the sink gate ib_out of the two channels. The first two-channel bench on the schematic leaves (benches/iq_tails.sp, 50 fixed seeds at tt) still gave 0.717 percent sigma between the tails with M5 at 250 um2, over the 0.7 percent that the phase budget leaves to the tails. M5, its reference, its cascode and the load-bias leg were redrawn at four times the area with the same W/L and finger count (5 um by 2 um fingers), which gave 0.372 percent on the same bench and 0.29 percent in the last ``signoff run`` (iq_tail_difference). The sinks, which already share ib_out, differ by 0.36 to 0.46 percent sigma.
+
+The replica and CMFB references (ib_rep, ib_cm) stay apart. With iref_q 5 percent above iref_i the I-to-Q phase at 25 MHz moves by 0.012 to 0.040 deg over the corners and settings (iq_iref_imbalance, extracted), against 0.05 deg allowed, so they do not matter for the match. With nbias left apart the same imbalance moves the Q tail alone, which the fault unjoined_tail plants.
+
+In 3 of the 100 pair runs of iq and 4 of the 50 runs of iq_tails, ngspice's operating point needed its transient fallback after gmin and source stepping failed, and signoff notes this. The figures of those samples lie inside the spread of the others (for example sample 40 at 12 dB gives -0.013 dB and 0.031 deg), so they are kept as they are.
+
+Gain centring and the larger units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pair's gain match is set by the feedback units, because the differential gain is the mean of two half circuits' ratios (review Q5). Two channels on the schematic leaves with the 2 um by 7.5 um unit gave 0.040 and 0.037 dB sigma at 1 MHz over 40 samples, over the 0.033 dB budget. The unit is now 2.8 um by 10.5 um (1.96 times the area), which gave 0.029 and 0.027 dB on the same deck.
+
+The Rf units are 10.68 um long, 1.7 percent longer than Rin, with the same width and heads, to centre both settings against the loop-gain error. The network's design ratios are 4 (Rf + Rs)/(Rin + Rs) = 4.064 and 8.127 with the switch resistance Rs of 55 Ohm at tt, and the extracted network gives 4.0634 and 8.1269 (signoff/pirbb_fbnet.toml). The gain now spans 11.981 to 12.072 dB and 17.948 to 18.066 dB over the corners, against 11.847 to 11.94 dB and 17.814 to 17.93 dB before, and 17.919 dB at fast process, 85 C and 1.08 V. The larger units cost 0.2 deg of phase margin at 12 dB and ff_cold (60.19 deg against 60.35 deg).
+
+Input common mode
+~~~~~~~~~~~~~~~~~
+
+The mixer in front may leave its common mode 50 mV off vcm. The PMOS switches on the summing nodes see that in their on resistance: at ss_cold Sin is 165 Ohm with the input 50 mV low and 74 Ohm with it 50 mV high (input_cm bench, schematic). S4 and S8 move with it (632 and 1291 Ohm at the low input), because they share Sin's well and terminal levels, so the ratio holds and the gain moves by 0.06 dB at most (input_cm rows).
+
+Gain change glitch
+~~~~~~~~~~~~~~~~~~
+
+gain_change_excursion reads the output beyond the new envelope, which at a step down is the old envelope's size whatever happens at the edge. gain_change_glitch fits the old tone over the microsecond before each edge and reads the output beyond the larger of the two envelopes. Its first whole run printed 0.04 mV, and signoff took a figure that small for one printed without its unit's prefix. A clean edge stays inside both envelopes, so the figure is now zero unless the output goes beyond them, and the bench lists it in as_printed.
+
+Drawn bias and CMFB
+~~~~~~~~~~~~~~~~~~~
+
+Both cells lost their cparasitic wire loads, which LVS refuses as ideal elements, and passed DRC and LVS on their first drawing. The bias's extraction puts 670 fF of wiring on its nets (169 fF on vbp and 35 to 40 fF on each output, against the old estimates of 10 fF), and its outputs stay within 0.76 percent of iref at every corner (bias_current_error, extracted). Its bench held each output at the level that the amplifier gives it, read from a schematic run at tt. ngspice's ``meas avg`` over a window beyond the end of a run prints 0 instead of failing, so the window lies inside the run, where a lost current reads as an error of 100 percent.
+
+The drawn CMFB keeps its DC gain from the output common mode to vcmfb at -0.507 to -0.550 (cmfb_cm_gain), because the extraction adds only capacitance. Magic puts each resistor body's capacitance to the substrate on a node of its own that only capacitors reach (about 25 fF for each sense resistor), as it does in the feedback network, so that capacitance hangs on no circuit node in the extracted netlist.
+
+The planted fault cmfb_sign patched only cells/pirbb_cmfb.spice. Once the CMFB was drawn, the benches simulated its layout and the fault went uncaught by both its rows in the first whole run. The patch now swaps the error pair's gates in layout/pirbb_cmfb.tcl as well, and the fault's build redraws the CMFB.
+
+Run time
+~~~~~~~~
+
+Each extracted pair run at first took about 35 s, because the bench ran an operating point for the gain setting and an .ac run for each of the three frequencies, and every .ac solved the operating point again. One .ac sweep from 1 to 25 MHz in 1 MHz steps holds all three frequencies, and the gain setting is read from the gsel source's own value, which leaves one operating point and about 13 s a run. The datasheet's HD3 sweeps run side by side, and the tests run beside the drawn cells' own sign-offs. A fault's build redraws only the cell that its patch touches.
 
 Bench notes
 -----------

@@ -172,3 +172,58 @@ The plan of the 18 dB setting was reviewed before design work by one reviewer wh
      - cmfb_phase_margin
      - None needed. The sense resistors keep their 75 fF bypass capacitors.
      - cmfb_phase_margin, 61.2 deg at ff_cold and 64.0 to 66.5 deg at the other corners.
+
+The Q channel
+-------------
+
+The plan of the Q channel was reviewed before design work by one reviewer who had no part in it, by hand calculation from the kit's mismatch libraries and with small two-channel decks on the schematic leaves at tt (40 fixed seeds a case). Its cases are Q1 to Q5. The review of the landing before the pair measured three more cases on the built amplifier, entered as L1 to L3. Figures in the last column come from the last ``signoff run`` of signoff/pirbb.toml, with every leaf drawn and extracted, unless a run is named. The pair's gain and phase rows judge the mean plus and minus three sigma of 50 fixed-seed samples at tt against three times the sigma budget, so a systematic I-to-Q error counts against them too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 26 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - Each core mirrors its tail 1:25 from its own 10 um x 1 um reference at gm/ID 17.8. With ideal, equal 10 uA into each core the tails of two channels differed by 2.25 percent sigma, and the phase at 25 MHz and 18 dB by 0.51 deg sigma, with one of 40 samples at 37.7 dB of image rejection. With a bias chain a channel it was 3.42 percent, 0.73 deg and 9 of 40 samples under 40 dB.
+     - fails the phase and image-rejection budgets
+     - pirbb_iq joins the tail gate nbias (a new port of pirbb_stage1 and pirbb_core, labelled on the core's left edge) and the sink gate ib_out of the two channels, so both reference diodes carry both bias currents and only the output devices differ. With M5 as built (250 um2) the tails still differed by 0.717 percent sigma over 50 samples, over the 0.7 percent allowed, so M5 and its reference grew to 1000 um2 (5 um x 2 um fingers, same W/L and finger count).
+     - iq_tail_difference (0.29 percent sigma, schematic leaves), iq_phase_mismatch and iq_phase_mismatch_18db (-0.24 to 0.25 deg and -0.35 to 0.35 deg as mean and three sigma), image_rejection and image_rejection_18db (least 47.3 and 49.0 dB), iq_iref_imbalance.
+   * - Q2
+     - A splitter that pushes 10 uA into each channel's iref pin leaves its PMOS output 0.153 V at 1.08 V, slow and cold, once the diodes it feeds are sized for matching, and mn4 falls 157 mV into triode.
+     - the splitter fails headroom and matching
+     - No splitter. Each channel keeps its own pirbb_bias and iref pin (iref_i, iref_q), and the joined references of Q1 make the match independent of the two currents.
+     - iq_iref_imbalance and iq_iref_imbalance_18db (iref_q 5 percent high moves the 25 MHz phase by at most 0.040 deg at every corner), the headroom bench unchanged, and the fault unjoined_tail, which leaves nbias apart and fails iq_iref_imbalance.
+   * - Q3
+     - A crosstalk row on extracted leaves reads about 100 dB under its -60 dB limit and cannot fail, while 1 fF from outp_i to Q's summing node gives -64.7 dB at 25 MHz and 18 dB. Such coupling exists only in the drawn pair.
+     - a row that cannot fail
+     - The crosstalk row comes with the drawn pair, on its extracted top, with a known-answer test (2 fF of coupling reads about -58.7 dB and fails).
+     - Not built yet. The drawn pair and its crosstalk row stand on signoff/pending.
+   * - Q4
+     - Rf units 1.7 percent longer move the network's ratios to about 4.06 and 8.13, outside the met rows ratio_12db (3.98 to 4.02) and ratio_18db (7.96 to 8.04).
+     - a met row fails
+     - The ratio rows keep their width of 0.5 percent about the new design ratios, 4 (Rf + Rs)/(Rin + Rs) = 4.064 and 8.127 with the tt switch resistance, and the amplifier's gain rows judge the centring.
+     - ratio_12db and ratio_18db on the redrawn network (4.0634 and 8.1269 at tt), gain (11.981 to 12.072 dB), gain_18db (17.948 to 18.066 dB), gain_18db_fast_hot_low (17.919 dB) and gain_18db_mismatch (least 17.917 dB of 20 samples at ss_hot).
+   * - Q5
+     - The differential gain is the mean of two half circuits' ratios, so the I-to-Q gain sigma is the unit's sigma times the square root of 1 + 1/N: 0.044 and 0.041 dB with the 2 um x 7.5 um unit, over the 0.033 dB budget. A bandwidth difference also moves the magnitude at 25 MHz, which the budget left out.
+     - budget arithmetic wrong both ways
+     - The units grew to 2.8 um x 10.5 um (29.4 um2, 1.96 times the old area) for Rin, and 2.8 um x 10.68 um for the Rf units. The image rejection is judged on the complex error at 1, 10 and 25 MHz.
+     - iq_gain_mismatch and iq_gain_mismatch_18db (-0.069 to 0.063 dB and -0.068 to 0.063 dB as mean and three sigma), image_rejection at 1, 10 and 25 MHz. The 12 dB phase margin at ff_cold stays at 60.2 deg with the larger units.
+   * - L1
+     - The 18 dB gain kept 0.054 dB of margin at ss_hot and none under mismatch: 20 samples at ss_hot gave 17.755 to 17.859 dB against a floor of 17.76 dB.
+     - gain_18db fails on a chip
+     - The longer Rf bodies of Q4 centre both settings.
+     - gain_18db_mismatch (every one of 20 samples at ss_hot within the 18 dB window) and gain_18db_fast_hot_low.
+   * - L2
+     - gain_change_excursion measures the output beyond the new envelope, so at a step down it reads the old envelope's size, about 150 mV, whatever happens at the edge, and a glitch of about 100 mV beyond the old envelope passes its 250 mV limit.
+     - a glitch can pass unseen
+     - A second figure measures the output beyond the larger of the old and new envelopes, with the old one fitted over the microsecond before the edge.
+     - gain_change_glitch (at most 50 mV), and tests/test_gain_change.py plants a 0.1 V spike at either edge.
+   * - L3
+     - CI took 28 min 19 s before the pair, with the datasheet's HD3 sweeps run one after another for about 6 min, so the pair's 50-sample rows would push it past 30 min.
+     - CI over its time
+     - The HD3 sweeps of both settings share one pool of single-threaded ngspice runs, one a core. The tests and the drawn cells' own sign-offs run side by side. Each pair run solves its operating point once, reading 1, 10 and 25 MHz from one sweep in 1 MHz steps, and takes the gain setting from the gsel source's own value.
+     - The time of ``bash .ci/run`` on a clean clone, given in the README.

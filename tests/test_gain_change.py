@@ -76,6 +76,7 @@ def test_clean_edges_have_no_glitch(tmp_path):
     assert results[0]["old_amplitude"] == pytest.approx(0.15, rel=1e-3)
     assert results[1]["old_amplitude"] == pytest.approx(0.3, rel=1e-3)
     assert worst["glitch_mv"] == pytest.approx(0.0, abs=2)
+    assert min(result["glitch"] for result in results) >= 0
 
 
 @pytest.mark.parametrize("edge", [0, 1])

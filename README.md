@@ -1,6 +1,6 @@
 # pirbb
 
-pirbb is the I-channel baseband amplifier of a direct-conversion receiver on IHP SG13G2. It is a fully differential inverting amplifier with two gain settings, 4 (12.04 dB) and 8 (18.06 dB), selected by the CMOS input gsel, and at least 25 MHz of bandwidth at either. It drives the channel ADC. Its core is a two-stage Miller OTA. The nulling resistor of each Miller branch is a triode PMOS (M8) whose gate is set by a replica of the output device and of M8 itself, so that Rz tracks (1 + CL/Cc)/gm6 and the left-half-plane zero stays on the output pole. Every device is a kit device: sg13_lv MOS, rppd resistors and cap_cmim capacitors.
+pirbb is the baseband amplifier of a direct-conversion receiver on IHP SG13G2. It comes as one channel (pirbb, the I channel) and as a matched pair (pirbb_iq, the I and Q channels), so that the receiver's image rejection is set by the pair's match. Each channel is a fully differential inverting amplifier with two gain settings, 4 (12.04 dB) and 8 (18.06 dB), selected by the CMOS input gsel, and at least 25 MHz of bandwidth at either. It drives the channel ADC. Its core is a two-stage Miller OTA. The nulling resistor of each Miller branch is a triode PMOS (M8) whose gate is set by a replica of the output device and of M8 itself, so that Rz tracks (1 + CL/Cc)/gm6 and the left-half-plane zero stays on the output pole. Every device is a kit device: sg13_lv MOS, rppd resistors and cap_cmim capacitors.
 
 ```
           Rf, switched string                       vdd   iref  vcm
@@ -23,7 +23,7 @@ pirbb is the I-channel baseband amplifier of a direct-conversion receiver on IHP
  gsel --> two inverters --> skewed drivers --> gates of S4 and S8
 ```
 
-Every block is transistors, and the whole amplifier is simulated in ngspice at every locked corner. The OTA core (pirbb_core) and the switched feedback network (pirbb_fbnet) are drawn, and every bench that instantiates them simulates their extracted netlists. The bias and the CMFB stay schematics with the kit's cparasitic wire loads.
+Every block is transistors, and the whole amplifier is simulated in ngspice at every locked corner. Every leaf is drawn: the OTA core (pirbb_core), the switched feedback network (pirbb_fbnet), the bias (pirbb_bias) and the CMFB (pirbb_cmfb). Every bench that instantiates pirbb, pirbb_iq or a leaf simulates their extracted netlists, and only the benches that wire the core's own leaves to probe their devices by name run on the schematic.
 
 ## Ports
 
@@ -40,14 +40,44 @@ Every block is transistors, and the whole amplifier is simulated in ngspice at e
 
 | Cell | File | Contents |
 |---|---|---|
-| pirbb_bias | cells/pirbb_bias.spice | cascoded NMOS reference for iref, four cascoded PMOS mirrors of 10 uA |
-| pirbb_stage1 | cells/pirbb_stage1.spice | NMOS input pair, 250 uA tail, PMOS loads split 3/4 fixed and 1/4 on vcmfb |
+| pirbb_bias | cells/pirbb_bias.spice | cascoded NMOS reference for iref, four cascoded PMOS mirrors of 10 uA, drawn by layout/pirbb_bias.tcl |
+| pirbb_stage1 | cells/pirbb_stage1.spice | NMOS input pair, 250 uA tail mirrored 1:25 at 1000 um2 from its reference (gate nbias, a port), PMOS loads split 3/4 fixed and 1/4 on vcmfb |
 | pirbb_stage2 | cells/pirbb_stage2.spice | PMOS common-source M6, NMOS sinks M7, Cc in series with the triode M8 (well fed from vgz), output-stage replica M6r over M7r, output common-mode sense |
 | pirbb_rzbias | cells/pirbb_rzbias.spice | replica stack M11 (copy of M6), M10 (copy of M8, well fed from vgz), sink M9, and the error amplifier that holds the replica at the output level, sets vgz |
-| pirbb_cmfb | cells/pirbb_cmfb.spice | 170 kOhm rppd sense with bypass caps, degenerated NMOS error pair with 30 uA half tails, vcmfb diode |
-| pirbb_fbnet | cells/pirbb_fbnet.spice | per side Rin of one 1 kOhm rppd unit with the always-on PMOS Sin, a string of eight units tapped after four, the PMOS switches S4 and S8 to the summing node, and the gsel buffer with its skewed drivers, drawn by layout/pirbb_fbnet.tcl |
-| pirbb_core | cells/pirbb_core.spice | stage1, stage2 and rzbias, drawn by layout/pirbb_core.tcl |
-| pirbb | cells/pirbb.spice | top level |
+| pirbb_cmfb | cells/pirbb_cmfb.spice | 170 kOhm rppd sense with bypass caps, degenerated NMOS error pair with 30 uA half tails, vcmfb diode, drawn by layout/pirbb_cmfb.tcl |
+| pirbb_fbnet | cells/pirbb_fbnet.spice | per side Rin of one 1 kOhm rppd unit (2.8 um x 10.5 um) with the always-on PMOS Sin, a string of eight units 1.7 percent longer, tapped after four, the PMOS switches S4 and S8 to the summing node, and the gsel buffer with its skewed drivers, drawn by layout/pirbb_fbnet.tcl |
+| pirbb_core | cells/pirbb_core.spice | stage1, stage2 and rzbias, drawn by layout/pirbb_core.tcl, nbias labelled on its left edge |
+| pirbb | cells/pirbb.spice | one channel, nbias on a net of its own |
+| pirbb_iq | cells/pirbb_iq.spice | two channels with nbias and ib_out joined |
+
+## The I and Q pair
+
+pirbb_iq (cells/pirbb_iq.spice) wires two of each leaf, with one gsel, vcm, vdd and vss for both channels. The two channels join the stage-1 tail gate nbias and the stage-2 sink gate ib_out. Each channel's pirbb_bias still feeds its own reference devices, so a joined node carries both bias currents and sits at their mean, and only the output devices (the tail M5 and the sinks M7) differ between I and Q. A difference between iref_i and iref_q therefore moves both channels alike. The tail mirror is drawn at 1000 um2 for that match. pirbb leaves nbias on a net of its own, so the single channel is unchanged.
+
+```
+                 +--------------------------------+
+ iref_i -------->| I: pirbb_bias    pirbb_core    |---> outp_i, outn_i
+ inp_i, inn_i -->|    pirbb_cmfb    pirbb_fbnet   |
+                 +--------------------------------+
+                      |ib_out     |nbias     ^  ^
+                      |           |          |  |
+                    joined      joined       |  +---- gsel
+                      |           |          +------- vcm
+                      |           |          |  |
+                 +--------------------------------+
+ iref_q -------->| Q: pirbb_bias    pirbb_core    |---> outp_q, outn_q
+ inp_q, inn_q -->|    pirbb_cmfb    pirbb_fbnet   |
+                 +--------------------------------+
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | shared by both channels, 1.08 to 1.32 V |
+| inp_i, inn_i, inp_q, inn_q | input | differential inputs of I and Q, DC-coupled at vcm, each driven from 50 Ohm |
+| outp_i, outn_i, outp_q, outn_q | output | differential outputs, 1 pF each, inverting as pirbb's |
+| iref_i, iref_q | input | 10 uA each, pushed into the pin and sunk by the IP |
+| vcm | input | 0.65 V, gate load only |
+| gsel | input | gain select for both channels, as pirbb's |
 
 The replica loop holds vb at the o1 level, so the stack current is I6 times 8/60 and the zero tracks the output pole without an absolute current. The n-wells of M8 and M10 are fed from vgz, so both see the same forward bias, and the replica stack keeps every device saturated at 1.08 V, slow and cold. doc/design_notes.rst describes the replica, its attempts and the failures met while drawing the core.
 
@@ -57,11 +87,21 @@ Every size comes from `make sizing`: sizing/size_pirbb.py picks fingers from gm/
 
 ![drawn core](doc/pirbb_core_layout.png)
 
-The core is 306 um by 74.5 um: stage 1 on the left, stage 2 in the middle with the two Miller capacitors side by side, and the replica with its two loop capacitors on the right. The input pair and the stage-1 loads are interdigitated rows with dummies, M6p and M6n share two palindromic rows, M6r sits in the row above them in their well and M11 level with the upper row in the replica cell, all in the same orientation, M8p, M8n and M10 sit in one row, each in its own n-well, the sinks M7 are drawn at L = 3 um and the fixed stage-1 loads at 2 um, the replica sinks M7r are split over the four ends of the M7 rows, and every port is labelled on metal at the cell's edge. doc/pirbb_core_layout.png is written by layout/plot_layout.py (`make picture`).
+The core is 306 um by 74.5 um: stage 1 (105 um by 48.2 um) on the left, stage 2 in the middle with the two Miller capacitors side by side, and the replica with its two loop capacitors on the right. The input pair and the stage-1 loads are interdigitated rows with dummies, M6p and M6n share two palindromic rows, M6r sits in the row above them in their well and M11 level with the upper row in the replica cell, all in the same orientation, M8p, M8n and M10 sit in one row, each in its own n-well, the sinks M7 are drawn at L = 3 um and the fixed stage-1 loads at 2 um, the replica sinks M7r are split over the four ends of the M7 rows, and every port is labelled on metal at the cell's edge. The tail mirror fills four rows of 5 um by 2 um fingers at the bottom of stage 1. The reference and its cascode take the middle of the two inner rows, and M5 has 26 fingers in each outer row and 12 on each side of the reference in the inner rows, so M5 shares the reference's centroid. xm4b sits at the left end of the top tail row. nbias, the tail gate that two channels join, has its port on the left edge 6.5 um below ib_tail. doc/pirbb_core_layout.png is written by layout/plot_layout.py (`make picture`).
 
 ![drawn feedback network](doc/pirbb_fbnet_layout.png)
 
-The feedback network is 67.2 um by 36.8 um. Its 18 resistor units lie in one row with a dummy at each end. The p and n units alternate, and Rin takes the middle pair with the first four Rf units of each side around it and the last four outside them, which keeps both sides and both settings on Rin's centroid under a gradient. Above the row, each side's Sin, S4 and S8 sit in one n-well on that side's summing node, cut from the same 4 um finger (32, 8 and 4 fingers), with Sin on the outside and S4 and S8 next to the axis. The gsel buffer and the drivers sit above the switches, the PMOS in an n-well on vdd and the NMOS next to a substrate tie. The inputs, sump and gsel have their ports on the left edge, and sumn and the outputs on the right. doc/pirbb_fbnet_layout.png is written by the same script.
+The feedback network is 78.2 um by 39.95 um. Its 18 resistor units, 2.8 um wide, lie in one row with a dummy at each end. Rin is 10.5 um long and every Rf unit and both dummies 10.68 um, all centred on one line, and Rin's Metal2 straps reach 0.09 um further in to its ends. The p and n units alternate, and Rin takes the middle pair with the first four Rf units of each side around it and the last four outside them, which keeps both sides and both settings on Rin's centroid under a gradient. Above the row, each side's Sin, S4 and S8 sit in one n-well on that side's summing node, cut from the same 4 um finger (32, 8 and 4 fingers), with Sin on the outside and S4 and S8 next to the axis. The gsel buffer and the drivers sit above the switches, the PMOS in an n-well on vdd and the NMOS next to a substrate tie. The inputs, sump and gsel have their ports on the left edge, and sumn and the outputs on the right. doc/pirbb_fbnet_layout.png is written by the same script.
+
+![drawn bias](doc/pirbb_bias_layout.png)
+
+The bias is 62.5 um by 62.3 um. The NMOS reference lies over the vss rail: mn1 and mn3 share two rows whose order is swapped between them, and mn2 and its copy mn4 share a third row as mn2, mn4, mn4, mn2, each part on its own diffusion. The rppd xrp lies between a substrate tie and the n-well. The well holds two mirror rows, where mp1, mp3, mp5, mp7 and mp9 alternate in two-finger units, and two cascode rows of four-finger parts. Every row reads the same from either end and ends in dummies. The cascode drains meet in a channel under the vdd rail and leave as ib_tail, ib_out, ib_rep and ib_cm on the right edge, and iref has its port on the left edge.
+
+![drawn CMFB](doc/pirbb_cmfb_layout.png)
+
+The CMFB is 46.0 um by 35.8 um. The tail row runs along the bottom and holds the half tails with their reference in the middle, in mirrored halves that share one centroid. The error pair lies above it as xm1, xm2, xm2, xm1 between dummies, with the degeneration resistor on its source level beside it and the reference cascode over the tail's reference. The two 170 kOhm sense resistors lie on their sides one above the other with their ends on the right, where the ports outp and outn sit, and the two sense capacitors stand side by side under them. The diode loads are an interleaved row in an n-well under the vdd rail. ib_cm, vcm and vcmfb have their ports on the left edge.
+
+The pair is not drawn as one cell yet. Its benches simulate the four extracted leaves of each channel, wired by cells/pirbb_iq.spice, so the coupling between the channels' wiring is not simulated (see Open items).
 
 ## Getting started
 
@@ -72,12 +112,12 @@ You need ngspice, Magic, Icarus Verilog, Verilator 5, the IHP SG13G2 PDK under $
 | Command | What it does |
 |---|---|
 | `make typ` | runs the whole amplifier on the schematic at the typical corner, one bench after another |
-| `make test` | builds the GDS files, runs the tests (pytest), then `signoff run` on signoff/pirbb_core.toml, signoff/pirbb_fbnet.toml and signoff/pirbb.toml |
-| `make layout` | builds the GDS files of the core and the feedback network into build/layout, runs signoff's drc, lvs and pex on each, and the project's own rule script on both |
+| `make test` | builds the GDS files, runs the tests (pytest) side by side with `signoff run` on the four drawn cells' configurations, each into its own log under build/logs, then `signoff run` on signoff/pirbb.toml |
+| `make layout` | builds the GDS files of the four drawn cells into build/layout, runs signoff's drc, lvs and pex on each, and the project's own rule script on all four |
 | `make model` | fits the model to the blocks at tt and runs it in Icarus and Verilator, through the model bench |
-| `make datasheet` | writes doc/datasheet.rst and its plots from the last runs of the three configurations |
+| `make datasheet` | writes doc/datasheet.rst and its plots from the last runs of the configurations in signoff/, and runs its own HD3 sweeps side by side, one single-threaded ngspice run a core |
 
-Other targets: `make gds` builds the GDS files alone, `make rules` runs the own rule script, `make picture` redraws the layout pictures, `make sizing` prints the device sizes and the budget tables, `make corners` runs the three sign-off configurations, `make crossings` runs the benches at fast process, 85 C and 1.08 V and with the passives at the corner opposite the transistors, and `make pending` lists what is open. `make multitone` runs the model under 16 tones and writes model/multitone_record.txt, and `make twotone` compares the model's two-tone intermodulation with the transistors at tt, outside CI. Both run `make model` first, unless you name a parameter file with PARAMS=FILE.
+Other targets: `make gds` builds the GDS files alone (`make gds DRAWN=fbnet` only that cell's), `make rules` runs the own rule script, `make picture` redraws the layout pictures, `make sizing` prints the device sizes and the budget tables, `make corners` runs the five sign-off configurations, `make crossings` runs the benches at fast process, 85 C and 1.08 V and with the passives at the corner opposite the transistors, and `make pending` lists what is open. `make multitone` runs the model under 16 tones and writes model/multitone_record.txt, and `make twotone` compares the model's two-tone intermodulation with the transistors at tt, outside CI. Both run `make model` first, unless you name a parameter file with PARAMS=FILE.
 
 ## Sign-off
 
@@ -85,9 +125,11 @@ Other targets: `make gds` builds the GDS files alone, `make rules` runs the own 
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/pirbb.toml | models | every row of the locked limits (an unchanged copy, signoff/pirbb.limits.toml) and of the project, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), at both gain settings, with pirbb_core and pirbb_fbnet extracted from their layouts, the model's agreement with the transistors, and the planted faults wrong_12db_tap, wrong_12db_tap_model, swapped_taps, plain_drivers, cmfb_sign, cmfb_sign_cmloop and lost_tie |
+| signoff/pirbb.toml | models | every row of the locked limits (an unchanged copy, signoff/pirbb.limits.toml) and of the project, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), at both gain settings, with every leaf extracted from its layout, the pair's rows, the model's agreement with the transistors, and the planted faults wrong_12db_tap, wrong_12db_tap_model, swapped_taps, plain_drivers, cmfb_sign, cmfb_sign_cmloop, lost_tie, q_gsel_low and unjoined_tail |
 | signoff/pirbb_core.toml | analog | DRC (the kit's KLayout deck), LVS (Magic and netgen) and extraction of the drawn core, and the loop gain of the extracted core into its real load at tt, ss_hot and ff_cold |
 | signoff/pirbb_fbnet.toml | analog | DRC, LVS and extraction of the drawn feedback network, and the ratio of the feedback leg to the input leg, each through its switches, at both settings of the extracted network at tt, ss_hot and ff_cold (benches/fbnet_ratio.sp) |
+| signoff/pirbb_bias.toml | analog | DRC, LVS and extraction of the drawn bias, and its four output currents against iref, each output held at the level that the amplifier puts on it (benches/bias_currents.sp) |
+| signoff/pirbb_cmfb.toml | analog | DRC, LVS and extraction of the drawn CMFB, and its DC gain from the output common mode to vcmfb, loaded by the two stage-1 CMFB loads (benches/cmfb_gain.sp) |
 
 The last runs of signoff/pirbb_core.toml and signoff/pirbb_fbnet.toml gave SIGNOFF PASS. The last run of signoff/pirbb.toml gave SIGNOFF OPEN: every row but one is met and every fault is caught, and the one row, zero_placement_fast_hot_low, stands on signoff/pending as out of reach (see Open items). signoff's own table (build/signoff/pirbb/spec/table.md) marks every row of signoff/pirbb.toml "on the schematic", because the bias and the CMFB stay schematics. The run folders show that every bench that instantiates pirbb or pirbb_core simulates Magic's extraction of the core and of the feedback network, and so do the model bench's block simulations.
 
