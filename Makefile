@@ -57,22 +57,22 @@ crossings: setup gds
 	exit $$status
 
 # The tests and the drawn cells' sign-offs are mostly single-threaded, so they run
-# side by side, each into its own log, before the whole amplifier takes every core.
+# beside the whole amplifier's sign-off, each into its own log under build/logs.
 test: setup tables gds
 	@mkdir -p build/logs
-	@echo "running the tests and the sign-off of $(DRAWN) side by side"
+	@echo "running the tests and the sign-off of $(DRAWN) beside signoff run $(CONFIG)"
 	@status=0; \
 	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & tests=$$!; \
 	for config in $(DRAWN_CONFIGS); do \
 		$(SIGNOFF) run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 & echo $$! > build/logs/$$(basename $$config .toml).pid; \
 	done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
 	for config in $(DRAWN_CONFIGS); do \
 		name=$$(basename $$config .toml); wait $$(cat build/logs/$$name.pid) || status=1; \
 		echo "== signoff run $$config"; cat build/logs/$$name.log; \
 	done; \
 	wait $$tests || status=1; echo "== pytest"; cat build/logs/pytest.log; \
 	exit $$status
-	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@cat signoff/pending

@@ -135,96 +135,120 @@ The last runs of signoff/pirbb_core.toml and signoff/pirbb_fbnet.toml gave SIGNO
 
 ## Results
 
-Every figure below comes from the last `signoff run signoff/pirbb.toml` (the run that `make test` makes), and is the worst over the four corners unless a corner is named. The run column names the run folder under build/signoff/pirbb/spec that holds the worst figure, and a folder of the 18 dB setting ends in gsel_level_1. "Extracted" means the bench simulates the extracted pirbb_core and pirbb_fbnet with the bias and the CMFB on their schematics. "Schematic" means the bench wires the core's leaf cells itself, from their schematics, so that it can probe their devices by name. "Model" means the real-number model, fitted at that corner to block simulations on the extracted core and network. doc/datasheet.rst gives the least, typical and greatest figure of every row as well.
+Every figure below comes from the last `signoff run signoff/pirbb.toml` (the run that `make test` makes), and is the worst over the four corners unless a corner is named. The run column names the run folder under build/signoff/pirbb/spec that holds the worst figure, and a folder of the 18 dB setting ends in gsel_level_1. "Extracted" means the bench simulates the extracted netlists of all four drawn leaves (pirbb_core, pirbb_fbnet, pirbb_bias and pirbb_cmfb). "Schematic" means the bench wires the core's leaf cells itself, from their schematics, so that it can probe their devices by name, with the other leaves extracted. "Model" means the real-number model, fitted at that corner to block simulations on the extracted leaves. signoff's own table (values.csv) gives "configured" as the netlist of every row, which is the netlists that the configuration names and cannot tell the benches that wire the core's leaves themselves, so the netlist column below is named from the run folders. doc/datasheet.rst gives the least, typical and greatest figure of every row as well.
 
 The rows of the specification, at both settings. Every 18 dB row has the limit of its 12 dB row, except the gain window, which is 18.06 dB within 0.3 dB.
 
 | Row | Limit | 12 dB (gsel low) | Run | 18 dB (gsel high) | Run | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| gain, gain_18db | 11.7 to 12.3 dB, 17.76 to 18.36 dB | 11.847 dB | ac/ss_hot | 17.814 dB | ac/ss_hot_gsel_level_1 | extracted | met |
-| bandwidth, bandwidth_18db | at least 25 MHz | 66.9 MHz | ac/ss_hot | 32.5 MHz | ac/ss_hot_gsel_level_1 | extracted | met |
-| phase_margin, phase_margin_18db | at least 55 deg | 60.3 deg | loop/ff_cold | 70.7 deg | loop/ff_cold_gsel_level_1 | extracted | met |
-| hd3, hd3_18db | at most -45 dBc | -75.4 dBc | hd3/ss_cold | -76.0 dBc | hd3/ss_hot_gsel_level_1 | extracted | met |
-| noise, noise_18db | at most 14 nV/rtHz | 11.23 nV/rtHz | noise/ss_hot | 10.31 nV/rtHz | noise/ss_hot_gsel_level_1 | extracted | met |
-| offset, offset_18db | sigma at most 3 mV | 0.87 mV | offset/tt_sample_1 to 50 | 0.78 mV | offset/tt_gsel_level_1_sample_1 to 50 | extracted, tt, 50 samples | met |
-| power, power_18db | at most 3.2 mW | 1.401 mW | power/tt | 1.403 mW | power/tt_gsel_level_1 | extracted, tt | met |
-| function_typical | 11.7 to 12.3 dB | 11.892 dB | step/tt | | | extracted, tt | met |
-| function, function_18db | 11.7 to 12.3 dB, 17.76 to 18.36 dB | 11.845 dB | step/ss_hot | 17.811 dB | step/ss_hot_gsel_level_1 | extracted | met |
-| cmfb_phase_margin | at least 45 deg | 61.2 deg | cmloop/ff_cold | | | extracted | met |
-| startup | at most 10 us | 2.48 us | startup/tt | | | extracted | met |
+| gain, gain_18db | 11.7 to 12.3 dB, 17.76 to 18.36 dB | 12.072 dB | ac/ff_cold | 17.948 dB | ac/ss_hot_gsel_level_1 | extracted | met |
+| bandwidth, bandwidth_18db | at least 25 MHz | 66.5 MHz | ac/ss_hot | 32.5 MHz | ac/ss_hot_gsel_level_1 | extracted | met |
+| phase_margin, phase_margin_18db | at least 55 deg | 60.2 deg | loop/ff_cold | 70.3 deg | loop/ff_cold_gsel_level_1 | extracted | met |
+| hd3, hd3_18db | at most -45 dBc | -75.2 dBc | hd3/ss_cold | -75.7 dBc | hd3/ss_hot_gsel_level_1 | extracted | met |
+| noise, noise_18db | at most 14 nV/rtHz | 11.18 nV/rtHz | noise/ss_hot | 10.27 nV/rtHz | noise/ss_hot_gsel_level_1 | extracted | met |
+| offset, offset_18db | sigma at most 3 mV | 1.03 mV | offset/tt_sample_1 to 50 | 0.93 mV | offset/tt_gsel_level_1_sample_1 to 50 | extracted, tt, 50 samples | met |
+| power, power_18db | at most 3.2 mW | 1.396 mW | power/tt | 1.399 mW | power/tt_gsel_level_1 | extracted, tt | met |
+| function_typical | 11.7 to 12.3 dB | 12.028 dB | step/tt | | | extracted, tt | met |
+| function, function_18db | 11.7 to 12.3 dB, 17.76 to 18.36 dB | 12.071 dB | step/ff_cold | 17.945 dB | step/ss_hot_gsel_level_1 | extracted | met |
+| cmfb_phase_margin | at least 45 deg | 66.2 deg | cmloop/ff_cold | | | extracted | met |
+| startup | at most 10 us | 2.39 us | startup/tt | | | extracted | met |
 | replica_headroom | at least 0 mV | 46.7 mV | headroom/ss_cold | | | schematic | met |
-| model_bandwidth, model_bandwidth_18db | at most 10 % | 3.12 % | model/ff_cold | 4.21 % | model/ss_cold | model | met |
-| bandwidth_stretch | at least 40 MHz | 66.9 MHz | ac/ss_hot | | | extracted | met (stretch) |
-| hd3_stretch | at most -55 dBc | -75.4 dBc | hd3/ss_cold | | | extracted | met (stretch) |
+| model_bandwidth, model_bandwidth_18db | at most 10 % | 2.49 % | model/ff_cold | 6.31 % | model/ss_cold | model | met |
+| bandwidth_stretch | at least 40 MHz | 66.5 MHz | ac/ss_hot | | | extracted | met (stretch) |
+| hd3_stretch | at most -55 dBc | -75.2 dBc | hd3/ss_cold | | | extracted | met (stretch) |
 
-The 18 dB figures of the rows without an 18 dB column are not rows: the CMFB, the start-up and the replica do not see gsel. The offset rows take mismatch on the extracted core and network, whose fingers are separate devices that draw their own mismatch. The figure of merit, the closed-loop gain at tt as a ratio times the least bandwidth times the 1 pF load over the power at tt, is 187.7 MHz pF/mW at 12 dB and 181.5 MHz pF/mW at 18 dB (doc/datasheet.rst, from the same run). The power is lower than the 1.500 mW of the one-setting design, because the longer sinks mirror their reference more closely (design notes, Second gain setting).
+The 18 dB figures of the rows without an 18 dB column are not rows: the CMFB, the start-up and the replica do not see gsel. The offset rows take mismatch on the extracted leaves, whose fingers are separate devices that draw their own mismatch. FIGURE_OF_MERIT
 
-The project adds rows of its own, from the reviews of the plan, of the replica and of the second gain setting:
+The I and Q pair's rows, on pirbb_iq with both channels driven alike from 50 Ohm into 1 pF each. The gain and phase rows judge the mean plus and minus three sigma over 50 fixed-seed samples at tt against three times the sigma budget, so a systematic I-to-Q error counts as well. The image rejection is 10 log10(4/|e|^2) of the complex error e = H_Q/H_I - 1, the least over 1, 10 and 25 MHz.
+
+| Row | Limit | 12 dB (gsel low) | Run | 18 dB (gsel high) | Run | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| iq_gain_mismatch, iq_gain_mismatch_18db | mean and 3 sigma within -0.099 to 0.099 dB at 1 MHz | -0.069 to 0.063 dB (sigma 0.022 dB) | iq/tt_sample_1 to 50 | -0.068 to 0.063 dB (sigma 0.022 dB) | iq/tt_gsel_level_1_sample_1 to 50 | extracted, tt, 50 samples | met |
+| iq_phase_mismatch, iq_phase_mismatch_18db | mean and 3 sigma within -0.99 to 0.99 deg at 25 MHz | -0.24 to 0.25 deg (sigma 0.081 deg) | iq/tt_sample_1 to 50 | -0.35 to 0.35 deg (sigma 0.117 deg) | iq/tt_gsel_level_1_sample_1 to 50 | extracted, tt, 50 samples | met |
+| image_rejection, image_rejection_18db | every sample at least 40 dB | 47.3 dB | iq/tt_sample_16 | 49.0 dB | iq/tt_gsel_level_1_sample_16 | extracted, tt, 50 samples | met |
+| iq_function, iq_function_18db | 11.7 to 12.3 dB, 17.76 to 18.36 dB, both channels | 12.072 dB | iq/ff_cold | 17.948 dB | iq/ss_hot_gsel_level_1 | extracted | met |
+| iq_iref_imbalance, iq_iref_imbalance_18db | at most 0.05 deg with iref_q 5 percent high | 0.040 deg | iq_iref/ss_hot | 0.029 deg | iq_iref/ss_hot_gsel_level_1 | extracted | met |
+| power_iq | at most 6.4 mW | 2.792 mW | power_iq/tt | | | extracted, tt | met |
+| iq_tail_difference | sigma at most 0.7 % | 0.29 % | iq_tails/tt_sample_1 to 50 | | | schematic, tt, 50 samples | met |
+
+The project adds rows of its own, from the reviews of the plan, of the replica, of the second gain setting and of the pair:
 
 | Row | Limit | Worst figure | Netlist, corner | Run | Status |
 |---|---|---|---|---|---|
-| gain_gsel_low | 11.7 to 12.3 dB | 11.847 dB | extracted, gsel at 0.3 vdd, ss_hot | ac/ss_hot_gsel_level_0.3 | met |
-| gain_gsel_high | 17.76 to 18.36 dB | 17.814 dB | extracted, gsel at 0.7 vdd, ss_hot | ac/ss_hot_gsel_level_0.7 | met |
-| gsel_sweep_gain_max | at most 8.3 | 7.880 | extracted, gsel from 0.2 to 0.8 V, ff_cold | gsel_sweep/ff_cold | met |
-| gsel_sweep_gain_min | at least 3.8 | 3.900 | extracted, the same sweep, ss_hot | gsel_sweep/ss_hot | met |
+| gain_gsel_low | 11.7 to 12.3 dB | 12.072 dB | extracted, gsel at 0.3 vdd, ff_cold | ac/ff_cold_gsel_level_0.3 | met |
+| gain_gsel_high | 17.76 to 18.36 dB | 17.948 dB | extracted, gsel at 0.7 vdd, ss_hot | ac/ss_hot_gsel_level_0.7 | met |
+| gsel_sweep_gain_max | at most 8.3 | 8.004 | extracted, gsel from 0.2 to 0.8 V, ff_cold | gsel_sweep/ff_cold | met |
+| gsel_sweep_gain_min | at least 3.8 | 3.961 | extracted, the same sweep, ss_hot | gsel_sweep/ss_hot | met |
 | gain_change | at most 200 ns | 77.5 ns | extracted, ss_hot | gain_change/ss_hot | met |
-| gain_change_excursion | at most 250 mV | 150.9 mV | extracted, ss_cold | gain_change/ss_cold | met |
+| gain_change_excursion | at most 250 mV | 153.2 mV | extracted, ss_cold | gain_change/ss_cold | met |
+| gain_change_glitch | at most 50 mV | 0.03 mV | extracted, ss_cold | gain_change/ss_cold | met |
 | gain_change_overlap | at least 0.5 ns | 1.20 ns | extracted feedback network alone, ff_cold | switch_overlap/ff_cold | met |
-| output_cm_error | -50 to 50 mV | -22.6 mV | extracted, ss_cold | output_cm/ss_cold | met |
-| output_cm_error_mismatch | every one of 20 samples within -50 to 50 mV | -39.1 mV | extracted, tt, 20 samples | output_cm/tt_sample_1 to 20 | met |
-| zero_placement | 0.9 to 1.1 | 0.932 to 1.032 | extracted, ss_hot and ss_cold | zero/ss_hot, zero/ss_cold | met |
-| zero_placement_18db | 0.9 to 1.1 | 0.945 to 1.035 | extracted, ss_hot and ss_cold | zero/ss_hot_gsel_level_1 | met |
-| zero_placement_fast_hot_low | 0.9 to 1.1 | 0.846 | extracted, ff process, 85 C, 1.08 V | zero/ff_cold_temp_85_vdd_1.08 | out of reach, pending |
-| zero_placement_schematic | 0.9 to 1.1 | 0.941 to 1.039 | schematic, ss_hot and ss_cold | zero_schematic/ss_hot | met |
-| zero_placement_mismatch | sigma/mean at most 3 % | 1.58 % | extracted, tt, 20 samples | zero/tt_sample_1 to 20 | met |
-| startup_tail_margin | at least 1.2 | 1.379 | schematic, ff_cold | latch/ff_cold | met |
-| gain_fast_hot_low | 11.7 to 12.3 dB | 11.813 dB | extracted, ff process, 85 C, 1.08 V | ac/ff_cold_temp_85_vdd_1.08 | met |
-| bandwidth_fast_hot_low | at least 25 MHz | 91.1 MHz | extracted, ff process, 85 C, 1.08 V | ac/ff_cold_temp_85_vdd_1.08 | met |
-| phase_margin_fast_hot_low | at least 55 deg | 66.7 deg | extracted, ff process, 85 C, 1.08 V | loop/ff_cold_temp_85_vdd_1.08 | met |
+| gain_18db_fast_hot_low | 17.76 to 18.36 dB | 17.919 dB | extracted, ff process, 85 C, 1.08 V | ac/ff_cold_gsel_level_1_temp_85_vdd_1.08 | met |
+| gain_18db_mismatch | every one of 20 samples within 17.76 to 18.36 dB | 17.917 dB | extracted, ss_hot, 20 samples | ac/ss_hot_gsel_level_1_sample_12 | met |
+| input_cm_low, input_cm_high | 11.7 to 12.3 dB | 12.070 dB, 12.068 dB | extracted, input 50 mV below and above vcm, ff_cold | input_cm/ff_cold_input_cm_offset_-0.05 | met |
+| input_cm_low_18db, input_cm_high_18db | 17.76 to 18.36 dB | 17.942 dB, 17.939 dB | extracted, the same, ss_hot | input_cm/ss_hot_gsel_level_1_input_cm_offset_0.05 | met |
+| output_cm_error | -50 to 50 mV | -23.4 mV | extracted, ss_cold | output_cm/ss_cold | met |
+| output_cm_error_mismatch | every one of 20 samples within -50 to 50 mV | -24.4 mV | extracted, tt, 20 samples | output_cm/tt_sample_20 | met |
+| zero_placement | 0.9 to 1.1 | 0.927 to 1.027 | extracted, ss_hot and ss_cold | zero/ss_hot, zero/ss_cold | met |
+| zero_placement_18db | 0.9 to 1.1 | 0.940 to 1.028 | extracted, ss_hot and ss_cold | zero/ss_hot_gsel_level_1 | met |
+| zero_placement_fast_hot_low | 0.9 to 1.1 | 0.838 | extracted, ff process, 85 C, 1.08 V | zero/ff_cold_temp_85_vdd_1.08 | out of reach, pending |
+| zero_placement_schematic | 0.9 to 1.1 | 0.937 to 1.035 | schematic, ss_hot and ss_cold | zero_schematic/ss_hot | met |
+| zero_placement_mismatch | sigma/mean at most 3 % | 2.35 % | extracted, tt, 20 samples | zero/tt_sample_1 to 20 | met |
+| startup_tail_margin | at least 1.2 | 1.376 | schematic, ff_cold | latch/ff_cold | met |
+| gain_fast_hot_low | 11.7 to 12.3 dB | 11.950 dB | extracted, ff process, 85 C, 1.08 V | ac/ff_cold_temp_85_vdd_1.08 | met |
+| bandwidth_fast_hot_low | at least 25 MHz | 89.2 MHz | extracted, ff process, 85 C, 1.08 V | ac/ff_cold_temp_85_vdd_1.08 | met |
+| phase_margin_fast_hot_low | at least 55 deg | 66.6 deg | extracted, ff process, 85 C, 1.08 V | loop/ff_cold_temp_85_vdd_1.08 | met |
 | replica_headroom_margin | at least 20 mV | 46.7 mV | schematic, ss_cold | headroom/ss_cold | met |
 | replica_headroom_fast_hot_low | at least 20 mV | 25.0 mV | schematic, ff process, 85 C, 1.08 V | headroom/ff_cold_temp_85_vdd_1.08 | met |
-| replica_headroom_mismatch | every one of 20 samples at least 0 mV | 44.1 mV | schematic, ss_cold and ss_hot | headroom/ss_cold_sample_1 to 20, headroom/ss_hot_sample_1 to 20 | met |
-| replica_loop_phase_margin | at least 60 deg | 65.1 deg | schematic, ff_cold | rzloop/ff_cold | met |
-| overload_recovery | at most 1000 ns | 212.8 ns | extracted, ss_hot | overload/ss_hot | met |
-| own_lu_b | 0 violations | 0 | drawn core and network (GDS) | rules/tt | met |
-| own_metal_space | 0 violations | 0 | drawn core and network (GDS) | rules/tt | met |
-| model_gain, model_gain_18db | 11.7 to 12.3 dB, 17.76 to 18.36 dB | 11.869 dB, 17.823 dB | model, ss_hot | model/ss_hot | met |
-| core_loop_gain (signoff/pirbb_core.toml) | at least 30 dB | 34.3 dB | extracted core, ss_hot | build/signoff/pirbb_core/spec/loop/ss_hot | met |
-| ratio_12db, ratio_18db (signoff/pirbb_fbnet.toml) | 3.98 to 4.02, 7.96 to 8.04 | 4.00000, 7.99999 | extracted network, ss_hot | build/signoff/pirbb_fbnet/spec/fbnet_ratio/ss_hot | met |
+| replica_headroom_mismatch | every one of 20 samples at least 0 mV | 39.9 mV | schematic, ss_cold and ss_hot | headroom/ss_cold_sample_17 | met |
+| replica_loop_phase_margin | at least 60 deg | 65.2 deg | schematic, ff_cold | rzloop/ff_cold | met |
+| overload_recovery | at most 1000 ns | 208.5 ns | extracted, ss_hot | overload/ss_hot | met |
+| own_lu_b | 0 violations | 0 | the four drawn cells (GDS) | rules/tt | met |
+| own_metal_space | 0 violations | 0 | the four drawn cells (GDS) | rules/tt | met |
+| model_gain, model_gain_18db | 11.7 to 12.3 dB, 17.76 to 18.36 dB | 12.085 dB, 17.956 dB | model, ff_cold and ss_hot | model/ff_cold, model/ss_hot | met |
+| core_loop_gain (signoff/pirbb_core.toml) | at least 30 dB | 34.2 dB | extracted core, ss_hot | build/signoff/pirbb_core/spec/loop/ss_hot | met |
+| ratio_12db, ratio_18db (signoff/pirbb_fbnet.toml) | 4.043 to 4.084, 8.087 to 8.167 | 4.0629, 8.1258 | extracted network, ss_hot | build/signoff/pirbb_fbnet/spec/fbnet_ratio/ss_hot | met |
+| bias_current_error (signoff/pirbb_bias.toml) | at most 5 % | 0.76 % | extracted bias, ff_cold | build/signoff/pirbb_bias/spec/bias_currents/ff_cold | met |
+| cmfb_cm_gain (signoff/pirbb_cmfb.toml) | -1.1 to -0.42 | -0.507 | extracted CMFB, ss_hot | build/signoff/pirbb_cmfb/spec/cmfb_gain/ss_hot | met |
 
-The loop bench at 18 dB gives T0 = 31.6 dB (38) at ss_hot, against 34 that the plan asked for. The loop benches also print the crossover and abs(T) at 6 MHz. The differential crossover runs from 43 MHz (ss_hot) to 79 MHz (ff_cold) at 12 dB and from 25 to 47 MHz at 18 dB. The gain_change bench switches gsel up and down with 1 ns and 100 ns edges under a 2 MHz tone of 0.6 Vppd at 18 dB (0.3 Vppd at 12 dB), and its excursion at a step down is the difference of the two envelopes. The switch_overlap bench drives the same edges into the extracted feedback network alone and reads the time for which both switch gates are below a tenth of vdd.
+The ratio rows of the feedback network sit about its design ratios, 4 (Rf + Rs)/(Rin + Rs) = 4.064 and 8.127, because the Rf units are 1.7 percent longer than Rin to centre the gain. The input_cm bench prints the p side's switch resistances beside the gain: at ss_cold Sin is 165 Ohm with the input 50 mV low and 74 Ohm with it 50 mV high, and S4 and S8 follow it, so the gain moves by 0.06 dB at most. The gain_change bench switches gsel up and down with 1 ns and 100 ns edges under a 2 MHz tone of 0.6 Vppd at 18 dB (0.3 Vppd at 12 dB). Its excursion at a step down is the difference of the two envelopes, and its glitch is the output beyond the larger of the two, 0 mV for a clean edge. The switch_overlap bench drives the same edges into the extracted feedback network alone and reads the time for which both switch gates are below a tenth of vdd. The loop benches also print the crossover and abs(T) at 6 MHz.
 
-The crossings run outside CI (`make crossings`), and doc/design_notes.rst records their figures. At fast process, 85 C and 1.08 V the 18 dB gain is 17.775 dB (``signoff sim`` ac at that crossing, extracted).
+The crossings run outside CI (`make crossings`), and doc/design_notes.rst records their figures from the last run before the pair. The pair changed the feedback units and the tail mirror, and the crossings were not run again: at fast process, 85 C and 1.08 V, the 18 dB gain (17.919 dB), the 12 dB gain, bandwidth, phase margin, replica headroom and zero placement are rows of signoff/pirbb.toml and come from the run above.
 
 ## Model
 
 model/pirbb.sv is a real-number SystemVerilog model of the closed loop. The core is a gain with its poles and the compensation zero, the feedback network is Rin and Rf behind the 50 Ohm source with the summing node's capacitance, and the loop is closed inside the model at a fixed step of 5 ps. The output has a cubic term and clipping. Its gsel input selects the feedback network and the core's open-loop figures of the 12 dB setting (low) or the 18 dB setting (high), and a change of gsel takes effect at the next step. The model reads its parameters from pirbb_params.txt in its working folder and stops with an error when that file is missing, garbled or incomplete, names a parameter twice or not at all, or when gsel is unknown. It runs unchanged in Icarus and Verilator.
 
-The model bench (benches/model/run_model.py, bench `model` of signoff/pirbb.toml) fits the parameters at each corner from block simulations on signoff's netlist, with the extracted core: the core's open-loop response into its real load and the feedback network at both settings, a DC sweep for the clipping levels and the third harmonic at 2 MHz. It writes them into its run folder, runs a step with 100 ps edges through 50 Ohm sources in both simulators at both settings, and compares the model's bandwidth with an .ac run of the transistors at the same corner and setting. It prints the 12 dB figures under their plain names (gain_db, bw_error_pct) and the 18 dB figures with 18 before the unit (gain18_db, bw_error18_pct). A row of the model bench must not set gsel_level, because the bench runs both settings itself.
+The model bench (benches/model/run_model.py, bench `model` of signoff/pirbb.toml) fits the parameters at each corner from block simulations on signoff's netlist, with the extracted leaves: the core's open-loop response into its real load and the feedback network at both settings, a DC sweep for the clipping levels and the third harmonic at 2 MHz. It writes them into its run folder, runs a step with 100 ps edges through 50 Ohm sources in both simulators at both settings, and compares the model's bandwidth with an .ac run of the transistors at the same corner and setting. It prints the 12 dB figures under their plain names (gain_db, bw_error_pct) and the 18 dB figures with 18 before the unit (gain18_db, bw_error18_pct). A row of the model bench must not set gsel_level, because the bench runs both settings itself.
 
 | Corner | Model gain, 12 / 18 dB | Model bandwidth, 12 / 18 dB | Transistor bandwidth, 12 / 18 dB | Error, 12 / 18 dB |
 |---|---|---|---|---|
-| tt | 11.912 / 17.885 dB | 95.38 / 44.12 MHz | 94.34 / 45.71 MHz | 1.11 / 3.47 % |
-| ss_cold | 11.927 / 17.897 dB | 101.37 / 47.10 MHz | 100.81 / 49.17 MHz | 0.55 / 4.21 % |
-| ss_hot | 11.869 / 17.823 dB | 66.39 / 31.41 MHz | 66.88 / 32.51 MHz | 0.73 / 3.36 % |
-| ff_cold | 11.949 / 17.936 dB | 143.30 / 67.94 MHz | 138.97 / 70.28 MHz | 3.12 / 3.33 % |
+| tt | 12.047 / 18.020 dB | 93.28 / 43.08 MHz | 93.02 / 45.44 MHz | 0.27 / 5.21 % |
+| ss_cold | 12.058 / 18.027 dB | 100.05 / 46.41 MHz | 100.38 / 49.54 MHz | 0.34 / 6.31 % |
+| ss_hot | 12.003 / 17.957 dB | 65.49 / 30.94 MHz | 66.54 / 32.47 MHz | 1.58 / 4.72 % |
+| ff_cold | 12.085 / 18.072 dB | 139.45 / 65.78 MHz | 136.07 / 69.64 MHz | 2.49 / 5.54 % |
 
-These are the model's figures from the model folders of the same run (model). Icarus and Verilator gave the same gain and bandwidth at every corner. The fault wrong_12db_tap_model plants the 12 dB switch on the wrong tap, and the model fitted to that copy leaves the row model_gain.
+These are the model's figures from the model folders of the same run (model). Icarus and Verilator gave the same gain and bandwidth at every corner. The model's 18 dB bandwidth runs 4.7 to 6.3 percent under the transistors' since the feedback units grew, against 3.3 to 4.2 percent before, and the row allows 10 percent. The fault wrong_12db_tap_model plants the 12 dB switch on the wrong tap, and the model fitted to that copy leaves the row model_gain.
 
-`make multitone` runs the model at tt and 12 dB under 16 tones from 1 to 25 MHz at 0.6 Vppd out, 200 us long in Verilator, and writes model/multitone_record.txt. Its last run gave -89.4 dBc for the strongest in-band third-order product and -85.8 dBc for the worst product (29.8 MHz, above the band), on the model. A two-tone check at 9 and 11 MHz against the transistors (`make twotone`, transistors on the schematic, model fitted to the extracted core, outside CI) puts the model 3.2 dB below the transistors at 13 MHz and 5.2 dB below at 7 MHz, while its products above 25 MHz are 6 to 8 dB high. doc/design_notes.rst records that miss.
+`make multitone` runs the model at tt and 12 dB under 16 tones from 1 to 25 MHz at 0.6 Vppd out, 200 us long in Verilator, and writes model/multitone_record.txt. Its last run gave -89.4 dBc for the strongest in-band third-order product and -85.7 dBc for the worst product (29.8 MHz, above the band), on the model fitted in the last sign-off run at tt. A two-tone check at 9 and 11 MHz against the transistors (`make twotone`, transistors on the schematic, model fitted to the extracted core, outside CI) puts the model 3.2 dB below the transistors at 13 MHz and 5.2 dB below at 7 MHz, while its products above 25 MHz are 6 to 8 dB high. doc/design_notes.rst records that miss.
 
 pirbb has no logic, so it has no reset test and does not go through the OpenROAD flow.
 
 ## Open items
 
-signoff/pending holds one row. zero_placement_fast_hot_low reads 0.846 on the extracted core at fast process, 85 C and 1.08 V, against a window of 0.9 to 1.1. Over that crossing and ss_cold, Rz gm6/(1 + CL/Cc) spans a factor of 1.22, and the window allows that span only if it is centred exactly. Three recorded attempts (M8 of 26 and 27 fingers, M10 of 12) each moved the ratio at the crossing inside the window only by pushing ss_cold out of it, so the row stands as out of reach with its best figure, and the main loop keeps 66.7 deg of phase margin at that crossing. The known misses that no row covers (the zero placement with fast MOS and wcs passives, and the model's intermodulation above the band) are in doc/design_notes.rst.
+signoff/pending holds two items.
+
+- zero_placement_fast_hot_low reads 0.838 on the extracted leaves at fast process, 85 C and 1.08 V (0.846 before the tail mirror grew), against a window of 0.9 to 1.1. Over that crossing and ss_cold, Rz gm6/(1 + CL/Cc) spans a factor of 1.22, and the window allows that span only if it is centred exactly. Three recorded attempts (M8 of 26 and 27 fingers, M10 of 12) each moved the ratio at the crossing inside the window only by pushing ss_cold out of it, so the row stands as out of reach with its best figure, and the main loop keeps 66.6 deg of phase margin at that crossing.
+- pirbb_iq_layout: the pair is not drawn as one cell. Every pair bench simulates the extracted leaves of both channels, wired by cells/pirbb_iq.spice, so no simulation sees coupling between the two channels' wiring. The drawn pair (both channels mirrored about one axis, the joined references routed between them, its own analog configuration) and a crosstalk row on its extracted top are the next step, because only drawn coupling can reach a crosstalk limit (review Q3).
+
+The known misses that no row covers (the zero placement with fast MOS and wcs passives, and the model's intermodulation above the band) are in doc/design_notes.rst.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block |
-| layout | the Magic scripts of the core and the feedback network, their shared procedures, the EXTBlock fix of the GDS, the own rule script and the layout picture script |
+| layout | the Magic scripts of the four drawn cells (the core in one script a leaf), their shared procedures, the EXTBlock fix of the GDS, the own rule script and the layout picture script |
 | benches | ngspice testbenches, their measurement blocks, loopgain.py, which reads the Tian probe, and intermod.py, which measures intermodulation |
 | benches/block | block testbenches of the bias and CMFB cells, run by hand |
 | benches/model | the model bench, its block decks and fits, and the multitone script |
