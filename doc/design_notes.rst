@@ -544,7 +544,7 @@ Two channels wired from the leaf cells, each with its own bias, differ as two ch
 
 The replica and CMFB references (ib_rep, ib_cm) stay apart. With iref_q 5 percent above iref_i the I-to-Q phase at 25 MHz moves by 0.012 to 0.040 deg over the corners and settings (iq_iref_imbalance, extracted), against 0.05 deg allowed, so they do not matter for the match. With nbias left apart the same imbalance moves the Q tail alone, which the fault unjoined_tail plants.
 
-In 3 of the 100 pair runs of iq and 4 of the 50 runs of iq_tails, ngspice's operating point needed its transient fallback after gmin and source stepping failed, and signoff notes this. The figures of those samples lie inside the spread of the others (for example sample 40 at 12 dB gives -0.013 dB and 0.031 deg), so they are kept as they are.
+In the first whole run, 3 of the 100 pair runs of iq (samples 40, 44 and 45 at 12 dB) and 4 of the 50 runs of iq_tails reached their operating point only through ngspice's transient fallback after gmin and source stepping failed, and signoff noted it. Their figures lay inside the spread of the others. signoff/pirbb.toml now gives ngspice rshunt=1e12, 1 TOhm from every node to ground, so the nodes that Magic's extraction leaves with capacitors alone (the resistor bodies' substrate capacitance) have a DC path. The next whole run, with the same seeds, had no fallback, and every row's figure agreed with the first run's to the five digits that signoff prints. It did not make the operating points faster: each still takes dynamic gmin stepping.
 
 Gain centring and the larger units
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -575,7 +575,9 @@ The planted fault cmfb_sign patched only cells/pirbb_cmfb.spice. Once the CMFB w
 Run time
 ~~~~~~~~
 
-Each extracted pair run at first took about 35 s, because the bench ran an operating point for the gain setting and an .ac run for each of the three frequencies, and every .ac solved the operating point again. One .ac sweep from 1 to 25 MHz in 1 MHz steps holds all three frequencies, and the gain setting is read from the gsel source's own value, which leaves one operating point and about 13 s a run. The datasheet's HD3 sweeps run side by side, and the tests run beside the drawn cells' own sign-offs. A fault's build redraws only the cell that its patch touches.
+Each extracted pair run at first took about 35 s, because the bench ran an operating point for the gain setting and an .ac run for each of the three frequencies, and every .ac solved the operating point again. One .ac sweep from 1 to 25 MHz in 1 MHz steps holds all three frequencies, and the gain setting is read from the gsel source's own value, which leaves one operating point and about 13 s a run. Of a run by hand, reading the netlist takes about 2.8 s, the operating point with its gmin stepping 4.6 s and the sweep 1 s. More Newton iterations, noopiter and the KLU solver each changed that by under a second.
+
+The whole sign-off of signoff/pirbb.toml keeps about 7.8 of the 8 cores busy for 15 minutes, and then runs its nine faults at once, each on one core. q_gsel_low was first aimed at iq_gain_mismatch_18db, which it fails (-6.05 dB as mean and three sigma, against at most 0.099 dB). Its 50 samples, one after another, took 8 minutes, longer than every other fault. It is now aimed at iq_function_18db, on the same bench at four nominal corners, which it fails as well, because Q stays at 12 dB. The datasheet's HD3 sweeps run side by side, the tests and the drawn cells' own sign-offs run beside the whole amplifier's, a fault's build redraws only the cell that its patch touches, and the multitone record takes the model parameters that the sign-off fitted at tt.
 
 Bench notes
 -----------

@@ -225,5 +225,5 @@ The plan of the Q channel was reviewed before design work by one reviewer who ha
    * - L3
      - CI took 28 min 19 s before the pair, with the datasheet's HD3 sweeps run one after another for about 6 min, so the pair's 50-sample rows would push it past 30 min.
      - CI over its time
-     - The HD3 sweeps of both settings share one pool of single-threaded ngspice runs, one a core. The tests and the drawn cells' own sign-offs run side by side. Each pair run solves its operating point once, reading 1, 10 and 25 MHz from one sweep in 1 MHz steps, and takes the gain setting from the gsel source's own value.
+     - The HD3 sweeps of both settings share one pool of single-threaded ngspice runs, one a core. The tests and the drawn cells' own sign-offs run beside the whole amplifier's. Each pair run solves its operating point once, reading 1, 10 and 25 MHz from one sweep in 1 MHz steps, and takes the gain setting from the gsel source's own value. The fault q_gsel_low is aimed at the pair's nominal 18 dB function row rather than its 50-sample mismatch row, which it also fails, and a fault's build redraws only the patched cell.
      - The time of ``bash .ci/run`` on a clean clone, given in the README.

@@ -131,11 +131,11 @@ Other targets: `make gds` builds the GDS files alone (`make gds DRAWN=fbnet` onl
 | signoff/pirbb_bias.toml | analog | DRC, LVS and extraction of the drawn bias, and its four output currents against iref, each output held at the level that the amplifier puts on it (benches/bias_currents.sp) |
 | signoff/pirbb_cmfb.toml | analog | DRC, LVS and extraction of the drawn CMFB, and its DC gain from the output common mode to vcmfb, loaded by the two stage-1 CMFB loads (benches/cmfb_gain.sp) |
 
-The last runs of signoff/pirbb_core.toml and signoff/pirbb_fbnet.toml gave SIGNOFF PASS. The last run of signoff/pirbb.toml gave SIGNOFF OPEN: every row but one is met and every fault is caught, and the one row, zero_placement_fast_hot_low, stands on signoff/pending as out of reach (see Open items). signoff's own table (build/signoff/pirbb/spec/table.md) marks every row of signoff/pirbb.toml "on the schematic", because the bias and the CMFB stay schematics. The run folders show that every bench that instantiates pirbb or pirbb_core simulates Magic's extraction of the core and of the feedback network, and so do the model bench's block simulations.
+The last runs of the four drawn cells' configurations gave SIGNOFF PASS. The last run of signoff/pirbb.toml gave SIGNOFF OPEN: 67 of its 68 rows are met and all nine faults are caught, and the one open row, zero_placement_fast_hot_low, stands on signoff/pending as out of reach (see Open items). signoff's own table gives the netlist of every row as "configured", the netlists that the configuration names, and every leaf of pirbb and pirbb_iq is named there with its layout. The benches that wire the core's leaves themselves (headroom, latch, rzloop, zero_schematic, iq_tails) run the core on its schematic with the other leaves extracted, which that table cannot show, so the results below name the netlist from the run folders.
 
 ## Results
 
-Every figure below comes from the last `signoff run signoff/pirbb.toml` (the run that `make test` makes), and is the worst over the four corners unless a corner is named. The run column names the run folder under build/signoff/pirbb/spec that holds the worst figure, and a folder of the 18 dB setting ends in gsel_level_1. "Extracted" means the bench simulates the extracted netlists of all four drawn leaves (pirbb_core, pirbb_fbnet, pirbb_bias and pirbb_cmfb). "Schematic" means the bench wires the core's leaf cells itself, from their schematics, so that it can probe their devices by name, with the other leaves extracted. "Model" means the real-number model, fitted at that corner to block simulations on the extracted leaves. signoff's own table (values.csv) gives "configured" as the netlist of every row, which is the netlists that the configuration names and cannot tell the benches that wire the core's leaves themselves, so the netlist column below is named from the run folders. doc/datasheet.rst gives the least, typical and greatest figure of every row as well.
+Every figure below comes from the last `signoff run signoff/pirbb.toml` (the run that `make test` makes), and is the worst over the four corners unless a corner is named. The run column names the run folder under build/signoff/pirbb/spec that holds the worst figure, and a folder of the 18 dB setting ends in gsel_level_1. "Extracted" means the bench simulates the extracted netlists of all four drawn leaves (pirbb_core, pirbb_fbnet, pirbb_bias and pirbb_cmfb). "Schematic" means the bench wires the core's leaf cells itself, from their schematics, so that it can probe their devices by name, with the other leaves extracted. "Model" means the real-number model, fitted at that corner to block simulations on the extracted leaves. doc/datasheet.rst gives the least, typical and greatest figure of every row as well.
 
 The rows of the specification, at both settings. Every 18 dB row has the limit of its 12 dB row, except the gain window, which is 18.06 dB within 0.3 dB.
 
