@@ -287,7 +287,7 @@ The zero bench wires the core's leaves from their schematics, which carry no wir
 Crossings
 ---------
 
-``make crossings`` runs the benches outside CI at the crossings that the ranges allow beyond the locked corners. Slow and cold is the ss_cold corner itself. The last run, after the second gain setting was built, ran the same commands with ``-j 4`` and gave these figures at 12 dB, on the extracted core and feedback network for the benches that instantiate pirbb, and on the schematic for headroom, zero_schematic and rzloop:
+``make crossings`` runs the benches outside CI at the crossings that the ranges allow beyond the locked corners. Slow and cold is the ss_cold corner itself. The last run, after the pair's larger units and tail mirror and the drawn bias and CMFB, gave these figures at 12 dB, on the four extracted leaves for the benches that instantiate pirbb, and with the core on its schematic for headroom, zero_schematic and rzloop (``make crossings``, about 5.5 minutes on 8 cores):
 
 .. list-table::
    :header-rows: 1
@@ -297,41 +297,41 @@ Crossings
      - ss, -40 C, 1.08 V, bcs passives
      - ff, -40 C, 1.32 V, wcs passives
    * - gain (dB)
-     - 11.813
-     - 11.912
-     - 11.947
+     - 11.950
+     - 12.041
+     - 12.086
    * - bandwidth (MHz)
-     - 91.1
-     - 125.7
-     - 112.1
+     - 89.2
+     - 124.4
+     - 110.7
    * - phase margin (deg)
-     - 66.7
-     - 61.6
-     - 63.8
+     - 66.6
+     - 61.1
+     - 63.4
    * - common-mode phase margin (deg)
-     - 62.9
-     - 62.2
-     - 65.5
+     - 67.6
+     - 66.4
+     - 69.4
    * - replica loop phase margin (deg)
-     - 74.3
+     - 74.1
      - 83.5
-     - 69.3
+     - 69.4
    * - startup (us)
-     - 1.72
-     - 2.02
-     - 2.56
+     - 1.73
+     - 2.05
+     - 2.46
    * - zero_ratio, extracted
-     - 0.846
-     - 0.935
-     - 1.110
+     - 0.838
+     - 0.929
+     - 1.103
    * - zero_ratio, schematic
-     - 0.846
-     - 0.928
-     - 1.119
+     - 0.839
+     - 0.923
+     - 1.113
 
-At fast process, 85 C and 1.08 V it also gave T0 = 33.1 dB, -76.7 dBc of HD3, 10.24 nV/rtHz, a tail ratio of 1.383, a replica headroom of 25.0 mV (the bias diode M9d is the tightest device), 1.24 percent sigma of zero_ratio over 20 samples, 117.6 ns of overload recovery, an output common mode 4.5 mV from vcm (-24.5 to 28.4 mV over 20 samples), 74.5 ns of gain-change settling and 2.40 ns of switch overlap. The 18 dB gain there is 17.775 dB. The gain, bandwidth, phase margin, replica headroom and zero placement there are also rows of signoff/pirbb.toml.
+At fast process, 85 C and 1.08 V it also gave T0 = 33.1 dB, -76.6 dBc of HD3, 10.21 nV/rtHz, a tail ratio of 1.380, a replica headroom of 25.0 mV (22.6 mV for the least of 20 samples), 2.14 percent sigma of zero_ratio over 20 samples and 106.7 ns of overload recovery. At 18 dB there the gain is 17.919 dB (17.882 to 17.958 dB over 20 samples), the bandwidth 43.8 MHz, the phase margin 75.4 deg, the HD3 -74.6 dBc and the noise 9.36 nV/rtHz. The gain, bandwidth, phase margin, replica headroom and zero placement there are also rows of signoff/pirbb.toml.
 
-The zero placement misses its window at two crossings, 0.846 at fast process, 85 C and 1.08 V and 1.110 with fast MOS and wcs passives. Both add the temperature drift of Rz gm6 to a capacitor corner that pushes the same way, and no M8 size can centre both (section Second gain setting). The first is the row zero_placement_fast_hot_low, which stands on signoff/pending as out of reach. No row covers the second. The main loop keeps 66.7 and 63.8 deg there.
+The zero placement misses its window at two crossings, 0.838 at fast process, 85 C and 1.08 V and 1.103 with fast MOS and wcs passives. Both add the temperature drift of Rz gm6 to a capacitor corner that pushes the same way, and no M8 size can centre both (section Second gain setting). The first is the row zero_placement_fast_hot_low, which stands on signoff/pending as out of reach. No row covers the second. The main loop keeps 66.6 and 63.4 deg there. ``make crossings`` exits with a failure because of these two misses, which is expected.
 
 Real-number model
 -----------------
