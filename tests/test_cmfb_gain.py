@@ -1,11 +1,9 @@
 # CMFB gain measurement tests
-import re
-import subprocess
 import tomllib
 
 import pytest
 
-from test_measures import BENCHES, CASES, run_case
+from test_measures import CASES, run_case, run_without_cell
 
 CONFIG = CASES.parent.parent / "signoff" / "pirbb_cmfb.toml"
 
@@ -43,14 +41,6 @@ def test_wrong_sign_leaves_the_row(tmp_path):
 
 
 def test_gain_without_the_block_fails(tmp_path):
-    text = (CASES / "cmfb_gain_known.sp").read_text()
-    broken = re.sub(r"(?s)\.subckt pirbb_cmfb.*?\.ends pirbb_cmfb\n", "", text)
-    assert broken != text
-    (tmp_path / "broken.sp").write_text(broken.replace("../../benches/", f"{BENCHES}/"))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    print("running cmfb_gain_known without its block")
-    done = subprocess.run(["ngspice", "-b", "broken.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env={"PATH": subprocess.os.environ["PATH"], "SPICE_USERINIT_DIR": str(tmp_path)})
-    assert re.search(r"(?m)^\s*error", done.stdout + done.stderr, re.I)
-    assert "cm_gain =" not in done.stdout
-    assert "vcmfb_v =" not in done.stdout
+    out = run_without_cell(tmp_path, "cmfb_gain_known", "pirbb_cmfb")
+    assert "cm_gain =" not in out
+    assert "vcmfb_v =" not in out

@@ -138,19 +138,13 @@ def test_feedback_ratio_follows_half_the_tap(tmp_path):
     assert figures["ratio_18db"] == pytest.approx(8, rel=1e-4)
 
 
-def test_feedback_ratio_reports_the_side_farther_from_the_design_ratio(tmp_path):
-    figures = run_case(tmp_path, "fbnet_ratio_known", n_scale="0.995")
+@pytest.mark.parametrize("n_scale, worse_12db, worse_18db", [("0.995", 3.98, 7.96), ("1.03", 4.0, 8.0)])
+def test_feedback_ratio_reports_the_side_farther_from_the_design_ratio(tmp_path, n_scale, worse_12db, worse_18db):
+    figures = run_case(tmp_path, "fbnet_ratio_known", n_scale=n_scale)
     assert figures["ratio_p_12db"] == pytest.approx(4, rel=1e-4)
-    assert figures["ratio_n_12db"] == pytest.approx(3.98, rel=1e-4)
-    assert figures["ratio_12db"] == pytest.approx(3.98, rel=1e-4)
-    assert figures["ratio_18db"] == pytest.approx(7.96, rel=1e-4)
-
-
-def test_feedback_ratio_reports_the_p_side_when_it_is_farther(tmp_path):
-    figures = run_case(tmp_path, "fbnet_ratio_known", n_scale="1.03")
-    assert figures["ratio_n_12db"] == pytest.approx(4.12, rel=1e-4)
-    assert figures["ratio_12db"] == pytest.approx(4, rel=1e-4)
-    assert figures["ratio_18db"] == pytest.approx(8, rel=1e-4)
+    assert figures["ratio_n_12db"] == pytest.approx(4 * float(n_scale), rel=1e-4)
+    assert figures["ratio_12db"] == pytest.approx(worse_12db, rel=1e-4)
+    assert figures["ratio_18db"] == pytest.approx(worse_18db, rel=1e-4)
 
 
 def test_feedback_ratio_with_an_open_switch_is_nan(tmp_path):
@@ -159,15 +153,21 @@ def test_feedback_ratio_with_an_open_switch_is_nan(tmp_path):
     assert math.isnan(figures["ratio_18db"])
 
 
-def test_feedback_ratio_without_the_network_fails(tmp_path):
-    text = (CASES / "fbnet_ratio_known.sp").read_text()
-    broken = re.sub(r"(?s)\.subckt pirbb_fbnet.*?\.ends pirbb_fbnet\n", "", text)
+def run_without_cell(tmp_path, case, cell):
+    """Run a known case with its stand-in subcircuit removed, and return ngspice's output."""
+    text = (CASES / f"{case}.sp").read_text()
+    broken = re.sub(rf"(?s)\.subckt {cell}.*?\.ends {cell}\n", "", text)
     assert broken != text
     (tmp_path / "broken.sp").write_text(broken.replace("../../benches/", f"{BENCHES}/"))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    print("running fbnet_ratio_known without its network")
+    print(f"running {case} without {cell}")
     done = subprocess.run(["ngspice", "-b", "broken.sp"], cwd=tmp_path, capture_output=True, text=True,
                           env={"PATH": subprocess.os.environ["PATH"], "SPICE_USERINIT_DIR": str(tmp_path)})
     assert re.search(r"(?m)^\s*error", done.stdout + done.stderr, re.I)
-    assert "ratio_12db =" not in done.stdout
-    assert "ratio_18db =" not in done.stdout
+    return done.stdout
+
+
+def test_feedback_ratio_without_the_network_fails(tmp_path):
+    out = run_without_cell(tmp_path, "fbnet_ratio_known", "pirbb_fbnet")
+    assert "ratio_12db =" not in out
+    assert "ratio_18db =" not in out
