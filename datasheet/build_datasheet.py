@@ -5,6 +5,7 @@ import math
 import os
 import pathlib
 import re
+import statistics
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -13,12 +14,13 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loopgain  # noqa: E402
-from records import (DRAWN_CELLS, MODEL_FIGURES, MODEL_ROWS, MULTITONE_NUMBERS, MULTITONE_TEXT,  # noqa: E402
-                     DatasheetError, cells_named, classify, figure, folder_figures, is_typical, number, parse_where,
-                     pick_greatest, pick_least, pick_worst, read_columns, read_config, read_pending, read_record,
-                     read_report, read_text, read_values, run_folders)
+from records import (MODEL_FIGURES, MODEL_ROWS, MULTITONE_NUMBERS, MULTITONE_TEXT, DatasheetError,  # noqa: E402
+                     analog_configs, cell_label, classify, drawn_order, drawn_text, figure, folder_figures, is_typical, listing,
+                     number, parse_where, pick_greatest, pick_least, pick_worst, read_columns, read_config,
+                     read_pending, read_record, read_report, read_text, read_values, run_folders)
 
 WRITER = "datasheet/build_datasheet.py"
+PICTURE_BYTES = 200_000
 SETTINGS = ("12 dB", "18 dB")
 SETTING_TITLES = {"12 dB": "12 dB, gsel low", "18 dB": "18 dB, gsel high"}
 SPEC_FIGURES = (
@@ -33,12 +35,21 @@ SPEC_FIGURES = (
 )
 GSEL_ROWS = ("gain_gsel_low", "gain_gsel_high")
 GSEL_SWEEP_ROWS = ("gsel_sweep_gain_min", "gsel_sweep_gain_max")
-GAIN_CHANGE_ROWS = ("gain_change", "gain_change_excursion", "gain_change_overlap")
+GAIN_CHANGE_ROWS = ("gain_change", "gain_change_excursion", "gain_change_glitch", "gain_change_overlap")
+BEYOND_ROWS = ("gain_fast_hot_low", "gain_18db_fast_hot_low", "bandwidth_fast_hot_low", "phase_margin_fast_hot_low",
+               "gain_18db_mismatch")
+INPUT_CM_ROWS = ("input_cm_low", "input_cm_high", "input_cm_low_18db", "input_cm_high_18db")
+IQ_ROWS = ("iq_gain_mismatch", "iq_gain_mismatch_18db", "iq_phase_mismatch", "iq_phase_mismatch_18db", "image_rejection",
+           "image_rejection_18db", "iq_function", "iq_function_18db", "power_iq", "iq_iref_imbalance",
+           "iq_iref_imbalance_18db", "iq_tail_difference")
+IQ_HISTOGRAMS = {"iq_gain": ("iq_gain_mismatch", "iq_gain_mismatch_18db"),
+                 "iq_phase": ("iq_phase_mismatch", "iq_phase_mismatch_18db")}
+IMAGE_ROWS = ("image_rejection", "image_rejection_18db")
 OUTPUT_CM_ROWS = ("output_cm_error", "output_cm_error_mismatch")
 REPLICA_ROWS = ("replica_headroom", "replica_headroom_margin", "replica_headroom_fast_hot_low",
                 "replica_headroom_mismatch", "zero_placement", "zero_placement_18db", "zero_placement_fast_hot_low",
                 "zero_placement_schematic", "zero_placement_mismatch")
-PLOT_ROWS = ("gain_fast_hot_low", "cmfb_phase_margin")
+PLOT_ROWS = ("cmfb_phase_margin",)
 PORTS = {
     "vdd": ("supply", "positive supply, {supply}"),
     "vss": ("supply", "ground"),
@@ -49,6 +60,22 @@ PORTS = {
     "iref": ("input", "reference current of {iref}, pushed into the pin from outside and sunk by pirbb"),
     "vcm": ("input", "common-mode reference of {vcm_ref} from outside, gate load only"),
     "gsel": ("input", "gain select, 12 dB below {gsel_low} and 18 dB above {gsel_high}, gate load only"),
+}
+IQ_PORTS = {
+    "vdd": ("supply", "positive supply of both channels"),
+    "vss": ("supply", "ground"),
+    "inp_i": ("input", "positive input of the I channel"),
+    "inn_i": ("input", "negative input of the I channel"),
+    "outp_i": ("output", "positive output of the I channel"),
+    "outn_i": ("output", "negative output of the I channel"),
+    "inp_q": ("input", "positive input of the Q channel"),
+    "inn_q": ("input", "negative input of the Q channel"),
+    "outp_q": ("output", "positive output of the Q channel"),
+    "outn_q": ("output", "negative output of the Q channel"),
+    "iref_i": ("input", "reference current of the I channel's bias"),
+    "iref_q": ("input", "reference current of the Q channel's bias"),
+    "vcm": ("input", "common-mode reference of both CMFBs"),
+    "gsel": ("input", "gain select of both channels"),
 }
 CORNER_PARAMETERS = ("vcm_ref", "iref", "rsrc", "tedge", "cload")
 BLOCK_DIAGRAM = r"""
@@ -94,6 +121,7 @@ class Entry:
     value: float
     folders: list
     source: str
+    printed: list = dataclasses.field(default_factory=list)
 
 
 @dataclasses.dataclass
@@ -123,7 +151,7 @@ class Row:
     @property
     def typical(self):
         for entry in self.entries:
-            if is_typical(entry.where):
+            if is_typical(entry.where, self.spec.get("at", {})):
                 return entry
         return None
 
@@ -164,7 +192,7 @@ def place(where):
     return " ".join(words) + (f" sample {sample}" if sample else "")
 
 
-def load_rows(run, config_path, config, report):
+def load_rows(run, config_path, config, report, drawn):
     """Every row of a configuration with its values, run folders and netlist."""
     values_path = run / "spec" / "values.csv"
     values = read_values(values_path)
@@ -178,7 +206,7 @@ def load_rows(run, config_path, config, report):
                                  f" ({report['row_text'].get(name, 'no status in report.json')})")
         bench, _, printed = spec["figure"].partition(".")
         entries = []
-        for where, value, unit in values[name]:
+        for where, value, unit, _ in values[name]:
             if unit != spec.get("unit", ""):
                 raise DatasheetError(f"{relative(values_path)}: row {name} at {where} is in {unit!r}, {config_path} says {spec.get('unit', '')!r}")
             folders = run_folders(run / "spec", bench, where)
@@ -186,10 +214,10 @@ def load_rows(run, config_path, config, report):
             if len(folders) == 1 and not math.isclose(printed_values[0], value, rel_tol=1e-4, abs_tol=1e-9):
                 raise DatasheetError(f"{relative(folders[0])}: prints {printed} = {printed_values[0]:g}, "
                                      f"but values.csv gives {value:g} for row {name}")
-            sources = {classify(folder) for folder in folders}
+            sources = {classify(folder, drawn) for folder in folders}
             if len(sources) != 1:
                 raise DatasheetError(f"row {name} at {where} comes from {', '.join(sorted(sources))} runs at once")
-            entries.append(Entry(where, value, folders, sources.pop()))
+            entries.append(Entry(where, value, folders, sources.pop(), printed_values))
         sources = {entry.source for entry in entries}
         if len(sources) != 1:
             raise DatasheetError(f"row {name} mixes {', '.join(sorted(sources))} runs")
@@ -218,14 +246,69 @@ def corner_parameters(corners, config):
     return parameters
 
 
-def top_ports(path):
-    match = re.search(r"(?im)^\.subckt\s+pirbb\s+(.+)$", read_text(path))
+def top_ports(path, cell="pirbb", described=PORTS):
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.+)$", read_text(path))
     if not match:
-        raise DatasheetError(f"{relative(path)}: no .subckt pirbb line")
+        raise DatasheetError(f"{relative(path)}: no .subckt {cell} line")
     ports = match.group(1).split()
-    if sorted(ports) != sorted(PORTS):
-        raise DatasheetError(f"{relative(path)}: ports {' '.join(ports)}, the datasheet describes {' '.join(PORTS)}")
+    if sorted(ports) != sorted(described):
+        raise DatasheetError(f"{relative(path)}: ports {' '.join(ports)}, the datasheet describes {' '.join(described)}")
     return ports
+
+
+def setting_of(row):
+    """The gain setting of a row, from the gsel level that it sets."""
+    return SETTINGS[1] if row.spec.get("at", {}).get("gsel_level", 0) >= 0.5 else SETTINGS[0]
+
+
+def sample_number(folder):
+    match = re.search(r"_sample_(\d+)$", pathlib.Path(folder).name)
+    if not match:
+        raise DatasheetError(f"{relative(folder)}: not the folder of a mismatch sample")
+    return int(match.group(1))
+
+
+def load_pair(sheet):
+    """Samples of the pair's rows, their histograms and the sample of least image rejection."""
+    rows = sheet.rows
+    corner_names = [corner["name"] for corner in sheet.corners]
+    sheet.iq_samples = {}
+    for name in IQ_ROWS:
+        row = rows[name]
+        if not row.spec.get("samples"):
+            continue
+        values = [value for entry in row.entries for value in entry.printed]
+        expected = row.spec["samples"] * len(row.spec.get("corners") or corner_names)
+        if len(values) != expected:
+            raise DatasheetError(f"row {name} has {len(values)} samples in {sheet.arguments.run}/spec/values.csv, "
+                                 f"{row.spec['config']} asks for {expected}")
+        sheet.iq_samples[name] = values
+
+    # The least value wins, then the lower setting and sample, so that ties do not follow the order of values.csv.
+    candidates = []
+    for name in IMAGE_ROWS:
+        row = rows[name]
+        for entry in row.entries:
+            for folder, value in zip(entry.folders, entry.printed):
+                candidates.append((value, SETTINGS.index(setting_of(row)), sample_number(folder), str(folder), name))
+    if not candidates:
+        raise DatasheetError("rows image_rejection and image_rejection_18db have no samples")
+    value, setting, number_of_sample, folder, name = min(candidates)
+    sheet.worst_image = {"value": value, "setting": SETTINGS[setting], "sample": number_of_sample,
+                         "folder": pathlib.Path(folder), "row": name}
+
+    # take each histogram's settings and budget from its rows
+    sheet.iq_budgets = {}
+    for key, names in IQ_HISTOGRAMS.items():
+        settings = [setting_of(rows[name]) for name in names]
+        if settings != list(SETTINGS):
+            raise DatasheetError(f"rows {' and '.join(names)} set {' and '.join(settings)}, the {key} histogram "
+                                 f"shows {' and '.join(SETTINGS)}")
+        budgets = {(rows[name].spec.get("min"), rows[name].spec.get("max")) for name in names}
+        low, high = budgets.pop() if len(budgets) == 1 else (None, None)
+        if low is None or high is None:
+            raise DatasheetError(f"rows {' and '.join(names)} do not share a two-sided limit")
+        sheet.iq_budgets[key] = (low, high)
 
 
 def read_complex(path):
@@ -250,14 +333,12 @@ def loop_data(row):
     return entry, frequency, ratio, result
 
 
-def load_drawn(config_path, run_path, pictures):
+def load_drawn(config_path, config, run_path, pictures, cells):
     """A configuration of drawn cells: its rows, areas, layout checks and pictures."""
     run = ROOT / run_path
+    print(f"build_datasheet: reading {run_path}", flush=True)
     report = load_report(run / "report.json")
-    config = read_config(config_path, ROOT)
-    if not config.cells:
-        raise DatasheetError(f"{config_path}: no [[cell]] with a layout")
-    drawn = Drawn(str(config_path), str(run_path), report, load_rows(run, config_path, config, report),
+    drawn = Drawn(str(config_path), str(run_path), report, load_rows(run, config_path, config, report, cells),
                   config.cells, {}, {}, {})
     figures = report.get("figures", {})
     for cell in config.cells:
@@ -265,8 +346,8 @@ def load_drawn(config_path, run_path, pictures):
             raise DatasheetError(f"{run_path}/report.json: no {cell}.area_um2")
         drawn.areas[cell] = number(str(figures[f"{cell}.area_um2"]), f"{cell}.area_um2")
         picture = ROOT / pictures / f"{cell}_layout.png"
-        if not picture.is_file() or picture.stat().st_size >= 100_000:
-            raise DatasheetError(f"{relative(picture)}: missing, or 100 kB or more")
+        if not picture.is_file() or picture.stat().st_size >= PICTURE_BYTES:
+            raise DatasheetError(f"{relative(picture)}: missing, or {PICTURE_BYTES // 1000} kB or more")
         drawn.pictures[cell] = picture
     for check in ("drc", "lvs", "pex"):
         found = report["checks"].get(check)
@@ -292,32 +373,46 @@ def load(arguments):
     sheet = argparse.Namespace(arguments=arguments)
     run = ROOT / arguments.run
 
-    # read the sign-off runs
-    print(f"build_datasheet: reading {arguments.run} and {arguments.core_run}", flush=True)
+    # find the drawn cells
+    sheet.configs = []
+    cells = []
+    for path, found in analog_configs(arguments.configs, ROOT):
+        if not found.cells:
+            raise DatasheetError(f"{path}: no [[cell]] with a layout")
+        sheet.configs.append((path, found))
+        cells += found.cells
+    sheet.drawn_cells = drawn_order(cells)
+    sheet.configs.sort(key=lambda item: sheet.drawn_cells.index(item[1].cells[0]))
+    if len(set(cells)) != len(cells):
+        raise DatasheetError(f"{arguments.configs}: a cell is drawn by two configurations")
+
+    # read the sign-off run
+    print(f"build_datasheet: reading {arguments.run}", flush=True)
     sheet.report = load_report(run / "report.json")
     config = read_config(arguments.config, ROOT)
+    unchecked = [cell for cell in config.cells if cell not in cells]
+    if unchecked:
+        raise DatasheetError(f"{arguments.config} draws {', '.join(unchecked)}, but no configuration of kind analog "
+                             f"in {arguments.configs} checks its layout")
     missing = [name for name in MODEL_ROWS if name not in config.rows]
     if missing:
         raise DatasheetError(f"{arguments.config} has no row {', '.join(missing)}, so the model cannot be judged")
     needed = [name for _, *names in SPEC_FIGURES for name in names]
-    needed += list(GSEL_ROWS + GSEL_SWEEP_ROWS + GAIN_CHANGE_ROWS + OUTPUT_CM_ROWS + REPLICA_ROWS + PLOT_ROWS)
+    needed += list(GSEL_ROWS + GSEL_SWEEP_ROWS + GAIN_CHANGE_ROWS + BEYOND_ROWS + INPUT_CM_ROWS + OUTPUT_CM_ROWS
+                   + REPLICA_ROWS + PLOT_ROWS + IQ_ROWS)
     missing = [name for name in needed if name not in config.rows]
     if missing:
         raise DatasheetError(f"{arguments.config} has no row {', '.join(missing)}")
-    sheet.rows = load_rows(run, arguments.config, config, sheet.report)
+    sheet.rows = load_rows(run, arguments.config, config, sheet.report, sheet.drawn_cells)
+    sheet.netlist_words = sorted({netlist for found in read_values(run / "spec" / "values.csv").values()
+                                  for *_, netlist in found})
     sheet.parameters = corner_parameters(config.corners, arguments.config)
     sheet.corners = config.corners
     sheet.faults = config.faults
 
-    # read the drawn cells
-    sheet.drawn = [load_drawn(arguments.core_config, arguments.core_run, arguments.pictures)]
-    if (ROOT / arguments.fbnet_config).is_file():
-        print(f"build_datasheet: reading {arguments.fbnet_run}", flush=True)
-        sheet.drawn.append(load_drawn(arguments.fbnet_config, arguments.fbnet_run, arguments.pictures))
-    drawn = {cell for found in sheet.drawn for cell in found.cells}
-    for row in sheet.rows.values():
-        for cell in sorted(cells_named(row.source) - drawn):
-            raise DatasheetError(f"row {row.name} comes from the {row.source}, but no configuration read here draws {cell}")
+    # read the drawn cells' own runs
+    sheet.drawn = [load_drawn(path, found, pathlib.Path(arguments.runs) / found.name, arguments.pictures,
+                              sheet.drawn_cells) for path, found in sheet.configs]
 
     # rate each gain setting
     cload = sheet.parameters["cload"]
@@ -357,10 +452,21 @@ def load(arguments):
     sheet.multitone = read_record(ROOT / arguments.multitone, MULTITONE_TEXT, MULTITONE_NUMBERS)
     sheet.pending = read_pending(ROOT / arguments.pending)
     sheet.ports = top_ports(ROOT / "cells" / "pirbb.spice")
+    sheet.pair_ports = top_ports(ROOT / "cells" / "pirbb_iq.spice", "pirbb_iq", IQ_PORTS)
+
+    # read the switch resistances at the worst input common mode
+    sheet.switches = {}
+    for name in INPUT_CM_ROWS:
+        row = sheet.rows[name]
+        folder = row.worst.folders[0]
+        tap = "s8_ohms" if setting_of(row) == SETTINGS[1] else "s4_ohms"
+        sheet.switches[name] = (tap, figure(folder, "sin_ohms"), figure(folder, tap))
+    load_pair(sheet)
 
     # read the plot data
     sheet.closed_loop = []
-    for setting, name in (("12 dB", "gain"), ("12 dB", "gain_fast_hot_low"), ("18 dB", "gain_18db")):
+    for setting, name in (("12 dB", "gain"), ("12 dB", "gain_fast_hot_low"), ("18 dB", "gain_18db"),
+                          ("18 dB", "gain_18db_fast_hot_low")):
         for entry in sheet.rows[name].entries:
             sheet.closed_loop.append((setting, entry.where, *read_complex(entry.folders[0] / "closed_loop.txt")))
     sheet.loops = [(label, *loop_data(sheet.rows[name])) for label, name in
@@ -509,10 +615,6 @@ def section(title, mark="-"):
     return [title, mark * len(title), ""]
 
 
-def listing(words):
-    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
-
-
 def sources_text(rows):
     return " and ".join(sorted({row.source for row in rows}))
 
@@ -553,6 +655,62 @@ def side_by_side(sheet):
     return grid_table("Results at both gain settings", groups, [""] + columns * 2, body)
 
 
+PAIR_HEADER = ["Row", "Limit", "Figure", "Unit", "At", "Mean", "Sigma", "Range", "Status", "Netlist", "Run (worst)"]
+
+
+def pair_cells(row, samples):
+    """A row of the pair with the spread of its samples, where it has samples."""
+    worst = row.worst
+    values = row.values if samples is None else samples
+    mean = sigma = ""
+    if samples is not None:
+        mean, sigma = fmt(statistics.fmean(samples)), fmt(statistics.stdev(samples))
+    spread = f"{fmt(min(values))} to {fmt(max(values))}" if len(values) > 1 else ""
+    return [f"``{row.name}``", limit_text(row.spec), fmt(worst.value), row.spec.get("unit", ""), worst.where, mean, sigma,
+            spread, status_text(row), row.source, run_text(worst, row.spec["config"])]
+
+
+def pair_section(sheet, plot_names, plots):
+    """The I and Q pair: its ports, its rows, the worst image rejection and the channel-match histograms."""
+    rows, config = sheet.rows, sheet.arguments.config
+    lines = section("I and Q pair")
+    lines += ["pirbb_iq (cells/pirbb_iq.spice) is the matched pair for the I and Q paths of the receiver. It contains two "
+              "channels, each with its own pirbb_bias, pirbb_core, pirbb_cmfb and pirbb_fbnet, and one gsel input that "
+              "sets the gain of both. The tail gate nbias and the output-sink gate ib_out of the two channels are joined, "
+              "so both reference diodes carry the bias currents of both channels and only the output devices of each "
+              "mirror differ between I and Q. You drive each channel as a single pirbb, with its own reference current "
+              "at iref_i or iref_q.", ""]
+    lines += list_table("Ports of cells/pirbb_iq.spice", ["Port", "Direction", "Description"],
+                        [[f"``{port}``", *IQ_PORTS[port]] for port in sheet.pair_ports])
+
+    # tabulate the rows
+    counts = sorted({rows[name].spec["samples"] for name in sheet.iq_samples})
+    lines += [f"The sampled rows take {listing([str(count) for count in counts])} fixed-seed mismatch samples at tt. "
+              "For them, the figure column gives the statistic that signoff judged, or the worst sample where every "
+              "sample must hold, and the mean, sigma and range are taken here from the figure that each sample's run "
+              "folder prints. The other rows give their worst corner and the range over the corners.", ""]
+    lines += list_table("Rows of the pair", PAIR_HEADER,
+                        [pair_cells(rows[name], sheet.iq_samples.get(name)) for name in IQ_ROWS])
+    worst = sheet.worst_image
+    lines += [f"The least image rejection of any sample is {fmt(worst['value'])} dB, in sample {worst['sample']} at "
+              f"{worst['setting']} (``{relative(worst['folder'])}``), against the limit of "
+              f"{limit_text(rows[worst['row']].spec)}.", ""]
+
+    # show the channel match
+    for key, about in (("iq_gain", "I-to-Q gain difference at 1 MHz"), ("iq_phase", "I-to-Q phase difference at 25 MHz")):
+        names = IQ_HISTOGRAMS[key]
+        low, high = sheet.iq_budgets[key]
+        unit = rows[names[0]].spec.get("unit", "")
+        printed = rows[names[0]].spec["figure"].partition(".")[2]
+        counts = " and ".join(f"{len(sheet.iq_samples[name])} samples at {setting_of(rows[name])}" for name in names)
+        folders = " and ".join(folders_text(entry) for name in names for entry in rows[name].entries)
+        lines += figure_block(f"{plots}/{plot_names[key]}",
+                              f"{about} of the {counts}, {sources_text([rows[name] for name in names])}, with the "
+                              f"three-sigma budget of {low:g} to {high:g} {unit}. Written by datasheet/plots.py from "
+                              f"{printed} of {folders} ({config}).", width="70%")
+    return lines
+
+
 def write_rst(sheet, plot_names):
     arguments = sheet.arguments
     out = ROOT / arguments.out
@@ -572,11 +730,14 @@ def write_rst(sheet, plot_names):
     }
     run, config = arguments.run, arguments.config
     rows = sheet.rows
-    core = sheet.drawn[0]
     shown = {name for _, *names in SPEC_FIGURES for name in names}
-    shown |= set(GSEL_ROWS + GSEL_SWEEP_ROWS + GAIN_CHANGE_ROWS + OUTPUT_CM_ROWS + REPLICA_ROWS + MODEL_ROWS)
+    shown |= set(GSEL_ROWS + GSEL_SWEEP_ROWS + GAIN_CHANGE_ROWS + BEYOND_ROWS + INPUT_CM_ROWS + OUTPUT_CM_ROWS
+                 + REPLICA_ROWS + MODEL_ROWS + IQ_ROWS)
     further = [row for row in rows.values() if row.name not in shown]
     runs_text = listing([f"``{config}`` (``{run}``)"] + [f"``{drawn.config}`` (``{drawn.run}``)" for drawn in sheet.drawn])
+
+    netlists = listing([f'"{word}"' for word in sheet.netlist_words])
+    legend = [f"{cell_label(cell)}{' stands' if index == 0 else ''} for {cell}" for index, cell in enumerate(sheet.drawn_cells)]
 
     lines = [f".. Written by {WRITER} (make datasheet) from {run}, "
              f"{', '.join(drawn.run for drawn in sheet.drawn)}, the model's records",
@@ -586,7 +747,8 @@ def write_rst(sheet, plot_names):
     # describe the design
     bandwidth = rows["bandwidth"].spec["min"]
     lines += [
-        "pirbb is the I-channel baseband amplifier of a direct-conversion receiver on IHP SG13G2. "
+        "pirbb is the baseband amplifier of one channel of a direct-conversion receiver on IHP SG13G2, and pirbb_iq "
+        "pairs two of them for the I and Q paths. "
         "It is a fully differential inverting amplifier that drives the channel ADC. Its closed-loop gain is 4 (12 dB) "
         f"with gsel low and 8 (18 dB) with gsel high, and its bandwidth must be at least {bandwidth:g} MHz at both settings. "
         "Its core is a two-stage Miller OTA. "
@@ -596,21 +758,27 @@ def write_rst(sheet, plot_names):
         "Every device is a kit device: sg13_lv MOS, rppd resistors and cap_cmim capacitors.", "",
         f"The figures in this datasheet are read from the last runs of {runs_text}, from the model's records and from "
         "a short HD3 sweep that ``make datasheet`` runs itself. "
-        "signoff's own table says \"met on the schematic\" for every row of a configuration of kind models, so this "
-        "datasheet names the netlist of each figure from the run folder that made it instead. A folder whose cells.spice "
-        "holds the extracted pirbb_core and pirbb_fbnet counts as the extracted core and feedback network, one that holds "
-        "the extracted pirbb_core alone as the extracted core, and one that holds the extracted pirbb_fbnet alone as the "
-        "extracted feedback network, or as the schematic core with extracted feedback network where the deck also "
-        "defines the core's leaves. Any other deck counts as the schematic. A command that reads "
-        "a drawn cell's GDS counts as that drawn cell, and a run of the model bench as the model.", ""]
+        f"signoff's own values.csv gives the netlist of the rows of ``{config}`` as {netlists}, which does not tell "
+        "a bench that wires the core's leaves itself from one that simulates the extracted core, so this datasheet "
+        "names the netlist of each figure from the run folder that made it instead. A folder counts as the extracted "
+        "cells whose extraction its cells.spice holds, or as the schematic core with those extracted cells where the "
+        "deck also defines the core's leaves. Any other deck counts as the schematic. A command that reads a drawn "
+        "cell's GDS counts as that drawn cell, and a run of the model bench as the model."
+        + (f" In the netlist columns, {listing(legend)}." if legend else ""), ""]
 
     # draw the block diagram
     lines += section("Block diagram")
-    drawn_names = [f"the {DRAWN_CELLS[cell]}" for drawn in sheet.drawn for cell in drawn.cells]
+    drawn_names = [f"the {cell_label(cell)}" for cell in sheet.drawn_cells]
+    schematics = [block for block, cell, _ in BLOCKS if cell.split()[0] not in sheet.drawn_cells]
+    if not drawn_names:
+        drawn_sentence = "Every block is a schematic."
+    elif schematics:
+        drawn_sentence = (f"The drawn {'cells are' if len(drawn_names) > 1 else 'cell is'} {listing(drawn_names)}, and "
+                      f"{listing(f'the {block}' for block in schematics)} {'are schematics' if len(schematics) > 1 else 'is a schematic'}.")
+    else:
+        drawn_sentence = f"Every block is drawn, as {listing(drawn_names)}."
     lines += ["The amplifier contains five blocks and the feedback network. "
-              "Stage 1, stage 2 and the replica bias form the core, pirbb_core. "
-              f"The drawn {'cells are' if len(drawn_names) > 1 else 'cell is'} {listing(drawn_names)}, and the other "
-              "blocks are schematics.", "", "::", ""]
+              "Stage 1, stage 2 and the replica bias form the core, pirbb_core. " + drawn_sentence, "", "::", ""]
     lines += ["   " + line if line else "" for line in BLOCK_DIAGRAM.strip("\n").splitlines()] + [""]
     lines += list_table("Blocks", ["Block", "Cell", "Contents"], [list(block) for block in BLOCKS])
 
@@ -650,6 +818,9 @@ def write_rst(sheet, plot_names):
               f"The supply power at tt is {fmt(settings['12 dB'].power.value)} mW at 12 dB and "
               f"{fmt(settings['18 dB'].power.value)} mW at 18 dB.", ""]
     lines += side_by_side(sheet)
+    lines += ["These rows judge the closed loop beyond the locked corners and under mismatch. The table of rows with "
+              "their own corners or conditions above gives the reason for each.", ""]
+    lines += list_table("Closed loop beyond the locked corners", ROW_HEADER, [row_cells(rows[name]) for name in BEYOND_ROWS])
     by_setting = {name: sources_text([rows[name], rows[name + "_18db"]]) for name in ("gain", "noise", "function", "offset")}
     lines += figure_block(f"{plots}/{plot_names['closed_loop']}",
                           f"Closed-loop response at every corner at 12 dB (solid) and 18 dB (dashed), {by_setting['gain']}. "
@@ -690,9 +861,29 @@ def write_rst(sheet, plot_names):
               "and the sweep rows take the DC gain while gsel is swept slowly through both of them.", ""]
     lines += list_table("Gain at the gsel input levels and over a gsel sweep", ROW_HEADER,
                         [row_cells(rows[name]) for name in GSEL_ROWS + GSEL_SWEEP_ROWS])
-    lines += ["The gain-change rows judge the output after a gsel edge. gain_change_overlap is the time during which "
+    lines += ["The gain-change rows judge the output after a gsel edge. gain_change_excursion is measured beyond the "
+              "new steady envelope, and gain_change_glitch beyond the larger of the old and new envelopes. "
+              "gain_change_overlap is the time during which "
               "both tap switches conduct.", ""]
     lines += list_table("Gain change", ROW_HEADER, [row_cells(rows[name]) for name in GAIN_CHANGE_ROWS])
+
+    # give the input common mode
+    lines += section("Input common mode")
+    offsets = sorted({abs(rows[name].spec.get("at", {}).get("input_cm_offset", 0)) for name in INPUT_CM_ROWS})
+    lines += [f"The mixer ahead of pirbb leaves its output common mode within {listing([f'{offset * 1e3:g}' for offset in offsets])} "
+              "mV of vcm, and the PMOS switches on the summing nodes see that level in their on resistance. These rows "
+              "run the gain bench with the input common mode below and above vcm by that much, at both settings.", ""]
+    lines += list_table("Gain with the input common mode off vcm", ROW_HEADER, [row_cells(rows[name]) for name in INPUT_CM_ROWS])
+    lines += ["The bench also prints the on resistance of the p side's input switch Sin and of its closed tap switch, "
+              "S4 at 12 dB or S8 at 18 dB. The table gives them at each row's worst corner.", ""]
+    body = []
+    for name in INPUT_CM_ROWS:
+        row = rows[name]
+        tap, sin_ohms, tap_ohms = sheet.switches[name]
+        body.append([f"``{name}``", row.worst.where, fmt(row.worst.value), fmt(sin_ohms), tap.split("_")[0].upper(),
+                     fmt(tap_ohms), row.source, folders_text(row.worst)])
+    lines += list_table("Switch resistances at the worst corner",
+                        ["Row", "Worst at", "Gain (dB)", "Sin (Ohm)", "Tap switch", "Tap switch (Ohm)", "Netlist", "Run"], body)
 
     # give the output common mode
     lines += section("Output common mode")
@@ -740,7 +931,7 @@ def write_rst(sheet, plot_names):
         for cell in drawn.cells:
             area = fmt(drawn.areas[cell])
             body.append([f"``{cell}.area_um2``", f"area of the drawn {cell}", "none", area, area, area, "um2", "",
-                         "no limit", f"drawn {DRAWN_CELLS[cell]}", where])
+                         "no limit", drawn_text("drawn", [cell]), where])
         names = ", ".join(drawn.cells)
         for check, label in (("drc", f"DRC of {names} with the kit's KLayout deck"),
                              ("lvs", f"LVS of {names} against the schematic"),
@@ -749,12 +940,12 @@ def write_rst(sheet, plot_names):
             text = "; ".join(item["text"] for item in found["items"])
             status = {"pass": "met", "fail": "not met"}.get(found["status"], found["status"])
             body.append([f"``{check}``", label, "pass", "", text, "", "", "", status,
-                         " and ".join(f"drawn {DRAWN_CELLS[cell]}" for cell in drawn.cells), where])
+                         drawn_text("drawn", drawn.cells), where])
     lines += list_table("Drawn cells", ROW_HEADER, body)
     for drawn in sheet.drawn:
         for cell in drawn.cells:
             lines += figure_block(os.path.relpath(drawn.pictures[cell], out.parent),
-                                  f"The drawn {DRAWN_CELLS[cell]}, {cell}, {fmt(drawn.areas[cell])} um2 in "
+                                  f"The drawn {cell_label(cell)}, {cell}, {fmt(drawn.areas[cell])} um2 in "
                                   f"``{drawn.run}/report.json``. Written by layout/plot_layout.py (make picture) from "
                                   f"build/layout/{cell}.gds.")
 
@@ -775,6 +966,8 @@ def write_rst(sheet, plot_names):
     lines += list_table("Multitone record", ["Key", "Value"],
                         [[key, f"``{record[key]}``" if key in MULTITONE_TEXT else fmt(record[key])]
                          for key in MULTITONE_TEXT + MULTITONE_NUMBERS])
+
+    lines += pair_section(sheet, plot_names, plots)
 
     # list the planted faults
     if sheet.faults:
@@ -863,7 +1056,8 @@ def write_plots(sheet):
     import plots
 
     folder = ROOT / sheet.arguments.plots
-    names = {key: f"{key}.png" for key in ("closed_loop", "loop_gain", "noise", "step", "hd3", "headroom", "offset")}
+    names = {key: f"{key}.png" for key in ("closed_loop", "loop_gain", "noise", "step", "hd3", "headroom", "offset")
+             + tuple(IQ_HISTOGRAMS)}
     rows = sheet.rows
     style = styles(sheet)
     plots.closed_loop([(f"{place(where)}, {setting}", frequency, gain, style(setting, where))
@@ -886,6 +1080,10 @@ def write_plots(sheet):
                     ("replica_headroom_margin", rows["replica_headroom_margin"].spec["min"])])
     plots.offset([(setting, values, entry.value) for setting, (entry, values) in sheet.offsets.items()],
                  folder / names["offset"])
+    for key, label in (("iq_gain", "Q gain less I gain at 1 MHz"), ("iq_phase", "Q phase less I phase at 25 MHz")):
+        histogram_rows = [rows[name] for name in IQ_HISTOGRAMS[key]]
+        plots.mismatch([(setting_of(row), sheet.iq_samples[row.name]) for row in histogram_rows], folder / names[key],
+                       sheet.iq_budgets[key], label, histogram_rows[0].spec.get("unit", ""))
     return names
 
 
@@ -912,11 +1110,9 @@ def parse(argv=None):
     parser = argparse.ArgumentParser(description="Build doc/datasheet.rst and its plots from the last sign-off runs.")
     parser.add_argument("--run", default="build/signoff/pirbb")
     parser.add_argument("--config", default="signoff/pirbb.toml")
-    parser.add_argument("--core-run", default="build/signoff/pirbb_core")
-    parser.add_argument("--core-config", default="signoff/pirbb_core.toml")
-    parser.add_argument("--fbnet-run", default="build/signoff/pirbb_fbnet")
-    parser.add_argument("--fbnet-config", default="signoff/pirbb_fbnet.toml",
-                        help="read only when the file exists, since the feedback network may not be drawn yet")
+    parser.add_argument("--configs", default="signoff",
+                        help="folder whose configurations of kind analog name the drawn cells")
+    parser.add_argument("--runs", default="build/signoff", help="folder of those configurations' runs, one a NAME")
     parser.add_argument("--multitone", default="model/multitone_record.txt")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--pictures", default="doc", help="folder of the drawn cells' pictures, CELL_layout.png")

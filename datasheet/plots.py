@@ -13,6 +13,7 @@ from records import DatasheetError  # noqa: E402
 WRITER = "datasheet/plots.py"
 MAX_BYTES = 100_000
 SIZE_INCHES = (6.4, 3.8)
+SMALL_INCHES = (5.0, 3.0)
 DOTS_PER_INCH = 90
 
 
@@ -129,4 +130,25 @@ def offset(sets, path):
     axes.set_ylabel("samples")
     axes.grid(True, axis="y", alpha=0.3)
     axes.legend(fontsize=8)
+    save(figure, path)
+
+
+def mismatch(sets, path, budget, label, unit):
+    figure, axes = plt.subplots(figsize=SMALL_INCHES)
+    every = [value for _, values in sets for value in values]
+    bins = np.linspace(min(every), max(every), 17) if max(every) > min(every) else 17
+    for setting, values in sets:
+        axes.hist(values, bins=bins, histtype="step", linewidth=1.5, label=f"{setting}, {len(values)} samples")
+    low, high = budget
+    for limit in budget:
+        axes.axvline(limit, color="grey", linestyle="--", linewidth=0.9)
+    axes.plot([], [], color="grey", linestyle="--", linewidth=0.9, label=f"3 sigma budget, {low:g} to {high:g} {unit}")
+    margin = 0.08 * (high - low)
+    axes.set_xlim(min(low, min(every)) - margin, max(high, max(every)) + margin)
+    axes.set_xlabel(f"{label} ({unit})")
+    axes.set_ylabel("samples")
+    axes.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
+    axes.set_ylim(0, axes.get_ylim()[1] * 1.35)
+    axes.grid(True, axis="y", alpha=0.3)
+    axes.legend(fontsize=7, loc="upper left")
     save(figure, path)

@@ -8,7 +8,7 @@ import re
 import tomllib
 
 EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by ", re.M)
-DRAWN_CELLS = {"pirbb_core": "core", "pirbb_fbnet": "feedback network"}
+CELL_LABELS = {"pirbb_core": "core", "pirbb_fbnet": "feedback network", "pirbb_bias": "bias", "pirbb_cmfb": "CMFB"}
 SCHEMATIC_CORE = re.compile(r"(?im)^\.subckt\s+pirbb_(core|stage1|stage2|rzbias)\s")
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -51,6 +51,8 @@ class Config:
     corners: list
     faults: list
     cells: list
+    kind: str = ""
+    name: str = ""
 
 
 def read_config(path, root):
@@ -61,7 +63,7 @@ def read_config(path, root):
         config = tomllib.loads(read_text(full))
     except tomllib.TOMLDecodeError as problem:
         raise DatasheetError(f"{path}: {problem}") from None
-    found = Config({}, [], [], [])
+    found = Config({}, [], [], [], config.get("kind", ""), config.get("name", path.stem))
 
     # read the included files first
     includes = config.get("include", [])
@@ -71,6 +73,7 @@ def read_config(path, root):
         found.corners += inner.corners
         found.faults += inner.faults
         found.cells += inner.cells
+        found.kind = found.kind or inner.kind
 
     found.corners += config.get("corner", [])
     found.faults += config.get("fault", [])
@@ -82,8 +85,23 @@ def read_config(path, root):
     return found
 
 
+def analog_configs(folder, root):
+    """Every configuration of kind analog in a folder, by file name, as (path, Config)."""
+    folder = pathlib.Path(folder)
+    paths = sorted((root / folder).glob("*.toml"))
+    if not paths:
+        raise DatasheetError(f"{folder}: no configuration")
+    found = []
+    for path in paths:
+        name = folder / path.name
+        config = read_config(name, root)
+        if config.kind == "analog":
+            found.append((name, config))
+    return found
+
+
 def read_values(path):
-    """Figures of values.csv by row, each a list of (where, value, unit)."""
+    """Figures of values.csv by row, each a list of (where, value, unit, netlist)."""
     path = pathlib.Path(path)
     values = {}
     lines = read_text(path).splitlines()
@@ -96,10 +114,10 @@ def read_values(path):
     for number_of_line, fields in enumerate(reader, 2):
         if len(fields) != len(VALUES_HEADER):
             raise DatasheetError(f"{path}:{number_of_line}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
-        row, where, text, unit, _ = fields
-        if not re.fullmatch(r"\w+", row) or not where:
-            raise DatasheetError(f"{path}:{number_of_line}: no row name or place in {fields}")
-        values.setdefault(row, []).append((where, number(text, f"{path}:{number_of_line}"), unit))
+        row, where, text, unit, netlist = fields
+        if not re.fullmatch(r"\w+", row) or not where or not netlist:
+            raise DatasheetError(f"{path}:{number_of_line}: no row name, place or netlist in {fields}")
+        values.setdefault(row, []).append((where, number(text, f"{path}:{number_of_line}"), unit, netlist))
     return values
 
 
@@ -166,33 +184,39 @@ def run_folders(spec_folder, bench, where):
     return folders
 
 
-def is_typical(where):
-    """A tt place, where only the gain setting may differ from the corner."""
+def is_typical(where, own=()):
+    """A tt place, where only the gain setting and the row's own conditions may differ from the corner."""
     corner, changes, sample, _ = parse_where(where)
-    return corner == "tt" and sample is None and set(changes) <= {"gsel_level"}
+    return corner == "tt" and sample is None and set(changes) <= {"gsel_level", *own}
+
+
+def cell_label(cell):
+    return CELL_LABELS.get(cell, cell)
+
+
+def drawn_order(cells):
+    """Drawn cells in the datasheet's order: the labelled ones first, then the others by name."""
+    known = list(CELL_LABELS)
+    return sorted(cells, key=lambda cell: (known.index(cell) if cell in known else len(known), cell))
+
+
+def listing(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
 
 
 def drawn_text(kind, cells):
-    names = [DRAWN_CELLS[cell] for cell in DRAWN_CELLS if cell in cells]
-    return f"{kind} {' and '.join(names)}"
+    return f"{kind} {listing(cell_label(cell) for cell in drawn_order(cells))}"
 
 
-def cells_named(source):
-    """The drawn cells that a netlist name gives as extracted or drawn."""
-    words = source.split(" with ")[-1]
-    if not words.startswith(("extracted", "drawn")):
-        return set()
-    return {cell for cell, name in DRAWN_CELLS.items() if name in words}
-
-
-def classify(folder):
+def classify(folder, drawn):
     """The netlist that a run folder simulated: schematic, extracted or drawn cells, or model."""
     folder = pathlib.Path(folder)
     if (folder / "run.sp").is_file():
         extracted = set(EXTRACTED_LINE.findall(read_text(folder / "cells.spice")))
-        unknown = sorted(extracted - set(DRAWN_CELLS))
+        unknown = sorted(extracted - set(drawn))
         if unknown:
-            raise DatasheetError(f"{folder}/cells.spice: extracted cell {', '.join(unknown)} is not one the datasheet knows")
+            raise DatasheetError(f"{folder}/cells.spice: extracted cell {', '.join(unknown)} is drawn by no configuration read here")
         if extracted and "pirbb_core" not in extracted and SCHEMATIC_CORE.search(read_text(folder / "run.sp")):
             return f"schematic core with {drawn_text('extracted', extracted)}"
         return drawn_text("extracted", extracted) if extracted else "schematic"
@@ -201,7 +225,7 @@ def classify(folder):
         if "icarus_gain_db" in figures and "verilator_gain_db" in figures:
             return "model"
         command = read_text(folder / "command.log.cmd")
-        layouts = {cell for cell in DRAWN_CELLS if f"{cell}.gds" in command}
+        layouts = {cell for cell in drawn if f"{cell}.gds" in command}
         if layouts:
             return drawn_text("drawn", layouts)
     raise DatasheetError(f"{folder}: cannot tell which netlist this run simulated")
