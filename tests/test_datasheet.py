@@ -1029,3 +1029,13 @@ def test_histogram_without_both_settings_fails(case, capsys):
     values.write_text(values.read_text().replace(f'iq_gain_mismatch_18db,"tt {HIGH},', 'iq_gain_mismatch_18db,"tt,'))
     check_fails(case, capsys, "the iq_gain histogram shows 12 dB and 18 dB")
 
+
+
+def test_same_runs_give_the_same_bytes(case):
+    print("writing the datasheet twice from the same runs")
+    _, names, first = write_datasheet(case)
+    pictures = {name: (case / "doc" / "plots" / name).read_bytes() for name in names.values()}
+    _, _, second = write_datasheet(case)
+    assert first == second
+    for name, picture in pictures.items():
+        assert (case / "doc" / "plots" / name).read_bytes() == picture, name
