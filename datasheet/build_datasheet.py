@@ -277,7 +277,10 @@ def load_pair(sheet):
         row = rows[name]
         if not row.spec.get("samples"):
             continue
-        values = [value for entry in row.entries for value in entry.printed]
+
+        # A 3sigma row gives values.csv two lines a place, mean less and plus three sigma, over the same folders.
+        found = {folder: value for entry in row.entries for folder, value in zip(entry.folders, entry.printed)}
+        values = [found[folder] for folder in sorted(found, key=lambda folder: (str(folder.parent), sample_number(folder)))]
         expected = row.spec["samples"] * len(row.spec.get("corners") or corner_names)
         if len(values) != expected:
             raise DatasheetError(f"row {name} has {len(values)} samples in {sheet.arguments.run}/spec/values.csv, "
@@ -666,7 +669,11 @@ def pair_cells(row, samples):
     if samples is not None:
         mean, sigma = fmt(statistics.fmean(samples)), fmt(statistics.stdev(samples))
     spread = f"{fmt(min(values))} to {fmt(max(values))}" if len(values) > 1 else ""
-    return [f"``{row.name}``", limit_text(row.spec), fmt(worst.value), row.spec.get("unit", ""), worst.where, mean, sigma,
+
+    # give both ends of a statistic that values.csv holds twice at one place
+    judged = [entry.value for entry in row.entries if entry.where == worst.where]
+    figure_text = fmt(worst.value) if len(judged) == 1 else f"{fmt(min(judged))} to {fmt(max(judged))}"
+    return [f"``{row.name}``", limit_text(row.spec), figure_text, row.spec.get("unit", ""), worst.where, mean, sigma,
             spread, status_text(row), row.source, run_text(worst, row.spec["config"])]
 
 

@@ -327,8 +327,9 @@ def make_case(tmp_path, drawn=(CORE, BIAS)):
             add("iq", "image_rejection" + suffix, f"{prefix} sample {index + 1}", {"gain_db": 12.0 + 6 * setting},
                 unit="dB", post=figures, value=IMAGE[setting][index])
         for row, values in (("iq_gain_mismatch", IQ_GAIN), ("iq_phase_mismatch", IQ_PHASE)):
-            spread = statistics.fmean(values[setting]) + 3 * statistics.stdev(values[setting])
-            rows.append((row + suffix, f"{prefix}, 3sigma of {IQ_SAMPLES} samples", round(spread, 6), "dB" if "gain" in row else "deg"))
+            mean, sigma = statistics.fmean(values[setting]), statistics.stdev(values[setting])
+            for end in (mean - 3 * sigma, mean + 3 * sigma):
+                rows.append((row + suffix, f"{prefix}, 3sigma of {IQ_SAMPLES} samples", round(end, 6), "dB" if "gain" in row else "deg"))
     for index, value in enumerate(TAILS, 1):
         deck_folder(spec / "iq_tails" / f"tt_sample_{index}", leaves, {"tail_diff_pct": value}, leaves=True)
     rows.append(("iq_tail_difference", f"tt, sigma of {IQ_SAMPLES} samples", round(statistics.stdev(TAILS), 6), "%"))
@@ -953,8 +954,9 @@ def test_pair_section(case):
     pair = {cells[0]: cells for cells in list_rows(text, "Rows of the pair")}
     assert [cells[0] for cells in list_rows(text, "Rows of the pair")] == [f"``{name}``" for name in build_datasheet.IQ_ROWS]
     gain = pair["``iq_gain_mismatch_18db``"]
-    assert gain[1:5] == ["3sigma -0.099 to 0.099 dB", build_datasheet.fmt(round(statistics.fmean(IQ_GAIN[1]) + 3 * statistics.stdev(IQ_GAIN[1]), 6)),
-                         "dB", f"tt {HIGH}, 3sigma of {IQ_SAMPLES} samples"]
+    mean, sigma = statistics.fmean(IQ_GAIN[1]), statistics.stdev(IQ_GAIN[1])
+    ends = " to ".join(build_datasheet.fmt(round(end, 6)) for end in (mean - 3 * sigma, mean + 3 * sigma))
+    assert gain[1:5] == ["3sigma -0.099 to 0.099 dB", ends, "dB", f"tt {HIGH}, 3sigma of {IQ_SAMPLES} samples"]
     assert gain[5:8] == [build_datasheet.fmt(statistics.fmean(IQ_GAIN[1])), build_datasheet.fmt(statistics.stdev(IQ_GAIN[1])), "-0.018 to 0.021"]
     assert gain[9] == "extracted core and bias" and "iq/tt_gsel_level_1_sample_1`` to ``tt_gsel_level_1_sample_3" in gain[10]
     assert pair["``image_rejection``"][2:5] == ["47.5", "dB", "tt sample 2"]
