@@ -280,7 +280,8 @@ def load_pair(sheet):
 
         # A 3sigma row gives values.csv two lines a place, mean less and plus three sigma, over the same folders.
         found = {folder: value for entry in row.entries for folder, value in zip(entry.folders, entry.printed)}
-        values = [found[folder] for folder in sorted(found, key=lambda folder: (str(folder.parent), sample_number(folder)))]
+        order = sorted(found, key=lambda folder: (str(folder.parent), folder.name.rpartition("_sample_")[0], sample_number(folder)))
+        values = [found[folder] for folder in order]
         expected = row.spec["samples"] * len(row.spec.get("corners") or corner_names)
         if len(values) != expected:
             raise DatasheetError(f"row {name} has {len(values)} samples in {sheet.arguments.run}/spec/values.csv, "
