@@ -20,7 +20,7 @@ from records import (MODEL_FIGURES, MODEL_ROWS, MULTITONE_NUMBERS, MULTITONE_TEX
                      read_pending, read_record, read_report, read_text, read_values, run_folders)
 
 WRITER = "datasheet/build_datasheet.py"
-PICTURE_BYTES = 200_000
+PICTURE_BYTES = 100_000
 SETTINGS = ("12 dB", "18 dB")
 SETTING_TITLES = {"12 dB": "12 dB, gsel low", "18 dB": "18 dB, gsel high"}
 SPEC_FIGURES = (

@@ -21,7 +21,8 @@ def main():
     parser = argparse.ArgumentParser(description="Draw a GDS cell into a small PNG.")
     parser.add_argument("gds", type=pathlib.Path)
     parser.add_argument("png", type=pathlib.Path)
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=900, help="largest width in pixels")
+    parser.add_argument("--height", type=int, default=450, help="largest height in pixels")
     args = parser.parse_args()
 
     # Load the layout
@@ -44,12 +45,14 @@ def main():
             layer.visible = False
     view.zoom_fit()
 
-    # Write a picture of the cell's aspect
+    # Write a picture of the cell's aspect within both bounds
     box = view.active_cellview().cell.dbbox()
-    height = max(200, round(args.width * box.height() / box.width()))
+    scale = min(args.width / box.width(), args.height / box.height())
+    width = round(scale * box.width())
+    height = max(200, round(scale * box.height()))
     args.png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(args.png), args.width, height)
-    print(f"plot_layout: wrote {args.png} ({args.width} x {height}, {args.png.stat().st_size // 1024} kB)")
+    view.save_image(str(args.png), width, height)
+    print(f"plot_layout: wrote {args.png} ({width} x {height}, {args.png.stat().st_size // 1024} kB)")
 
 
 if __name__ == "__main__":

@@ -157,7 +157,7 @@ The rows of the specification, at both settings. Every 18 dB row has the limit o
 | bandwidth_stretch | at least 40 MHz | 66.5 MHz | ac/ss_hot | | | extracted | met (stretch) |
 | hd3_stretch | at most -55 dBc | -75.2 dBc | hd3/ss_cold | | | extracted | met (stretch) |
 
-The 18 dB figures of the rows without an 18 dB column are not rows: the CMFB, the start-up and the replica do not see gsel. The offset rows take mismatch on the extracted leaves, whose fingers are separate devices that draw their own mismatch. FIGURE_OF_MERIT
+The 18 dB figures of the rows without an 18 dB column are not rows: the CMFB, the start-up and the replica do not see gsel. The offset rows take mismatch on the extracted leaves, whose fingers are separate devices that draw their own mismatch. The figure of merit, the closed-loop gain at tt as a ratio times the least bandwidth times the 1 pF load over the power at tt, is 190.4 MHz pF/mW at 12 dB and 184.7 MHz pF/mW at 18 dB (doc/datasheet.rst, from the same run).
 
 The I and Q pair's rows, on pirbb_iq with both channels driven alike from 50 Ohm into 1 pF each. The gain and phase rows judge the mean plus and minus three sigma over 50 fixed-seed samples at tt against three times the sigma budget, so a systematic I-to-Q error counts as well. The image rejection is 10 log10(4/|e|^2) of the complex error e = H_Q/H_I - 1, the least over 1, 10 and 25 MHz.
 
@@ -170,6 +170,8 @@ The I and Q pair's rows, on pirbb_iq with both channels driven alike from 50 Ohm
 | iq_iref_imbalance, iq_iref_imbalance_18db | at most 0.05 deg with iref_q 5 percent high | 0.040 deg | iq_iref/ss_hot | 0.029 deg | iq_iref/ss_hot_gsel_level_1 | extracted | met |
 | power_iq | at most 6.4 mW | 2.792 mW | power_iq/tt | | | extracted, tt | met |
 | iq_tail_difference | sigma at most 0.7 % | 0.29 % | iq_tails/tt_sample_1 to 50 | | | schematic, tt, 50 samples | met |
+
+doc/datasheet.rst has an I and Q section with histograms of the 50 samples' gain and phase differences at both settings (doc/plots/iq_gain.png and doc/plots/iq_phase.png) and the sample with the least image rejection.
 
 The project adds rows of its own, from the reviews of the plan, of the replica, of the second gain setting and of the pair:
 
