@@ -1096,9 +1096,9 @@ Each drawn cell has its own configuration of kind analog, which checks its layou
    * - ``bias_current_error``
      - largest deviation of the four output currents from iref, each output held at the level of the block that it feeds
      - at most 5 %
-     - 0.1846
-     - 0.5243
-     - 0.7599
+     - 0.1837
+     - 0.5233
+     - 0.7586
      - \%
      - ff_cold
      - met
@@ -1683,7 +1683,7 @@ Each fault is a deliberate slip, patched into a copy of the project by signoff, 
      - ``tests/faults/q_gsel_low.patch``
      - ``spec:iq_function_18db``
      - caught
-     - caught by spec:iq_gain_mismatch_18db: -6.046093 dB (at least -0.099, at most 0.099) at tt gsel_level=1, 3sigma of 50 samples; 2 values from -6.0461 to -5.9226, 2 outside
+     - caught by spec:iq_function_18db: 11.98137 dB (at least 17.76, at most 18.36) at ss_hot gsel_level=1; 4 values from 11.981 to 12.072, 4 outside
    * - ``unjoined_tail``
      - ``tests/faults/unjoined_tail.patch``
      - ``spec:iq_iref_imbalance``

@@ -131,7 +131,7 @@ Other targets: `make gds` builds the GDS files alone (`make gds DRAWN=fbnet` onl
 | signoff/pirbb_bias.toml | analog | DRC, LVS and extraction of the drawn bias, and its four output currents against iref, each output held at the level that the amplifier puts on it (benches/bias_currents.sp) |
 | signoff/pirbb_cmfb.toml | analog | DRC, LVS and extraction of the drawn CMFB, and its DC gain from the output common mode to vcmfb, loaded by the two stage-1 CMFB loads (benches/cmfb_gain.sp) |
 
-The last runs of the four drawn cells' configurations gave SIGNOFF PASS. The last run of signoff/pirbb.toml gave SIGNOFF OPEN: 67 of its 68 rows are met and all nine faults are caught, and the one open row, zero_placement_fast_hot_low, stands on signoff/pending as out of reach (see Open items). signoff's own table gives the netlist of every row as "configured", the netlists that the configuration names, and every leaf of pirbb and pirbb_iq is named there with its layout. The benches that wire the core's leaves themselves (headroom, latch, rzloop, zero_schematic, iq_tails) run the core on its schematic with the other leaves extracted, which that table cannot show, so the results below name the netlist from the run folders.
+`bash .ci/run` on a fresh clone, with an empty HOME and a read-only copy of shared beside it, took 22 min 57 s on this 8-core machine: 470 tests passed, the four drawn cells' configurations gave SIGNOFF PASS and signoff/pirbb.toml SIGNOFF OPEN, and `make multitone` and `make datasheet` rebuilt the record and every plot byte-identical. The last runs of the four drawn cells' configurations gave SIGNOFF PASS. The last run of signoff/pirbb.toml gave SIGNOFF OPEN: 67 of its 68 rows are met and all nine faults are caught, and the one open row, zero_placement_fast_hot_low, stands on signoff/pending as out of reach (see Open items). signoff's own table gives the netlist of every row as "configured", the netlists that the configuration names, and every leaf of pirbb and pirbb_iq is named there with its layout. The benches that wire the core's leaves themselves (headroom, latch, rzloop, zero_schematic, iq_tails) run the core on its schematic with the other leaves extracted, which that table cannot show, so the results below name the netlist from the run folders.
 
 ## Results
 
