@@ -14,7 +14,8 @@ from rowfile import read_rows  # noqa: E402
 GAIN_MHZ = 1.0
 PHASE_MHZ = 25.0
 IMAGE_MHZ = (1.0, 10.0, 25.0)
-NOMINAL_GAIN = {0: 4.0, 1: 8.0}
+# middle of each setting's gain window, so the channel farther from it is the one nearer a limit
+WINDOW_CENTRE_DB = {0: 12.0, 1: 18.06}
 
 
 class IqError(Exception):
@@ -62,7 +63,7 @@ def figures(responses, setting):
         if mhz not in responses:
             raise IqError(f"no response at {mhz:g} MHz")
     gain_i, gain_q = (20 * math.log10(abs(h)) for h in responses[GAIN_MHZ])
-    centre = 20 * math.log10(NOMINAL_GAIN[setting])
+    centre = WINDOW_CENTRE_DB[setting]
     worst = max((gain_i, gain_q), key=lambda gain: abs(gain - centre))
     response_i, response_q = responses[PHASE_MHZ]
     phase = math.degrees(cmath.phase(response_q / response_i))

@@ -556,7 +556,7 @@ The Rf units are 10.68 um long, 1.7 percent longer than Rin, with the same width
 Input common mode
 ~~~~~~~~~~~~~~~~~
 
-The mixer in front may leave its common mode 50 mV off vcm. The PMOS switches on the summing nodes see that in their on resistance: at ss_cold Sin is 165 Ohm with the input 50 mV low and 74 Ohm with it 50 mV high (input_cm bench, schematic). S4 and S8 move with it (632 and 1291 Ohm at the low input), because they share Sin's well and terminal levels, so the ratio holds and the gain moves by 0.06 dB at most (input_cm rows).
+The mixer in front may leave its common mode 50 mV off vcm. The PMOS switches on the summing nodes see that in their on resistance: at ss_cold Sin is 165 Ohm with the input 50 mV low and 74 Ohm with it 50 mV high (input_cm bench in the last ``signoff run``, extracted). S4 and S8 move with it (632 and 1291 Ohm at the low input), because they share Sin's well and terminal levels, so the ratio holds and the gain moves by 0.056 dB at most there (input_cm rows).
 
 Gain change glitch
 ~~~~~~~~~~~~~~~~~~

@@ -190,7 +190,7 @@ The plan of the Q channel was reviewed before design work by one reviewer who ha
    * - Q1
      - Each core mirrors its tail 1:25 from its own 10 um x 1 um reference at gm/ID 17.8. With ideal, equal 10 uA into each core the tails of two channels differed by 2.25 percent sigma, and the phase at 25 MHz and 18 dB by 0.51 deg sigma, with one of 40 samples at 37.7 dB of image rejection. With a bias chain a channel it was 3.42 percent, 0.73 deg and 9 of 40 samples under 40 dB.
      - fails the phase and image-rejection budgets
-     - pirbb_iq joins the tail gate nbias (a new port of pirbb_stage1 and pirbb_core, labelled on the core's left edge) and the sink gate ib_out of the two channels, so both reference diodes carry both bias currents and only the output devices differ. With M5 as built (250 um2) the tails still differed by 0.717 percent sigma over 50 samples, over the 0.7 percent allowed, so M5 and its reference grew to 1000 um2 (5 um x 2 um fingers, same W/L and finger count).
+     - pirbb_iq joins the tail gate nbias (a new port of pirbb_stage1 and pirbb_core, labelled on the core's left edge) and the sink gate ib_out of the two channels, so both reference diodes carry both bias currents and only the output devices differ. With M5 as built (250 um2) the tails still differed by 0.717 percent sigma over 50 samples (iq_tails, schematic leaves, tt), over the 0.7 percent allowed, so M5 and its reference grew to 1000 um2 (5 um x 2 um fingers, same W/L and finger count).
      - iq_tail_difference (0.29 percent sigma, schematic leaves), iq_phase_mismatch and iq_phase_mismatch_18db (-0.24 to 0.25 deg and -0.35 to 0.35 deg as mean and three sigma), image_rejection and image_rejection_18db (least 47.3 and 49.0 dB), iq_iref_imbalance.
    * - Q2
      - A splitter that pushes 10 uA into each channel's iref pin leaves its PMOS output 0.153 V at 1.08 V, slow and cold, once the diodes it feeds are sized for matching, and mn4 falls 157 mV into triode.

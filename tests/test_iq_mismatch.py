@@ -84,6 +84,16 @@ def test_gain_is_the_channel_farther_from_the_setting(tmp_path, capsys, q_gain_d
     assert figures["gain_db"] == pytest.approx(gain_i + q_gain_db, abs=1e-6)
 
 
+def test_gain_is_the_channel_outside_the_window_when_the_other_is_farther_from_4(tmp_path, capsys):
+    # I at 12.31 dB is outside 11.7 to 12.3 dB, Q at 11.76 dB is inside but farther from 12.04 dB
+    gain = 10 ** (12.31 / 20) * abs(complex(1, 1e6 / BANDWIDTH))
+    run(write_folder(tmp_path / "pair", -0.55, 0.0, gain=gain))
+    figures = printed(capsys)
+    assert figures["gain_i_db"] == pytest.approx(12.31, abs=1e-6)
+    assert figures["gain_q_db"] == pytest.approx(11.76, abs=1e-6)
+    assert figures["gain_db"] == pytest.approx(12.31, abs=1e-6)
+
+
 def test_gain_is_judged_against_the_18_db_setting_with_gsel_high(tmp_path, capsys):
     # both channels near 18.06 dB, Q 0.1 dB above it and I 0.05 dB below it
     gain = 8 * 10 ** (-0.05 / 20)

@@ -213,7 +213,7 @@ The project adds rows of its own, from the reviews of the plan, of the replica, 
 | bias_current_error (signoff/pirbb_bias.toml) | at most 5 % | 0.76 % | extracted bias, ff_cold | build/signoff/pirbb_bias/spec/bias_currents/ff_cold | met |
 | cmfb_cm_gain (signoff/pirbb_cmfb.toml) | -1.1 to -0.42 | -0.507 | extracted CMFB, ss_hot | build/signoff/pirbb_cmfb/spec/cmfb_gain/ss_hot | met |
 
-The ratio rows of the feedback network sit about its design ratios, 4 (Rf + Rs)/(Rin + Rs) = 4.064 and 8.127, because the Rf units are 1.7 percent longer than Rin to centre the gain. The input_cm bench prints the p side's switch resistances beside the gain: at ss_cold Sin is 165 Ohm with the input 50 mV low and 74 Ohm with it 50 mV high, and S4 and S8 follow it, so the gain moves by 0.06 dB at most. The gain_change bench switches gsel up and down with 1 ns and 100 ns edges under a 2 MHz tone of 0.6 Vppd at 18 dB (0.3 Vppd at 12 dB). Its excursion at a step down is the difference of the two envelopes, and its glitch is the output beyond the larger of the two, 0 mV for a clean edge. The switch_overlap bench drives the same edges into the extracted feedback network alone and reads the time for which both switch gates are below a tenth of vdd. The loop benches also print the crossover and abs(T) at 6 MHz.
+The ratio rows of the feedback network sit about its design ratios, 4 (Rf + Rs)/(Rin + Rs) = 4.064 and 8.127, because the Rf units are 1.7 percent longer than Rin to centre the gain. The input_cm bench prints the p side's switch resistances beside the gain. At ss_cold, extracted, Sin is 165 Ohm with the input 50 mV low and 74 Ohm with it 50 mV high (input_cm/ss_cold_input_cm_offset_-0.05 and _0.05), S4 follows it (632 and 309 Ohm), and the 12 dB gain moves by 0.056 dB. The gain_change bench switches gsel up and down with 1 ns and 100 ns edges under a 2 MHz tone of 0.6 Vppd at 18 dB (0.3 Vppd at 12 dB). Its excursion at a step down is the difference of the two envelopes, and its glitch is the output beyond the larger of the two, 0 mV for a clean edge. The switch_overlap bench drives the same edges into the extracted feedback network alone and reads the time for which both switch gates are below a tenth of vdd. The loop benches also print the crossover and abs(T) at 6 MHz.
 
 The crossings run outside CI (`make crossings`), and doc/design_notes.rst records the figures of their last run, made after the pair's changes: at fast process, 85 C and 1.08 V the 12 dB gain is 11.950 dB and the 18 dB gain 17.919 dB, and every bench there works, with the zero placement at 0.838 as listed under Open items. With fast MOS and wcs passives the zero placement is 1.103, which no row covers.
 
